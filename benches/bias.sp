@@ -1,0 +1,37 @@
+KoltermReg bias start-up
+.include ../cells/kreg_bias.sp
+
+* Supply ramp, 0 to vdd in 10 us from 1 us
+vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
+rsupply supply vcc 1
+
+xbias vcc 0 isrc isnk kreg_bias
+
+* Diode loads like the core's
+vmeas isrc nload 0
+xnload nload nload 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsink pload isnk 0
+xpload pload pload vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+save v(vcc) i(vmeas) i(vsink) @m.xbias.xkick.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 20n 40u 0 20n
+
+* Average the settled outputs and the kick current
+meas tran isrc avg i(vmeas) from=35u to=40u
+meas tran isnk avg i(vsink) from=35u to=40u
+meas tran ikick avg @m.xbias.xkick.msky130_fd_pr__nfet_g5v0d10v5[id] from=35u to=40u
+let isrc_ua = isrc*1e6
+let isnk_ua = isnk*1e6
+let startup_na = abs(ikick)*1e9
+echo "isrc_ua = $&isrc_ua"
+echo "isnk_ua = $&isnk_ua"
+echo "startup_na = $&startup_na"
+
+* Write the supply and the sourced current for the settling check
+set wr_singlescale
+set wr_vecnames
+wrdata bias.dat v(vcc) i(vmeas)
+.endc
+.end

@@ -1,0 +1,27 @@
+KoltermReg loop gain at a DC load
+.include ../cells/kreg_top.sp
+
+* supplies through their series resistance
+vvcc vccs 0 {vdd}
+rvcc vccs vcc 1
+vvddq vddqs 0 {vddq}
+rvddq vddqs vddq 10
+rvddqp vddqs vddqp 0.5
+
+* regulator with the loop broken at the sense input
+xreg vcc vddq vddqp vtt sns 0 kreg_top
+vinject sns vtt dc 0 ac 1
+
+* load
+iload vtt 0 dc {iload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vtt) v(sns)
+op
+ac dec 40 1 1g
+wrdata loop.dat v(vtt) v(sns)
+.endc
+.end

@@ -1,0 +1,29 @@
+* kreg_sense
+.subckt kreg_sense vcc vss vtt snks gsrc gsnk zsrc zsnk
+
+* source current replica
+* 1:500 of the source device (20 uA at 10 mA), sharing its gate and source
+xrsrc sensdsrc gsrc vtt vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* source mirror
+xmdsrc sensdsrc sensdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmosrc senssrc sensdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* source triode bias
+* diode and triode sized so the triode is near 9 kOhm at 10 mA and its resistance goes as 1/sqrt(I)
+xdsrc senssrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtsrc zsrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink current replica
+* 1:500 of the sink device, its source on the degenerated source node
+xrsnk sensdsnk gsnk snks vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* sink mirror
+xmdsnk sensdsnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmosnk senssnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sink triode bias
+xdsnk senssnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtsnk zsnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+.ends kreg_sense
