@@ -2,7 +2,7 @@
 .subckt kreg_ota vcc vss vref vttsns vbp vbn vcasn outsrc outsnk
 
 * PMOS reference
-* isnk from kreg_bias (2.5 uA) enters five 0.5 uA units, the unit of every PMOS source
+* isnk from kreg_bias (2.4 uA) enters five units, the unit of every PMOS source
 * every critical PMOS unit is cascoded at the same 0.5 V drop, so the 20:19 step is not lost to
 * output conductance (2% between 0.9 V and 2.4 V of drop); vbp is taken at the cascode's drain
 xpref1 prefx vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,7 +35,7 @@ xnref3 nrefc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd
 xnref4 nrefc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias
-* isrc (2.5 uA) into a long diode sets vcasn near 1.25 V, so the fold nodes sit near 0.35 V
+* isrc (2.4 uA) into a long diode sets vcasn near 1.25 V, so the fold nodes sit near 0.3 V
 xncas vcasn vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias decoupling
@@ -47,6 +47,9 @@ xcdpc vcasp vcc sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
 * tail
 * 120 cascoded units give 60 uA, 30 uA a side
+* Groups whose total alone meets another current are one instance with m=N mult=N. The kit divides
+* its mismatch draw by sqrt(w l mult), so the group draws the spread of N units; as separate
+* instances the whole regulator ran 4.3 times slower. The 20:19 step units stay separate.
 xtail tailx vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=120 mult=120 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailc tail vcasp tailx vcc sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=6 mult=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -61,7 +64,7 @@ xcansrc foldsrc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=60 mult=60 ad
 xcansnk foldsnk vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=60 mult=60 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes
-* 20 uA each in weak inversion, so the fold node pole stays near 100 MHz
+* 20 uA each in weak inversion puts the fold node pole near 100 MHz
 xcassrc outsrc vcasn foldsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcassnk outsnk vcasn foldsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -10,7 +10,7 @@ xmdsrc sensdsrc sensdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as
 xmosrc senssrc sensdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * source triode bias
-* diode and triode sized so the triode is near 9 kOhm at 10 mA and its resistance goes as 1/sqrt(I)
+* the triode follows the diode, so its resistance falls as 1/sqrt(I) of the load
 xdsrc senssrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtsrc zsrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -23,6 +23,7 @@ xmdsnk sensdsnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as
 xmosnk senssnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sink triode bias
+* a weaker triode than the source side keeps the zero under the 10 mA crossover
 xdsnk senssnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtsnk zsnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 

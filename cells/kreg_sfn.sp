@@ -2,7 +2,7 @@
 .subckt kreg_sfn vcc vss vbn outsnk gsnk
 
 * native follower
-* Vgs near 0.35 V at 40 uA keeps outsnk near 1.8 V at 10 mA sunk
+* Vgs near 0.35 V at 40 uA leaves outsnk room under the output cascodes at 10 mA sunk
 xsf vcc outsnk gsnk vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * follower current sink

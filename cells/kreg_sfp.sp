@@ -2,7 +2,7 @@
 .subckt kreg_sfp vcc vss vbp outsrc gsrc
 
 * follower current source
-* 80 units give 40 uA, enough to slew the source gate at 40 V/us
+* 80 units give 40 uA
 xisf gsrc vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=80 mult=80 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS follower
