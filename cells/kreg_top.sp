@@ -24,4 +24,7 @@ cwoutsnk outsnk vss 10f
 cwzsrc zsrc vss 10f
 cwzsnk zsnk vss 10f
 cwsns vttsns vss 50f
+cwisrc isrc vss 20f
+cwisnk isnk vss 20f
+cwsnks snks vss 20f
 .ends kreg_top
