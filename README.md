@@ -49,9 +49,9 @@ model yet.
 | Loop phase margin at 10 uA, each way | 45 deg | 74.6 deg | 72.4 deg (slow_cold, sink) | met |
 | Shoot-through at zero load, 30 samples | 20 uA | 6.2 uA nominal | 30.8 mA (fast_hot sample 15) | pending |
 | Shoot-through at zero load, nominal (project row) | 20 uA | 6.2 uA | typical only | met |
-| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 38.6 dB | 38.6 dB (typical) | met |
+| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 37.7 dB | 37.7 dB (typical) | met |
 | VCC quiescent current | 300 uA | 199 uA | typical only | met |
-| Start-up error from 20 us after VCC at 90% | 2 % | 0.00004 % | 0.012 % (slow_cold) | met |
+| Start-up error from 20 us after VCC at 90% | 2 % | 0.00004 % | 0.011 % (slow_cold) | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 5.2 mV | 6.5 mV (slow_cold) | met |
 | Bias start-up time | 20 us | 1.0 us | 1.0 us (slow_cold) | met |
 | Model against transistors | 15 % | | | not built |
@@ -79,7 +79,7 @@ make test
 you work, use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests and `signoff run`) took
-603 s on an 8-core machine.
+586 s on an 8-core machine.
 
 ## Files
 
