@@ -6,7 +6,7 @@
 rarray vtt plate 0.4
 
 * MIM array
-* 1 nF nominal as 278 units of 30 x 30 um (1.8 pF each)
-xcap plate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=278 mult=278
+* 1 nF nominal as 550 units of 30 x 30 um (1.82 pF each), 0.5 mm2
+xcap plate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=550 mult=550
 
 .ends kreg_cout

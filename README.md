@@ -43,15 +43,15 @@ model yet.
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
 | Static error over +-10 mA, 30 samples | 15 mV | 12.1 mV | 13.4 mV (slow_cold) | met |
-| Peak step deviation, -10 to +10 mA and back | 45 mV | 42.2 mV | 51.2 mV (slow_cold) | pending |
-| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 57.1 deg | 24.0 deg (slown_fastp_cold, 1 mA) | pending |
-| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 47.0 deg | 26.8 deg (slown_fastp_cold, 1 mA) | pending |
-| Loop phase margin at 10 uA, each way | 45 deg | 74.6 deg | 72.4 deg (slow_cold, sink) | met |
+| Peak step deviation, -10 to +10 mA and back | 45 mV | 37.7 mV | 45.3 mV (slow_cold) | pending |
+| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 58.7 deg | 48.4 deg (slown_fastp_cold, 1 mA) | met |
+| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 53.1 deg | 37.9 deg (slown_fastp_cold, 1 mA) | pending |
+| Loop phase margin at 10 uA, each way (project rows) | 45 deg | 70.4 deg | 67.1 deg (slow_cold, sink) | met |
 | Shoot-through at zero load, 30 samples | 20 uA | 6.2 uA nominal | 30.8 mA (fast_hot sample 15) | pending |
 | Shoot-through at zero load, nominal (project row) | 20 uA | 6.2 uA | typical only | met |
 | VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 37.7 dB | 37.7 dB (typical) | met |
 | VCC quiescent current | 300 uA | 199 uA | typical only | met |
-| Start-up error from 20 us after VCC at 90% | 2 % | 0.00004 % | 0.011 % (slow_cold) | met |
+| Start-up error from 20 us after VCC at 90% | 2 % | 0.00002 % | 0.071 % (slow_cold) | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 5.2 mV | 6.5 mV (slow_cold) | met |
 | Bias start-up time | 20 us | 1.0 us | 1.0 us (slow_cold) | met |
 | Model against transistors | 15 % | | | not built |
