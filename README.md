@@ -79,7 +79,7 @@ make test
 you work, use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests and `signoff run`) took
-586 s on an 8-core machine.
+589 s on an 8-core machine.
 
 ## Files
 
