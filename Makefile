@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/koltermreg.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
 
-.PHONY: main test signoff loop corners clean
+.PHONY: main test signoff loop clean
 
 # load function and step at typical
 main:
