@@ -1,53 +1,77 @@
 * kreg_rest
-.subckt kreg_rest vcc vss vttsns vbp vbn outsrc outsnk
+.subckt kreg_rest vcc vss vttsns vbp vbn isrc isnk outsrc outsnk
 
-* source side replica current
-* a quarter unit (125 nA) through a two-finger 1:50 replica of the source device sets 6 uA of rest current
-xisrc restdsrc vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Source side replica current
+* one PMOS unit (0.25 uA) through a 1:20 replica of the source device sets 5 uA of rest current
+xisrc1 restdsrc vbp risrc2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisrc2 risrc2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* source device replica
-* same L and finger width as the pass device, source on the VTT sense line for the same body bias
+* Source device replica
+* five fingers of the pass device's 6/0.5, source on the sense line for the same body bias
 * the sense line, not vtt, keeps the rest chain inside the loop that the loop bench breaks
-xrpsrc restdsrc restgsrc vttsns vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpsrc rcsrc restgsrc vttsns vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* level shift to the rest level
-* its gate also drives the clamp, a copy of it, so the clamp conducts its 0.5 uA with outsrc at restsrc
-xlssrc vcc restdsrc restsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlsisrc restsrc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Replica drain cascode
+* A native device with its gate on the replica's gate holds the replica near the pass device's
+* own drain-source voltage (about VTT), because at L 0.5 um the pass device's threshold falls by
+* some 100 mV per volt of drain voltage at the cold corners.
+xrcsrc restdsrc restgsrc rcsrc vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Buffer to the output level
+* its sink is two matched units (0.5 uA), the step that the clamp carries at rest, so the clamp
+* and this buffer sit at one gate-source voltage; 16 um2 keeps their offset near 2 mV
+xbsrc vcc restdsrc restasrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbisrc1 restasrc vbn rbsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbisrc2 rbsrc2 vbn rbsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbisrc3 rbsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Level shift replica
+* half the width and current of the native shift in kreg_sfp
+xnsrc vcc restasrc restlssrc vss sky130_fd_pr__nfet_05v0_nvt w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xnisrc restlssrc isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS follower replica
 * 1:8 of the follower in width and current, in its own n-well like the follower
-xfrsrc vss restsrc restgsrc restgsrc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfisrc restgsrc vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfrsrc vss restlssrc restgsrc restgsrc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfisrc restgsrc isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* replica loop compensation
-* dominant pole of the replica loop at the high-impedance drain
+* Replica loop compensation
 xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* source clamp
-* one-sided: sources current into outsrc only when it falls to restsrc
-xclsrc vcc restdsrc outsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Source clamp
+* a copy of the buffer: sources current into outsrc only when it falls to restasrc
+xclsrc vcc restdsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sink side replica current
-xisnk restdsnk vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sink side replica current
+xisnk1 restdsnk vbp risnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisnk2 risnk2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sink device replica
-* one finger, 1:50 of the sink device
-xrpsnk restdsnk restgsnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Sink device replica
+xrpsnk rcsnk restgsnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* level shift to the rest level
-xlssnk vcc restdsnk restsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlsisnk restsnk vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Replica drain cascode
+* gate on the sense line, so the replica's drain sits near VTT like the sink device's
+xrcsnk restdsnk vttsns rcsnk vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* native follower replica
+* Buffer to the output level
+xbsnk vcc restdsnk restasnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbisnk1 restasnk vbn rbsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbisnk2 rbsnk2 vbn rbsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbisnk3 rbsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Level shift replica
+xnsnk vcc restasnk restlssnk vss sky130_fd_pr__nfet_05v0_nvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnisnk restlssnk isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Native follower replica
 * 1:8 of the sink follower in width and current
-xfrsnk vcc restsnk restgsnk vss sky130_fd_pr__nfet_05v0_nvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfisnk restgsnk vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfrsnk vcc restlssnk restgsnk vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfisnk restgsnk isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica loop compensation
+* Replica loop compensation
 xcdsnk restdsnk vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* sink clamp
-xclsnk vcc restdsnk outsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Sink clamp
+xclsnk vcc restdsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends kreg_rest

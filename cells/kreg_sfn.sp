@@ -1,12 +1,15 @@
 * kreg_sfn
-.subckt kreg_sfn vcc vss vbn outsnk gsnk
+.subckt kreg_sfn vcc vss isrc outsnk gsnk
 
-* native follower
-* Vgs near 0.35 V at 40 uA leaves outsnk room under the output cascodes at 10 mA sunk
-xsf vcc outsnk gsnk vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Level shift
+xns vcc outsnk lssnk vss sky130_fd_pr__nfet_05v0_nvt w=1.5 l=2 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnis lssnk isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* follower current sink
-* 80 units give 40 uA
-xisf gsnk vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=80 mult=80 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Native follower
+* 77 uA holds the sink gate pole near 200 MHz against about 1.1 pF
+xsf vcc lssnk gsnk vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Follower current sink
+xisf gsnk isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kreg_sfn
