@@ -15,19 +15,22 @@ xpload pload pload vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1
 
 .control
 set num_threads=1
-save v(vcc) i(vmeas) i(vsink) @m.xbias.xkick.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vcc) i(vmeas) i(vsink) @m.xbias.xstart.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias.xpull.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 20n 40u 0 20n
 
-* Average the settled outputs and the kick current
+* Average the settled outputs, the start device and the sense pull-up
 meas tran isrc avg i(vmeas) from=35u to=40u
 meas tran isnk avg i(vsink) from=35u to=40u
-meas tran ikick avg @m.xbias.xkick.msky130_fd_pr__nfet_g5v0d10v5[id] from=35u to=40u
+meas tran istart avg @m.xbias.xstart.msky130_fd_pr__nfet_g5v0d10v5[id] from=35u to=40u
+meas tran ipull avg @m.xbias.xpull.msky130_fd_pr__pfet_g5v0d10v5[id] from=35u to=40u
 let isrc_ua = isrc*1e6
 let isnk_ua = isnk*1e6
-let startup_na = abs(ikick)*1e9
+let startup_na = abs(istart)*1e9
+let sense_na = abs(ipull)*1e9
 echo "isrc_ua = $&isrc_ua"
 echo "isnk_ua = $&isnk_ua"
 echo "startup_na = $&startup_na"
+echo "sense_na = $&sense_na"
 
 * Write the supply and the sourced current for the settling check
 set wr_singlescale

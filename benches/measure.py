@@ -188,18 +188,25 @@ def crossing_time(time, values, index, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def vcc_t90(time, vcc, window):
-    """First time VCC reaches 90% of its final value."""
+def vcc_t90(time, vcc, window, rise="first"):
+    """Time at which VCC rises through 90% of its final value, on its first or last rise."""
     final = window_mean(time, vcc, time[-1] - window, time[-1])
     if final <= 0:
         raise MeasureError(f"final vcc is {final:g} V, not positive")
     level = 0.9 * final
-    if vcc[0] >= level:
-        raise MeasureError("vcc starts at 90% of its final value already, so there is no ramp to time")
-    above = np.nonzero(vcc >= level)[0]
-    if above.size == 0:
-        raise MeasureError("vcc never reaches 90% of its final value")
-    return crossing_time(time, vcc, above[0] - 1, level)
+    if rise == "first":
+        if vcc[0] >= level:
+            raise MeasureError("vcc starts at 90% of its final value already, so there is no ramp to time")
+        above = np.nonzero(vcc >= level)[0]
+        if above.size == 0:
+            raise MeasureError("vcc never reaches 90% of its final value")
+        return crossing_time(time, vcc, above[0] - 1, level)
+    if rise == "last":
+        rising = np.nonzero((vcc[:-1] < level) & (vcc[1:] >= level))[0]
+        if rising.size == 0:
+            raise MeasureError("vcc never rises through 90% of its final value")
+        return crossing_time(time, vcc, rising[-1], level)
+    raise MeasureError(f"rise must be 'first' or 'last', got '{rise}'")
 
 
 def check_positive(**options):
@@ -363,8 +370,8 @@ def measure_loop(data):
     return figures
 
 
-def measure_bias(data, window=2e-6, tol_pct=2.0):
-    """Start-up time of the bias current reference."""
+def measure_bias(data, window=2e-6, tol_pct=2.0, rise="first"):
+    """Start-up time of the bias current reference, from a rise of VCC through 90%."""
     time, vcc, current = data.T
     check_window(window, time)
     check_positive(tol_pct=tol_pct)
@@ -372,7 +379,7 @@ def measure_bias(data, window=2e-6, tol_pct=2.0):
     final = window_mean(time, current, time[-1] - window, time[-1])
     if abs(final) < MIN_BIAS_CURRENT:
         raise MeasureError(f"final current is {final:.3g} A, the reference did not start")
-    t90 = vcc_t90(time, vcc, window)
+    t90 = vcc_t90(time, vcc, window, rise)
 
     # find the last exit from the band
     band = abs(final) * tol_pct / 100
@@ -394,6 +401,12 @@ def measure_bias(data, window=2e-6, tol_pct=2.0):
     return {"start_us": max(0.0, t_settle - t90) * 1e6, "final_ua": abs(final) * 1e6}
 
 
+def measure_bias_dip(data, window=2e-6, tol_pct=2.0):
+    """Restart time of the bias current reference after VCC dips and returns."""
+    figures = measure_bias(data, window, tol_pct, rise="last")
+    return {"restart_us": figures["start_us"], "final_ua": figures["final_ua"]}
+
+
 # kind: scale, columns after the scale, measurement
 KINDS = {
     "step": ("time", 2, measure_step),
@@ -401,6 +414,8 @@ KINDS = {
     "startup": ("time", 2, measure_startup),
     "loop": ("frequency", 4, measure_loop),
     "bias": ("time", 2, measure_bias),
+    "bias_ramp": ("time", 2, measure_bias),
+    "bias_dip": ("time", 2, measure_bias_dip),
 }
 
 
@@ -435,8 +450,14 @@ def parse_arguments(argv):
     add_kind("loop", "phase and gain margin from an AC loop-gain sweep")
 
     bias = add_kind("bias", "start-up time of the bias current reference")
-    bias.add_argument("--window", type=float, default=2e-6, help="final value window (s)")
-    bias.add_argument("--tol-pct", type=float, default=2.0, help="settling band (%% of final)")
+    ramp = add_kind("bias_ramp", "start-up time of the bias current reference on a slow VCC ramp")
+    dip = add_kind("bias_dip", "restart time of the bias current reference after a VCC dip")
+    for sub in (bias, ramp, dip):
+        sub.add_argument("--window", type=float, default=2e-6, help="final value window (s)")
+        sub.add_argument("--tol-pct", type=float, default=2.0, help="settling band (%% of final)")
+    for sub in (bias, ramp):
+        sub.add_argument("--rise", choices=("first", "last"), default="first",
+                         help="rise of VCC through 90%% that starts the timing")
     return parser.parse_args(argv)
 
 

@@ -59,14 +59,15 @@ xnout nmid_out ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11
 xncout isnk ncas nmid_out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Start-up
-* The capacitor lifts the kick node with VCC at power-up, and the kick device pulls the PMOS
-* cascode gate low until the reference conducts. The discharge device then holds the kick
-* node at vss, so neither device carries current afterwards.
-* 15 x 15 um (about 0.45 pF) outweighs the kick node's 25 fF to ground
-xckick kick vcc sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* 2/1 draws microamps while the kick node is high and leaks under 0.1 nA at 110 C
-xkick pcas kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half a unit (about 1.2 uA) beats the ramp current through the capacitor
-xdischarge kick ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The pull-up holds the sense node high while the reference is off, and the start device then
+* pulls the PMOS cascode gate low. Once the reference runs, the mirror device holds the sense node
+* under 10 mV and the start device carries only its leakage. The pull-up's gate is on ncas, so it
+* is fully on while the reference is off and weaker once it runs.
+* 0.42/20 passes 0.1 uA at typical once running, 0.4 uA at 110 C and under 1 nA cold
+xpull sense ncas vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* copy of the unit NMOS, at least eight times the pull-up's current at every corner
+xsense sense ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1/2 leaks about 20 pA at 110 C, and the string above pcas limits its pull to a few uA
+xstart pcas sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kreg_bias

@@ -104,6 +104,26 @@ def bias_waveform(final=20e-6, tau=2e-6, bump_pct=0.0):
     return time, vcc, current
 
 
+def bias_dip_waveform(final=20e-6, tau=2e-6, low=0.1):
+    # vcc up as in bias_waveform, then 1.5 V from 41 to 51 us with 1 us edges (90% again at 51.82 us);
+    # the current falls to low times final in the dip and recovers from 52 us
+    time = np.linspace(0, 100e-6, 10001)
+    vcc = np.interp(time, [0, 5e-6, 15e-6, 40e-6, 41e-6, 51e-6, 52e-6, 100e-6],
+                    [0, 0, 3.3, 3.3, 1.5, 1.5, 3.3, 3.3])
+    current = final * np.where(time > 12e-6, 1 - np.exp(-(time - 12e-6) / tau), 0)
+    current = np.where(time > 41e-6, final * low, current)
+    current = np.where(time > 52e-6, final * (1 - (1 - low) * np.exp(-(time - 52e-6) / tau)), current)
+    return time, vcc, current
+
+
+def bias_ramp_waveform(final=20e-6, wake=950e-6, tau=5e-6):
+    # vcc ramps 0 to 3.3 V from 1 us to 1001 us (90% at 901 us)
+    time = np.linspace(0, 1040e-6, 10401)
+    vcc = 3.3 * np.clip((time - 1e-6) / 1000e-6, 0, 1)
+    current = final * np.where(time > wake, 1 - np.exp(-(time - wake) / tau), 0)
+    return time, vcc, current
+
+
 def loop_file(path, gain, start=10.0, stop=1e9, per_decade=40):
     """AC data of a loop broken by a series source: vttsns = vtt + 1, vtt = -T vttsns."""
     freq = np.logspace(np.log10(start), np.log10(stop), int(per_decade * np.log10(stop / start)) + 1)
@@ -365,6 +385,51 @@ def test_bias_refuses_current_still_moving():
         measure.measure_bias(np.column_stack((time, vcc, current)))
 
 
+def test_bias_ramp_settle_time(tmp_path):
+    path = write_dat(tmp_path / "bias_ramp.dat", ["time", "vcc", "current"], bias_ramp_waveform())
+    figures = measure.measure("bias_ramp", path)
+    assert figures["start_us"] == pytest.approx(950 + 5 * np.log(50) - 901, abs=0.05)
+
+
+def test_bias_ramp_settled_before_vcc_is_zero():
+    figures = measure.measure_bias(np.column_stack(bias_ramp_waveform(wake=500e-6)))
+    assert figures["start_us"] == 0
+
+
+def test_bias_dip_restart_time(tmp_path):
+    path = write_dat(tmp_path / "bias_dip.dat", ["time", "vcc", "current"], bias_dip_waveform())
+    figures = measure.measure("bias_dip", path)
+    restart = 52 + 2 * np.log(0.9 / 0.02) - (51 + 1.47 / 1.8)
+    assert figures["restart_us"] == pytest.approx(restart, abs=0.02)
+    assert figures["final_ua"] == pytest.approx(20, rel=1e-3)
+
+
+def test_bias_dip_times_from_the_last_rise():
+    data = np.column_stack(bias_dip_waveform())
+    settle = 52 + 2 * np.log(0.9 / 0.02)
+    first = measure.measure_bias(data)["start_us"]
+    last = measure.measure_bias(data, rise="last")["start_us"]
+    assert first == pytest.approx(settle - 14, abs=0.02)
+    assert last == pytest.approx(settle - (51 + 1.47 / 1.8), abs=0.02)
+
+
+def test_bias_dip_that_keeps_the_current_in_band_is_zero():
+    figures = measure.measure_bias_dip(np.column_stack(bias_dip_waveform(low=0.99)))
+    assert figures["restart_us"] == 0
+
+
+def test_bias_dip_refuses_supply_without_rise():
+    time, _, current = bias_dip_waveform()
+    vcc = np.full_like(time, 3.3)
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.measure_bias_dip(np.column_stack((time, vcc, current)))
+
+
+def test_bias_refuses_unknown_rise():
+    with pytest.raises(measure.MeasureError, match="rise must be"):
+        measure.measure_bias(np.column_stack(bias_dip_waveform()), rise="middle")
+
+
 # ---- command line -------------------------------------------------------------------------------
 
 def test_cli_reads_signoff_dir(tmp_path):
@@ -374,6 +439,14 @@ def test_cli_reads_signoff_dir(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(figures) == {"peak_mv", "peak_rise_mv", "peak_fall_mv"}
     assert float(figures["peak_rise_mv"]) == pytest.approx(12, abs=0.01)
+
+
+def test_cli_bias_dip_reads_signoff_dir(tmp_path):
+    write_dat(tmp_path / "bias_dip.dat", ["time", "vcc", "current"], bias_dip_waveform())
+    result = run_cli("bias_dip", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"restart_us", "final_ua"}
 
 
 def test_cli_loop_prints_gain_margin(tmp_path):
@@ -412,6 +485,18 @@ def write_case(tmp_path, case):
     elif case == "no_crossing":
         loop_file(path, lambda s: 1000 / (1 + s / 2e4), stop=1e5)
         return "loop", path
+    elif case == "dip_garbled":
+        write_dat(path, ["time", "vcc", "current"], bias_dip_waveform())
+        lines = path.read_text().splitlines()
+        lines[5000] = lines[5000].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+        return "bias_dip", path
+    elif case == "dip_columns":
+        time, vcc, current = bias_dip_waveform()
+        write_dat(path, ["time", "current"], [time, current])
+        return "bias_dip", path
+    elif case == "ramp_missing":
+        return "bias_ramp", tmp_path / "absent.dat"
     elif case == "dead_bias":
         time, vcc, current = bias_waveform()
         write_dat(path, ["time", "vcc", "current"], [time, vcc, current * 1e-6])
@@ -420,7 +505,8 @@ def write_case(tmp_path, case):
 
 
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled", "columns", "nan", "unsettled",
-                                  "no_edge", "no_crossing", "dead_bias"])
+                                  "no_edge", "no_crossing", "dead_bias", "dip_garbled",
+                                  "dip_columns", "ramp_missing"])
 def test_cli_refuses(tmp_path, case):
     assert_refused(run_cli(*write_case(tmp_path, case)))
 

@@ -1,0 +1,38 @@
+KoltermReg bias start-up on a 1 ms VCC ramp
+.include ../cells/kreg_bias.sp
+
+* Supply ramp, 0 to vdd in 1 ms from 1 us
+vsupply supply 0 pwl(0 0 1u 0 1001u {vdd})
+rsupply supply vcc 1
+
+xbias vcc 0 isrc isnk kreg_bias
+
+* Diode loads of the core's sizes: the vcasn diode and the five PMOS reference units
+vmeas isrc nload 0
+xnload nload nload 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsink pload isnk 0
+xpload pload pload vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+save v(vcc) i(vmeas) i(vsink) v(xbias.sense)
+
+* Cap the step at 0.5 us, so the 1 ms ramp costs a few thousand points
+tran 100n 1040u 0 500n
+
+* Average the settled outputs and find the peak of the sense node
+meas tran isrc avg i(vmeas) from=1035u to=1040u
+meas tran isnk avg i(vsink) from=1035u to=1040u
+meas tran sense_peak max v(xbias.sense)
+let isrc_ua = isrc*1e6
+let isnk_ua = isnk*1e6
+echo "isrc_ua = $&isrc_ua"
+echo "isnk_ua = $&isnk_ua"
+echo "sense_peak_v = $&sense_peak"
+
+* Write the supply and the sourced current for the settling check
+set wr_singlescale
+set wr_vecnames
+wrdata bias_ramp.dat v(vcc) i(vmeas)
+.endc
+.end

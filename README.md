@@ -51,10 +51,16 @@ model yet.
 | Shoot-through at zero load, nominal (project row) | 20 uA | 6.2 uA | typical only | met |
 | VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 37.7 dB | 37.7 dB (typical) | met |
 | VCC quiescent current | 300 uA | 199 uA | typical only | met |
-| Start-up error from 20 us after VCC at 90% | 2 % | 0.00002 % | 0.071 % (slow_cold) | met |
+| Start-up error from 20 us after VCC at 90% | 2 % | 0.000003 % | 0.11 % (slow_cold) | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 5.2 mV | 6.5 mV (slow_cold) | met |
 | Bias start-up time | 20 us | 1.0 us | 1.0 us (slow_cold) | met |
+| Bias start-up on a 1 ms VCC ramp (project row) | 20 us | 0 us | 0 us (every corner) | met |
+| Bias restart after VCC dips to 1.5 V for 10 us (project row) | 20 us | 0.28 us | 0.66 us (slown_fastp_cold) | met |
 | Model against transistors | 15 % | | | not built |
+
+The two bias rows on the 1 ms ramp and the dip, and the start-up row after the change of the bias
+start-up, were run with `signoff sim` at each corner, not yet in a whole `signoff run`. A figure of 0 us means that the current was within 2% of final before
+VCC reached 90%.
 
 The pending rows and the parts not yet built are listed, with their reasons, in
 `signoff/pending`. The stretch rows (8 mV static error, 40 dB rejection) are printed and missed.
@@ -86,7 +92,7 @@ The whole CI run (`.ci/run` in a fresh clone: package install, tests and `signof
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with its wire loads |
-| `benches/` | ngspice decks for dc, step, loop, idle, psrr, startup, func and bias |
+| `benches/` | ngspice decks for dc, step, loop, idle, psrr, startup, func, bias, bias_ramp and bias_dip |
 | `benches/measure.py` | waveform measurements beyond a plain `.meas`, run as the benches' post step |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements; `tests/faults/` holds planted faults |
