@@ -59,9 +59,9 @@ op
 let upsnk = 1e6 * i(vhsnk)
 set upsnk = $&upsnk
 
-* mean step at the nominal pull-up of 38 units of 0.25 uA
+* mean step at the nominal pull-up of 57 units of 0.25 uA
 let step_raw_ua = ($stepsrc + $stepsnk) / 2
-let step_ua = 9.5 * ($stepsrc + $stepsnk) / ($upsrc + $upsnk)
+let step_ua = 14.25 * ($stepsrc + $stepsnk) / ($upsrc + $upsnk)
 echo "rest_src_v = $restsrc"
 echo "rest_snk_v = $restsnk"
 echo "step_src_ua = $stepsrc"

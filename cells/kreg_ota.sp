@@ -20,65 +20,65 @@ xncasd vcasn vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=16 ad=0.49 as=0.
 * 2.4 uA from isrc out of a long PMOS diode sets vcasp, so every PMOS unit sees about 0.6 V
 xncp vcasp isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcasd vcasp vcasp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcdn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcdp vcasp vcc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcdn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcdp vcasp vcc sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * NMOS reference
 * 12 uA from isnk into 48 units; its own error scales every matched current alike
 xpfn vbn isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnrefc vbn vcasn nrefx vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnref1 nrefx vbn nref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref2 nref2 vbn nref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref3 nref3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnref1 nrefx vbn nref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnref2 nref2 vbn nref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnref3 nref3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS to PMOS ratio
 * The one place where the NMOS family sets the PMOS family: 96 NMOS units pull 24 uA out of 96
 * PMOS units that form the vbp diode. Both groups are the largest of their kind, because their
 * error reaches every output's step in full.
 xsetc vbp vcasn setx vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xset1 setx vbn set2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset2 set2 vbn set3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset3 set3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset1 setx vbn set2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset2 set2 vbn set3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset3 set3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdc vbp vcasp pdx vcc sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpd1 pdx vbp pd2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd2 pd2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Tail
 * 96 units (24 uA), 12 uA a side
-xtail1 tailx vbp tail2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 tail2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtailc tail vcasp tailx vcc sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtail1 tailx vbp tail2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=144 mult=144 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 tail2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=144 mult=144 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtailc tail vcasp tailx vcc sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * Input pair
 * 800 um2 a side at W/L 800 keeps the pair in weak inversion (gm/Id near 24) and its offset
 * near 0.6 mV; each device in its own n-well at the tail
-xinsns foldsrc vttsns tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=40 mult=40 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinref foldsnk vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 m=40 mult=40 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinsns foldsrc vttsns tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 mult=40 ad=1.45 as=1.45 pd=10.29 ps=10.29
+xinref foldsnk vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 mult=40 ad=1.45 as=1.45 pd=10.29 ps=10.29
 
 * Fold groups
 * 88 units a side: 48 take the pair's standing current and 40 pull the output down against the
 * 38 units of its pull-up group, the 40:38 step of 0.5 uA
-xfsrc1 foldsrc vbn fsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsrc2 fsrc2 vbn fsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsrc3 fsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsnk1 foldsnk vbn fsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsnk2 fsnk2 vbn fsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsnk3 fsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsrc1 foldsrc vbn fsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsrc2 fsrc2 vbn fsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsrc3 fsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsnk1 foldsnk vbn fsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsnk2 fsnk2 vbn fsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsnk3 fsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Fold cascodes
 * 10 uA in weak inversion, wide, so the fold node pole stays above 100 MHz
-xcassrc outsrc vcasn foldsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcassnk outsnk vcasn foldsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcassrc outsrc vcasn foldsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcassnk outsnk vcasn foldsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Pull-up groups
 * 38 units a side (9.5 uA)
-xusrc1 usrcx vbp usrc2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=38 mult=38 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xusrc2 usrc2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=38 mult=38 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xusnk1 usnkx vbp usnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=38 mult=38 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xusnk2 usnk2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=38 mult=38 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusrc1 usrcx vbp usrc2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=57 mult=57 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusrc2 usrc2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=57 mult=57 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusnk1 usnkx vbp usnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=57 mult=57 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xusnk2 usnk2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=57 mult=57 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Output cascodes
-xucsrc outsrc vcasp usrcx vcc sky130_fd_pr__pfet_g5v0d10v5 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
-xucsnk outsnk vcasp usnkx vcc sky130_fd_pr__pfet_g5v0d10v5 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xucsrc outsrc vcasp usrcx vcc sky130_fd_pr__pfet_g5v0d10v5 w=28.5 l=1 ad=8.27 as=8.27 pd=57.58 ps=57.58
+xucsnk outsnk vcasp usnkx vcc sky130_fd_pr__pfet_g5v0d10v5 w=28.5 l=1 ad=8.27 as=8.27 pd=57.58 ps=57.58
 
 .ends kreg_ota
