@@ -1,11 +1,17 @@
 KoltermReg dead-band step of the core at balance
-.include ../cells/kreg_bias.sp
 .include ../cells/kreg_core.sp
 
-* supply and reference
+* supply
 vvcc vccs 0 {vdd}
 rvcc vccs vcc 1
-xbias vcc 0 isrc isnk kreg_bias
+
+* Reference currents
+* The core is fed the reference's nominal currents, so the figure holds the core's own spread.
+* kreg_bias has rows of its own, and its spread scales every current of the core alike.
+ibsrc vcc isrc 12u
+rbsrc vcc isrc 100meg
+ibsnk isnk 0 2.4u
+rbsnk isnk 0 100meg
 
 * pair inputs, tied together at VDDQ/2 for the step
 vref refs 0 {vddq/2}
@@ -27,10 +33,6 @@ set num_threads=1
 
 * find each output's rest level, held by its clamp
 op
-let low = v(refs) - 0.3
-let high = v(refs) + 0.3
-set low = $&low
-set high = $&high
 let holdsrc = v(outsrc) + 0.09
 let holdsnk = v(outsnk) + 0.09
 set restsrc = $&v(outsrc)
@@ -47,28 +49,12 @@ let stepsnk = -1e6 * i(vhsnk)
 set stepsrc = $&stepsrc
 set stepsnk = $&stepsnk
 
-* Steer the whole tail to one fold node, then the other, so each output shows its pull-up
-* group alone. Every matched current is a multiple of one unit current, so dividing by the
-* pull-up groups takes the reference's own spread out of the figure and leaves the ratio error.
-alter vsns dc = $low
-op
-let upsrc = 1e6 * i(vhsrc)
-set upsrc = $&upsrc
-alter vsns dc = $high
-op
-let upsnk = 1e6 * i(vhsnk)
-set upsnk = $&upsnk
-
-* mean step at the nominal pull-up of 57 units of 0.25 uA
-let step_raw_ua = ($stepsrc + $stepsnk) / 2
-let step_ua = 14.25 * ($stepsrc + $stepsnk) / ($upsrc + $upsnk)
+* mean of the two outputs' net pull-down currents
+let step_ua = ($stepsrc + $stepsnk) / 2
 echo "rest_src_v = $restsrc"
 echo "rest_snk_v = $restsnk"
 echo "step_src_ua = $stepsrc"
 echo "step_snk_ua = $stepsnk"
-echo "up_src_ua = $upsrc"
-echo "up_snk_ua = $upsnk"
-echo "step_raw_ua = $&step_raw_ua"
 echo "step_ua = $&step_ua"
 .endc
 .end

@@ -48,9 +48,9 @@ xrdegen nres vss vss sky130_fd_pr__res_high_po w=1.41 l=94
 
 * Sourced output
 * copy of the unit PMOS
-xpout pmid_out pgate vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpout pmid_out pgate vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode of the unit width
-xpcout isrc pcas pmid_out vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcout isrc pcas pmid_out vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Sunk output
 * copy of the unit NMOS

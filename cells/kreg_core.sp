@@ -6,9 +6,9 @@
 .include kreg_sense.sp
 
 .subckt kreg_core vcc vss vref vttsns vtt snks isrc isnk outsrc outsnk gsrc gsnk zsrc zsnk
-xota vcc vss vref vttsns isnk isrc vbp vbn vcasn vcasp outsrc outsnk kreg_ota
-xrest vcc vss vttsns vbp vbn isrc isnk outsrc outsnk kreg_rest
-xsfp vcc vss isrc isnk outsrc gsrc kreg_sfp
-xsfn vcc vss isrc outsnk gsnk kreg_sfn
+xota vcc vss vref vttsns isnk isrc vbp vbn2 vcasn vcasp outsrc outsnk kreg_ota
+xrest vcc vss vttsns vbp isrc vbn2 isnk outsrc outsnk kreg_rest
+xsfp vcc vss vbn2 isnk outsrc gsrc kreg_sfp
+xsfn vcc vss vbn2 outsnk gsnk kreg_sfn
 xsense vcc vss vtt snks gsrc gsnk zsrc zsnk kreg_sense
 .ends kreg_core

@@ -1,44 +1,48 @@
 * kreg_ota
-.subckt kreg_ota vcc vss vref vttsns isnk isrc vbp vbn vcasn vcasp outsrc outsnk
+.subckt kreg_ota vcc vss vref vttsns isnk isrc vbp vbn2 vcasn vcasp outsrc outsnk
 
 * Matched units
-* Every standing current that meets at a fold or output node comes from one of two units in
-* strong inversion at about 0.5 V overdrive and 0.25 uA: NMOS w 1 l 45 (three l 15 in series)
-* on vbn, PMOS w 2 l 35 (two l 17.5 in series) on vbp. A group of N units is written as one
-* instance per stacked device with m=N mult=N, so the group draws the spread of its whole area.
+* Every standing current that meets at a fold or output node is a multiple of one of two units
+* in strong inversion at about 0.5 V overdrive and 0.25 uA: NMOS w 1 l 42 (l 2, 20, 20 in
+* series) on vbn and PMOS w 2 l 35 (l 17.5, 17.5) on vbp. A group of N units is one instance per
+* stacked device with m=N mult=N, so the group draws the spread of its whole area. The short top
+* device keeps the drain-side charge of a long stack off the fold nodes.
 
-* Supply bias, not matched
-* isrc (2.4 uA) into a short diode sets isrc, the gate of every NMOS sink that no ratio rests on
-xnb2 isrc isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* isnk (2.4 uA) out of a short PMOS diode sets isnk for the unmatched sources
+* Unmatched bias lines
+* isnk (2.4 uA) out of a short PMOS diode sets vbp2 for the follower sources
 xpb2 isnk isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Cascode bias
-* 2.4 uA from isnk into a long NMOS diode sets vcasn, so the fold nodes sit near 0.55 V
-xpcn vcasn isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncasd vcasn vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=16 ad=0.49 as=0.49 pd=3.98 ps=3.98
-* 2.4 uA from isrc out of a long PMOS diode sets vcasp, so every PMOS unit sees about 0.6 V
-xncp vcasp isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcasd vcasp vcasp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcdn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcdp vcasp vcc sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* a copy into a short NMOS diode sets vbn2 for every sink that no ratio rests on
+xpn2 vbn2 isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS reference
-* 12 uA from isnk into 48 units; its own error scales every matched current alike
-xpfn vbn isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnrefc vbn vcasn nrefx vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnref1 nrefx vbn nref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref2 nref2 vbn nref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref3 nref3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* isrc (12 uA) enters 48 units under a cascode, so vbn sets 0.25 uA a unit and charges its 45 pF of
+* gate fast enough for start-up
+xnrefc isrc vcasn nrefx vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xnref1 nrefx isrc nref2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref2 nref2 isrc nref3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref3 nref3 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode bias
+* 2.4 uA into a long NMOS diode sets vcasn, so the matched NMOS drains sit near 0.45 V
+xpcn vcasn isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncd1 vcasn vcasn vcd2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncd2 vcd2 vcasn vcd3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncd3 vcd3 vcasn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 2.4 uA out of a PMOS diode sets vcasp, so the matched PMOS drains sit about 0.5 V under vcc
+xncp vcasp vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcasd vcasp vcasp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdp vcasp vcc sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * NMOS to PMOS ratio
 * The one place where the NMOS family sets the PMOS family: 96 NMOS units pull 24 uA out of 96
 * PMOS units that form the vbp diode. Both groups are the largest of their kind, because their
 * error reaches every output's step in full.
 xsetc vbp vcasn setx vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xset1 setx vbn set2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset2 set2 vbn set3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset3 set3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=96 mult=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset1 setx isrc set2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset2 set2 isrc set3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset3 set3 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdc vbp vcasp pdx vcc sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpd1 pdx vbp pd2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd2 pd2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,12 +62,12 @@ xinref foldsnk vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 mult=
 * Fold groups
 * 88 units a side: 48 take the pair's standing current and 40 pull the output down against the
 * 38 units of its pull-up group, the 40:38 step of 0.5 uA
-xfsrc1 foldsrc vbn fsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsrc2 fsrc2 vbn fsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsrc3 fsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsnk1 foldsnk vbn fsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsnk2 fsnk2 vbn fsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfsnk3 fsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 m=132 mult=132 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsrc1 foldsrc isrc fsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=132 mult=132 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsrc2 fsrc2 isrc fsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=132 mult=132 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsrc3 fsrc3 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=132 mult=132 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsnk1 foldsnk isrc fsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=132 mult=132 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsnk2 fsnk2 isrc fsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=132 mult=132 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsnk3 fsnk3 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=132 mult=132 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Fold cascodes
 * 10 uA in weak inversion, wide, so the fold node pole stays above 100 MHz

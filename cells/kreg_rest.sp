@@ -1,5 +1,5 @@
 * kreg_rest
-.subckt kreg_rest vcc vss vttsns vbp vbn isrc isnk outsrc outsnk
+.subckt kreg_rest vcc vss vttsns vbp vbn vbn2 isnk outsrc outsnk
 
 * Source side replica current
 * one PMOS unit (0.25 uA) through a 1:20 replica of the source device sets 5 uA of rest current
@@ -21,14 +21,14 @@ xrcsrc restdsrc restgsrc rcsrc vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 a
 * its sink is two matched units (0.5 uA), the step that the clamp carries at rest, so the clamp
 * and this buffer sit at one gate-source voltage; 16 um2 keeps their offset near 2 mV
 xbsrc vcc restdsrc restasrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbisrc1 restasrc vbn rbsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbisrc2 rbsrc2 vbn rbsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbisrc3 rbsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbisrc1 restasrc vbn rbsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisrc2 rbsrc2 vbn rbsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisrc3 rbsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Level shift replica
 * half the width and current of the native shift in kreg_sfp
 xnsrc vcc restasrc restlssrc vss sky130_fd_pr__nfet_05v0_nvt w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xnisrc restlssrc isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnisrc restlssrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS follower replica
 * 1:8 of the follower in width and current, in its own n-well like the follower
@@ -47,7 +47,7 @@ xisnk1 restdsnk vbp risnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 a
 xisnk2 risnk2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink device replica
-xrpsnk rcsnk restgsnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpsnk rcsnk restgsnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Replica drain cascode
 * gate on the sense line, so the replica's drain sits near VTT like the sink device's
@@ -55,18 +55,18 @@ xrcsnk restdsnk vttsns rcsnk vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 as=
 
 * Buffer to the output level
 xbsnk vcc restdsnk restasnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbisnk1 restasnk vbn rbsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbisnk2 rbsnk2 vbn rbsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbisnk3 rbsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbisnk1 restasnk vbn rbsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisnk2 rbsnk2 vbn rbsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisnk3 rbsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Level shift replica
-xnsnk vcc restasnk restlssnk vss sky130_fd_pr__nfet_05v0_nvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnisnk restlssnk isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsnk vcc restasnk restlssnk vss sky130_fd_pr__nfet_05v0_nvt w=1.0 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnisnk restlssnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Native follower replica
 * 1:8 of the sink follower in width and current
 xfrsnk vcc restlssnk restgsnk vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfisnk restgsnk isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfisnk restgsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Replica loop compensation
 xcdsnk restdsnk vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

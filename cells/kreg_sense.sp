@@ -16,7 +16,7 @@ xtsrc zsrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 
 
 * sink current replica
 * 1:500 of the sink device, its source on the degenerated source node
-xrsnk sensdsnk gsnk snks vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xrsnk sensdsnk gsnk snks vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * sink mirror
 xmdsnk sensdsnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

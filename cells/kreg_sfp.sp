@@ -1,11 +1,11 @@
 * kreg_sfp
-.subckt kreg_sfp vcc vss isrc isnk outsrc gsrc
+.subckt kreg_sfp vcc vss vbn2 isnk outsrc gsrc
 
 * Level shift
 * a native follower lifts the amplifier output by its gate-source voltage (0.4 to 0.6 V), so the
 * idle output rests above the floor of its matched pull-down group at every corner
 xns vcc outsrc lssrc vss sky130_fd_pr__nfet_05v0_nvt w=0.75 l=2 m=2 mult=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xnis lssrc isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnis lssrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Follower current source
 * 16 copies of the 2.4 uA diode give 38 uA
