@@ -15,8 +15,14 @@ vinject sns vtt dc 0 ac 1
 * load
 iload vtt 0 dc {iload}
 
+
 .control
 set num_threads=1
+
+* Find the operating point by a 40 us power-up transient alone. At the cold corners gmin and
+* source stepping fail at full sink current, and their fallback settles where the rest chain
+* drives the source device to conduct backwards with VTT far above VDDQ.
+optran 0 0 0 50n 40u 0
 set wr_singlescale
 set wr_vecnames
 save v(vtt) v(sns)

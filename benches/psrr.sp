@@ -14,8 +14,14 @@ xreg vcc vddq vddqp vtt vtt 0 kreg_top
 * load
 iload vtt 0 dc 5m
 
+
 .control
 set num_threads=1
+
+* Find the operating point by a 40 us power-up transient alone. At the cold corners gmin and
+* source stepping fail at full sink current, and their fallback settles where the rest chain
+* drives the source device to conduct backwards with VTT far above VDDQ.
+optran 0 0 0 50n 40u 0
 save v(vtt) v(vcc)
 op
 ac dec 20 1k 100meg
