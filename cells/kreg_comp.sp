@@ -16,7 +16,7 @@ xrcsrc4 nrsrc3 vss vss sky130_fd_pr__res_high_po w=1.41 l=140
 
 * sink loop capacitor
 * 2.6 pF holds 45 degrees at 10 mA sunk, where two integrators sit below the zero
-xccsnk outsnk zsnk sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xccsnk outsnk zsnk sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 cbpsnk zsnk vss 36f
 
 * sink loop resistor

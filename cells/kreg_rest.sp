@@ -18,12 +18,14 @@ xrpsrc rcsrc restgsrc vttsns vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=6 mult
 xrcsrc restdsrc restgsrc rcsrc vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Buffer to the output level
-* its sink is two matched units (0.5 uA), the step that the clamp carries at rest, so the clamp
-* and this buffer sit at one gate-source voltage; 16 um2 keeps their offset near 2 mV
-xbsrc vcc restdsrc restasrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbisrc1 restasrc vbn rbsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbisrc2 rbsrc2 vbn rbsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbisrc3 rbsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its sink is three matched units (0.75 uA), the step that the clamp carries at rest, so the clamp
+* and this buffer sit at one gate-source voltage; 16 um2 keeps their offset near 2 mV. Its drain
+* sits one diode under vcc like the clamp's, so both see one drain voltage.
+xbdsrc bdrsrc bdrsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbsrc bdrsrc restdsrc restasrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbisrc1 restasrc vbn rbsrc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisrc2 rbsrc2 vbn rbsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisrc3 rbsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Level shift replica
 * half the width and current of the native shift in kreg_sfp
@@ -40,7 +42,17 @@ xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Source clamp
 * a copy of the buffer: sources current into outsrc only when it falls to restasrc
-xclsrc vcc restdsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclsrc cdsrc restdsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Slew boost into the sink output
+* The source clamp's current passes a PMOS diode, and its copy beyond a 2.4 uA threshold enters
+* outsnk through a native diode. At rest and in regulation the clamp carries under 2 uA, so the
+* threshold sink holds the boost node low and the sink output sees nothing; when the handover
+* drives the source output hard onto its clamp, up to about 15 uA more lifts the sink output.
+xcdrsrc cdsrc cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbmsrc bxsnk cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbtsnk bxsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbisnk bxsnk bxsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink side replica current
 xisnk1 restdsnk vbp risnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,13 +66,14 @@ xrpsnk rcsnk restgsnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=8 mult=8 
 xrcsnk restdsnk vttsns rcsnk vss sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Buffer to the output level
-xbsnk vcc restdsnk restasnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbisnk1 restasnk vbn rbsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbisnk2 rbsnk2 vbn rbsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbisnk3 rbsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbdsnk bdrsnk bdrsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbsnk bdrsnk restdsnk restasnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbisnk1 restasnk vbn rbsnk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisnk2 rbsnk2 vbn rbsnk3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbisnk3 rbsnk3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Level shift replica
-xnsnk vcc restasnk restlssnk vss sky130_fd_pr__nfet_05v0_nvt w=1.0 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsnk vcc restasnk restlssnk vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnisnk restlssnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Native follower replica
@@ -72,6 +85,12 @@ xfisnk restgsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=
 xcdsnk restdsnk vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Sink clamp
-xclsnk vcc restdsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclsnk cdsnk restdsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Slew boost into the source output
+xcdrsnk cdsnk cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbmsnk bxsrc cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbtsrc bxsrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbisrc bxsrc bxsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kreg_rest

@@ -25,6 +25,6 @@ xmosnk senssnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=
 * sink triode bias
 * a weaker triode than the source side keeps the zero under the 10 mA crossover
 xdsnk senssnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtsnk zsnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xtsnk zsnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 .ends kreg_sense
