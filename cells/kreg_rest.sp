@@ -45,13 +45,13 @@ xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xclsrc cdsrc restdsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Slew boost into the sink output
-* The source clamp's current passes a PMOS diode, and its copy beyond a 2.4 uA threshold enters
-* outsnk through a native diode. At rest and in regulation the clamp carries under 2 uA, so the
-* threshold sink holds the boost node low and the sink output sees nothing; when the handover
+* The source clamp's current passes a PMOS diode, and its copy beyond a threshold enters
+* outsnk through a native diode. At rest and in regulation the clamp carries under 3 uA, so the
+* threshold sink (4.8 uA) holds the boost node low and the sink output sees nothing; when the handover
 * drives the source output hard onto its clamp, up to about 15 uA more lifts the sink output.
 xcdrsrc cdsrc cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbmsrc bxsnk cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbtsnk bxsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbmsrc bxsnk cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbtsnk bxsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbisnk bxsnk bxsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink side replica current
@@ -89,8 +89,8 @@ xclsnk cdsnk restdsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=
 
 * Slew boost into the source output
 xcdrsnk cdsnk cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbmsnk bxsrc cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbtsrc bxsrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbmsnk bxsrc cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbtsrc bxsrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbisrc bxsrc bxsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kreg_rest
