@@ -4,6 +4,7 @@
 .include kreg_sfp.sp
 .include kreg_sfn.sp
 .include kreg_sense.sp
+.include kreg_hold.sp
 
 .subckt kreg_core vcc vss vref vttsns vtt snks isrc isnk outsrc outsnk gsrc gsnk zsrc zsnk
 xota vcc vss vref vttsns isnk isrc vbp vbn2 vcasn vcasp outsrc outsnk kreg_ota
@@ -11,4 +12,5 @@ xrest vcc vss vttsns vbp isrc vbn2 isnk outsrc outsnk kreg_rest
 xsfp vcc vss vbn2 isnk outsrc gsrc kreg_sfp
 xsfn vcc vss vbn2 outsnk gsnk kreg_sfn
 xsense vcc vss vtt snks gsrc gsnk zsrc zsnk kreg_sense
+xhold vcc vss vbp vbn2 vref outsrc outsnk gsrc gsnk kreg_hold
 .ends kreg_core

@@ -15,7 +15,8 @@ xrl3 nl2 nl3 vss sky130_fd_pr__res_high_po w=1.41 l=105
 xrl4 nl3 vss vss sky130_fd_pr__res_high_po w=1.41 l=105
 
 * reference filter
-* 10 pF against 50 kOhm keeps the pair from kicking vref through its gate capacitance on a fast step
-xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 20 pF against 50 kOhm keeps the pair from kicking vref on a fast step, and sets the 1 us soft
+* start when the core releases vref at power-up
+xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends kreg_div
