@@ -7,11 +7,12 @@ rsupply supply vcc 1
 
 xbias vcc 0 isrc isnk kreg_bias
 
-* Diode loads of the core's sizes: the vcasn diode and the five PMOS reference units
 vmeas isrc nload 0
-xnload nload nload 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnload1 nload nload nl2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnload2 nl2 nload nl3 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnload3 nl3 nload 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsink pload isnk 0
-xpload pload pload vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpload pload pload vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1

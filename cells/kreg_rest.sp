@@ -2,12 +2,12 @@
 .subckt kreg_rest vcc vss vttsns vbp vbn vbn2 isnk outsrc outsnk
 
 * Source side replica current
-* one PMOS unit (0.25 uA) through a 1:20 replica of the source device sets 5 uA of rest current
+* one PMOS unit (0.25 uA) through a 1:16.7 replica of the source device sets 4 uA of rest current
 xisrc1 restdsrc vbp risrc2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xisrc2 risrc2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Source device replica
-* five fingers of the pass device's 6/0.5, source on the sense line for the same body bias
+* six fingers of the pass device's 6/0.5, source on the sense line for the same body bias
 * the sense line, not vtt, keeps the rest chain inside the loop that the loop bench breaks
 xrpsrc rcsrc restgsrc vttsns vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -28,17 +28,18 @@ xbisrc2 rbsrc2 vbn rbsrc3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=3 mult=3 a
 xbisrc3 rbsrc3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Level shift replica
-* half the width and current of the native shift in kreg_sfp
+* one finger of the native shift in kreg_sfp at its current density
 xnsrc vcc restasrc restlssrc vss sky130_fd_pr__nfet_05v0_nvt w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xnisrc restlssrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS follower replica
-* 1:8 of the follower in width and current, in its own n-well like the follower
+* one of the follower's eight fingers at the same current, in its own n-well like the follower
 xfrsrc vss restlssrc restgsrc restgsrc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xfisrc restgsrc isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Replica loop compensation
-xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 1.8 pF on the high-impedance replica drain: 0.45 pF let the loop overshoot 80% at typical
+xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Source clamp
 * a copy of the buffer: sources current into outsrc only when it falls to restasrc
@@ -47,8 +48,8 @@ xclsrc cdsrc restdsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=
 * Slew boost into the sink output
 * The source clamp's current passes a PMOS diode, and its copy beyond a threshold enters
 * outsnk through a native diode. At rest and in regulation the clamp carries under 3 uA, so the
-* threshold sink (4.8 uA) holds the boost node low and the sink output sees nothing; when the handover
-* drives the source output hard onto its clamp, up to about 15 uA more lifts the sink output.
+* threshold sink (4.8 uA) holds the boost node low and the sink output sees nothing. When the
+* handover drives the source output hard onto its clamp, up to about 15 uA more lifts the sink output.
 xcdrsrc cdsrc cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbmsrc bxsnk cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbtsnk bxsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,6 +60,7 @@ xisnk1 restdsnk vbp risnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 a
 xisnk2 risnk2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sink device replica
+* eight fingers of the sink device's 150 (1:18.75)
 xrpsnk rcsnk restgsnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Replica drain cascode
@@ -77,12 +79,12 @@ xnsnk vcc restasnk restlssnk vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=1.74 as=
 xnisnk restlssnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Native follower replica
-* 1:8 of the sink follower in width and current
+* one of the sink follower's eight fingers at the same current
 xfrsnk vcc restlssnk restgsnk vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfisnk restgsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Replica loop compensation
-xcdsnk restdsnk vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcdsnk restdsnk vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Sink clamp
 xclsnk cdsnk restdsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

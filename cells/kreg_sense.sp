@@ -15,7 +15,7 @@ xdsrc senssrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.
 xtsrc zsrc senssrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink current replica
-* 1:500 of the sink device, its source on the degenerated source node
+* 1:600 of the sink device, its source on the sink's source node
 xrsnk sensdsnk gsnk snks vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * sink mirror
@@ -23,8 +23,8 @@ xmdsnk sensdsnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as
 xmosnk senssnk sensdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sink triode bias
-* a weaker triode than the source side keeps the zero under the 10 mA crossover
+* the triode sets the zero under the crossover from 1 to 10 mA at every corner
 xdsnk senssnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtsnk zsnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xtsnk zsnk senssnk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=1 ad=0.64 as=0.64 pd=5.18 ps=5.18
 
 .ends kreg_sense
