@@ -12,25 +12,26 @@ rvddqp vddqs vddqp 0.5
 xreg vcc vddq vddqp vtt vtt 0 kreg_top
 
 * Load stepped through its range
-* Plateaus of 8 us from -10 to +10 mA in 1 mA steps, read at their ends, stand in for a DC sweep:
-* the DC solver lost the operating branch at cold corners and landed on a solution with both
+* Plateaus of 8 us from -10 to +10 mA in 1 mA steps, read at their ends, stand in for a DC sweep.
+* The first starts 25 us after VCC reaches 90%, when start-up is over at every corner and sample.
+* The DC solver lost the operating branch at cold corners and landed on a solution with both
 * pass devices off.
-iload vtt 0 pwl(0 0 22u 0 22.2u -10m
-+ 30u -10m 30.2u -9m 38u -9m 38.2u -8m 46u -8m 46.2u -7m 54u -7m 54.2u -6m 62u -6m 62.2u -5m
-+ 70u -5m 70.2u -4m 78u -4m 78.2u -3m 86u -3m 86.2u -2m 94u -2m 94.2u -1m 102u -1m 102.2u 0
-+ 110u 0 110.2u 1m 118u 1m 118.2u 2m 126u 2m 126.2u 3m 134u 3m 134.2u 4m 142u 4m 142.2u 5m
-+ 150u 5m 150.2u 6m 158u 6m 158.2u 7m 166u 7m 166.2u 8m 174u 8m 174.2u 9m 182u 9m 182.2u 10m)
+iload vtt 0 pwl(0 0 37u 0 37.2u -10m
++ 45u -10m 45.2u -9m 53u -9m 53.2u -8m 61u -8m 61.2u -7m 69u -7m 69.2u -6m 77u -6m 77.2u -5m
++ 85u -5m 85.2u -4m 93u -4m 93.2u -3m 101u -3m 101.2u -2m 109u -2m 109.2u -1m 117u -1m 117.2u 0
++ 125u 0 125.2u 1m 133u 1m 133.2u 2m 141u 2m 141.2u 3m 149u 3m 149.2u 4m 157u 4m 157.2u 5m
++ 165u 5m 165.2u 6m 173u 6m 173.2u 7m 181u 7m 181.2u 8m 189u 8m 189.2u 9m 197u 9m 197.2u 10m)
 
 .control
 set num_threads=1
 save v(vtt) v(vddq)
-tran 50n 190u 0 50n
+tran 50n 205u 0 50n
 
 * read each plateau at its end
 let err = 0
 let k = 0
 while k < 21
-  let tend = 29.9u + 8u * k
+  let tend = 44.9u + 8u * k
   meas tran vend find v(vtt) at=$&tend
   meas tran hend find v(vddq) at=$&tend
   let err = max(err, abs(vend - hend / 2))
