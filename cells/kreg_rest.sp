@@ -47,13 +47,14 @@ xclsrc cdsrc restdsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=
 
 * Slew boost into the sink output
 * The source clamp's current passes a PMOS diode, and its copy beyond a threshold enters
-* outsnk through a native diode. At rest and in regulation the clamp carries under 3 uA, so the
+* outsnk through an NMOS diode; a native one leaks at 110 C, where its threshold falls below zero,
+* and pulled 0.75 uA from the output at rest. At rest and in regulation the clamp carries under 3 uA, so the
 * threshold sink (4.8 uA) holds the boost node low and the sink output sees nothing. When the
 * handover drives the source output hard onto its clamp, up to about 15 uA more lifts the sink output.
 xcdrsrc cdsrc cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbmsrc bxsnk cdsrc vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbtsnk bxsnk vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbisnk bxsnk bxsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbisnk bxsnk bxsnk outsnk vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sink side replica current
 xisnk1 restdsnk vbp risnk2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,6 +94,6 @@ xclsnk cdsnk restdsnk outsnk vss sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=
 xcdrsnk cdsnk cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbmsnk bxsrc cdsnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbtsrc bxsrc vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbisrc bxsrc bxsrc outsrc vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbisrc bxsrc bxsrc outsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kreg_rest
