@@ -3,11 +3,14 @@
 SIGNOFF := signoff
 CONFIG := signoff/koltermreg.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MERGED := build/extracted/kreg_core.merged.spice
 
-.PHONY: main test signoff loop clean
+.PHONY: main test signoff loop layout extract layout-plot clean
 
 # load function and step at typical
-main:
+main: $(MERGED)
 	$(SIM) func --corner typical --samples 0
 	$(SIM) step --corner typical --samples 0
 
@@ -16,12 +19,34 @@ test:
 	python3 -m pytest -q tests
 
 # every row at every corner, as CI runs it
-signoff:
+signoff: $(MERGED)
 	$(SIGNOFF) run $(CONFIG)
 
 # both loops at every locked load, typical
-loop:
+loop: $(MERGED)
 	$(SIM) loop --corner typical --samples 0
+
+# kreg_core from its Magic script; a failed script leaves no GDS behind
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/kreg_core.tcl \
+		< /dev/null > build/layout/magic.log 2>&1
+	grep -E "^(kreg_core|Error)" build/layout/magic.log || true
+	test -s build/layout/kreg_core.gds
+
+# Magic's netlist of the core, then its parallel units merged for the benches
+extract: layout
+	$(SIGNOFF) extract signoff/kreg_core.toml kreg_core -D merged=
+	python3 layout/merge_units.py build/extracted/kreg_core.spice build/extracted/kreg_core.merged.spice
+
+# every regulator bench simulates the extracted core
+$(MERGED): layout/kreg_core.tcl layout/merge_units.py $(wildcard cells/*.sp)
+	$(MAKE) extract
+
+# small picture of the core for the docs
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/kreg_core.gds doc/kreg_core_layout.png
 
 clean:
 	rm -rf build
