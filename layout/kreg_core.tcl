@@ -3,7 +3,7 @@
 # Every device comes from the kit's generators. Rows of devices sit between tap strips, each row
 # with a routing channel above it. A terminal reaches its net's track in that channel by a straight
 # metal2 stub, tracks run on metal3, and a net that lives in several channels is joined by a metal4
-# strap in the spine left of the rows. Only the three tables below follow the netlist.
+# strap in the spine left of the rows. Only the tables below follow the netlist.
 #
 # Groups that the schematic writes as m=N mult=N, or as repeated instances on the same nets, are
 # drawn as N separate fingers of the schematic's unit width. Wider fingers of the same total W
@@ -22,95 +22,162 @@ array set model {
 array set polycont {nmos 0.275 pmos 0.32 nvt 0.275}
 
 # Groups: transistors with total W and finger count, capacitors with plate sizes and unit count.
-# Nets are those of the flattened core; only the ports carry labels.
+# Nets are those of the flattened core; only the ports carry labels. Each level of a stacked
+# unit is a group of its own, and its inner nets are ordinary nets. Where a group is drawn as
+# devices of two fingers, its drain and source may be written the other way round, so that the
+# signal node takes the shared middle column.
 set groups {
-    # OTA PMOS reference and bias
-    pref     pmos  prefx     isnk      vcc       vcc       20    8    5
-    prefc    pmos  isnk      vcasp     prefx     vcc       5     1    1
-    pcasd    pmos  vcasp     vcasp     vcc       vcc       5     8    1
-    pcasi    nmos  vcasp     isrc      vss       vss       2     8    1
-    pn       pmos  pnx       isnk      vcc       vcc       16    8    4
-    pnc      pmos  vbn       vcasp     pnx       vcc       4     1    1
-    nrefc    nmos  vbn       isrc      nrefc     vss       2     1    1
-    nref     nmos  nrefc     vbn       vss       vss       8     4    4
-    ncas     nmos  isrc      isrc      vss       vss       2     8    1
+    # OTA bias lines
+    pb2      pmos  isnk      isnk      vcc       vcc       8      2     1
+    pn2      pmos  vbn2      isnk      vcc       vcc       8      2     1
+    nb2      nmos  vbn2      vbn2      vss       vss       4      2     1
+    pcn      pmos  vcasn     isnk      vcc       vcc       8      2     1
+    ncd1     nmos  vcasn     vcasn     vcd2      vss       8      2     4
+    ncd2     nmos  vcd2      vcasn     vcd3      vss       8      20    4
+    ncd3     nmos  vcd3      vcasn     vss       vss       8      20    4
+    ncp      nmos  vcasp     vbn2      vss       vss       4      2     1
+    pcasd    pmos  vcasp     vcasp     vcc       vcc       4      16    1
 
-    # OTA tail, pair and fold
-    tail     pmos  tailx     isnk      vcc       vcc       480   8    120
-    tailc    pmos  tail      vcasp     tailx     vcc       120   1    6
-    insns    pmos  foldsrc   vttsns    tail      tail      240   1.2  12
-    inref    pmos  foldsnk   vref      tail      tail      240   1.2  12
-    sinksrc  nmos  foldsrc   vbn       vss       vss       200   4    100
-    sinksnk  nmos  foldsnk   vbn       vss       vss       200   4    100
-    cassrc   nmos  outsrc    isrc      foldsrc   vss       40    1    2
-    cassnk   nmos  outsnk    isrc      foldsnk   vss       40    1    2
-    topsrc   pmos  topxsrc   isnk      vcc       vcc       156   8    39
-    topsnk   pmos  topxsnk   isnk      vcc       vcc       156   8    39
-    topcsrc  pmos  outsrc    vcasp     topxsrc   vcc       39    1    3
-    topcsnk  pmos  outsnk    vcasp     topxsnk   vcc       39    1    3
+    # NMOS reference and the NMOS to PMOS ratio
+    nrefc    nmos  isrc      vcasn     nrefx     vss       24     1     4
+    nref1    nmos  nrefx     isrc      nref2     vss       96     2     48
+    nref2    nmos  nref2     isrc      nref3     vss       96     20    48
+    nref3    nmos  nref3     isrc      vss       vss       96     20    48
+    setc     nmos  vbp       vcasn     setx      vss       48     1     8
+    set1     nmos  setx      isrc      set2      vss       192    2     96
+    set2     nmos  set2      isrc      set3      vss       192    20    96
+    set3     nmos  set3      isrc      vss       vss       192    20    96
+    pdc      pmos  vbp       vcasp     pdx       vcc       48     1     8
+    pd1      pmos  pdx       vbp       pd2       vcc       192    17.5  96
+    pd2      pmos  pd2       vbp       vcc       vcc       192    17.5  96
 
-    # rest chain
-    risrc    pmos  restdsrc  isnk      vcc       vcc       1     8    1
-    rpsrc    nmos  restdsrc  restgsrc  vttsns    vss       12    0.5  2
-    lssrc    nmos  vcc       restdsrc  restsrc   vss       2     1    1
-    lsisrc   nmos  restsrc   vbn       vss       vss       2     4    1
-    frsrc    pmos  vss       restsrc   restgsrc  restgsrc  5     0.5  1
-    fisrc    pmos  restgsrc  isnk      vcc       vcc       40    8    10
-    clsrc    nmos  vcc       restdsrc  outsrc    vss       2     1    1
-    risnk    pmos  restdsnk  isnk      vcc       vcc       1     8    1
-    rpsnk    nmos  restdsnk  restgsnk  vss       vss       6     0.5  1
-    lssnk    nmos  vcc       restdsnk  restsnk   vss       2     1    1
-    lsisnk   nmos  restsnk   vbn       vss       vss       2     4    1
-    frsnk    nvt   vcc       restsnk   restgsnk  vss       5     1    1
-    fisnk    nmos  restgsnk  vbn       vss       vss       20    4    10
-    clsnk    nmos  vcc       restdsnk  outsnk    vss       2     1    1
+    # tail and input pair
+    tail1    pmos  tailx     vbp       tail2     vcc       288    17.5  144
+    tail2    pmos  tail2     vbp       vcc       vcc       288    17.5  144
+    tailc    pmos  tail      vcasp     tailx     vcc       72     1     8
+    insns    pmos  foldsrc   vttsns    tail      tail      400    0.5   40
+    inref    pmos  foldsnk   vref      tail      tail      400    0.5   40
 
-    # followers
-    sfpisf   pmos  gsrc      isnk      vcc       vcc       320   8    80
-    sfp      pmos  vss       outsrc    gsrc      gsrc      40    0.5  2
-    sfn      nvt   vcc       outsnk    gsnk      vss       40    1    2
-    sfnisf   nmos  gsnk      vbn       vss       vss       160   4    80
+    # fold groups, their cascodes, pull-up groups and output cascodes
+    fsrc1    nmos  fsrc2     isrc      foldsrc   vss       264    2     132
+    fsrc2    nmos  fsrc2     isrc      fsrc3     vss       264    20    132
+    fsrc3    nmos  fsrc3     isrc      vss       vss       264    20    132
+    fsnk1    nmos  fsnk2     isrc      foldsnk   vss       264    2     132
+    fsnk2    nmos  fsnk2     isrc      fsnk3     vss       264    20    132
+    fsnk3    nmos  fsnk3     isrc      vss       vss       264    20    132
+    cassrc   nmos  outsrc    vcasn     foldsrc   vss       30     1     2
+    cassnk   nmos  outsnk    vcasn     foldsnk   vss       30     1     2
+    usrc1    pmos  usrcx     vbp       usrc2     vcc       114    17.5  57
+    usrc2    pmos  usrc2     vbp       vcc       vcc       114    17.5  57
+    usnk1    pmos  usnkx     vbp       usnk2     vcc       114    17.5  57
+    usnk2    pmos  usnk2     vbp       vcc       vcc       114    17.5  57
+    ucsrc    pmos  usrcx     vcasp     outsrc    vcc       28.5   1     2
+    ucsnk    pmos  usnkx     vcasp     outsnk    vcc       28.5   1     2
+
+    # source rest chain
+    irsrc1   pmos  restdsrc  vbp       risrc2    vcc       2      17.5  1
+    irsrc2   pmos  risrc2    vbp       vcc       vcc       2      17.5  1
+    rpsrc    nmos  rcsrc     restgsrc  vttsns    vss       36     0.5   6
+    rcsrc    nvt   restdsrc  restgsrc  rcsrc     vss       6      1     1
+    bdsrc    pmos  bdrsrc    bdrsrc    vcc       vcc       8      1     1
+    bsrc     nvt   bdrsrc    restdsrc  restasrc  vss       8      2     1
+    bisrc1   nmos  restasrc  isrc      rbsrc2    vss       6      2     3
+    bisrc2   nmos  rbsrc2    isrc      rbsrc3    vss       6      20    3
+    bisrc3   nmos  rbsrc3    isrc      vss       vss       6      20    3
+    nsrc     nvt   vcc       restasrc  restlssrc vss       0.75   2     1
+    nisrc    nmos  restlssrc vbn2      vss       vss       8      2     2
+    frsrc    pmos  vss       restlssrc restgsrc  restgsrc  5      0.5   1
+    fisrc    pmos  restgsrc  isnk      vcc       vcc       16     2     2
+    clsrc    nvt   cdsrc     restdsrc  outsrc    vss       8      2     1
+    cdrsrc   pmos  cdsrc     cdsrc     vcc       vcc       8      1     1
+    bmsrc    pmos  bxsnk     cdsrc     vcc       vcc       8      1     1
+    btsnk    nmos  bxsnk     vbn2      vss       vss       8      2     2
+    bisnk    nvt   bxsnk     bxsnk     outsnk    vss       4      1     1
+
+    # sink rest chain
+    irsnk1   pmos  restdsnk  vbp       risnk2    vcc       2      17.5  1
+    irsnk2   pmos  risnk2    vbp       vcc       vcc       2      17.5  1
+    rpsnk    nmos  rcsnk     restgsnk  vss       vss       48     0.5   8
+    rcsnk    nvt   restdsnk  vttsns    rcsnk     vss       6      1     1
+    bdsnk    pmos  bdrsnk    bdrsnk    vcc       vcc       8      1     1
+    bsnk     nvt   bdrsnk    restdsnk  restasnk  vss       8      2     1
+    bisnk1   nmos  restasnk  isrc      rbsnk2    vss       6      2     3
+    bisnk2   nmos  rbsnk2    isrc      rbsnk3    vss       6      20    3
+    bisnk3   nmos  rbsnk3    isrc      vss       vss       6      20    3
+    nsnk     nvt   vcc       restasnk  restlssnk vss       2      1     1
+    nisnk    nmos  restlssnk vbn2      vss       vss       8      2     2
+    frsnk    nvt   vcc       restlssnk restgsnk  vss       10     1     1
+    fisnk    nmos  restgsnk  vbn2      vss       vss       16     2     4
+    clsnk    nvt   cdsnk     restdsnk  outsnk    vss       8      2     1
+    cdrsnk   pmos  cdsnk     cdsnk     vcc       vcc       8      1     1
+    bmsnk    pmos  bxsrc     cdsnk     vcc       vcc       8      1     1
+    btsrc    nmos  bxsrc     vbn2      vss       vss       8      2     2
+    bisrc    nvt   bxsrc     bxsrc     outsrc    vss       4      1     1
+
+    # level shifts and followers
+    nssrc    nvt   vcc       outsrc    lssrc     vss       1.5    2     2
+    nissrc   nmos  lssrc     vbn2      vss       vss       16     2     4
+    isfp     pmos  gsrc      isnk      vcc       vcc       128    2     16
+    sfp      pmos  vss       lssrc     gsrc      gsrc      40     0.5   8
+    nssnk    nvt   vcc       outsnk    lssnk     vss       4      1     2
+    nissnk   nmos  lssnk     vbn2      vss       vss       16     2     4
+    sfn      nvt   vcc       lssnk     gsnk      vss       80     1     8
+    isfn     nmos  gsnk      vbn2      vss       vss       128    2     32
 
     # sense replicas and triodes
-    rsrc     nmos  sensdsrc  gsrc      vtt       vss       1.2   0.5  1
-    mdsrc    pmos  sensdsrc  sensdsrc  vcc       vcc       10    1    1
-    mosrc    pmos  senssrc   sensdsrc  vcc       vcc       10    1    1
-    dsrc     nmos  senssrc   senssrc   vss       vss       4     2    1
-    tsrc     nmos  zsrc      senssrc   vss       vss       4     1    1
-    rsnk     nmos  sensdsnk  gsnk      snks      vss       1.2   0.5  1
-    mdsnk    pmos  sensdsnk  sensdsnk  vcc       vcc       10    1    1
-    mosnk    pmos  senssnk   sensdsnk  vcc       vcc       10    1    1
-    dsnk     nmos  senssnk   senssnk   vss       vss       4     2    1
-    tsnk     nmos  zsnk      senssnk   vss       vss       1.1   1    1
+    rsrc     nmos  sensdsrc  gsrc      vtt       vss       1.2    0.5   1
+    mdsrc    pmos  sensdsrc  sensdsrc  vcc       vcc       10     1     1
+    mosrc    pmos  senssrc   sensdsrc  vcc       vcc       10     1     1
+    dsrc     nmos  senssrc   senssrc   vss       vss       4      2     1
+    tsrc     nmos  zsrc      senssrc   vss       vss       4      1     1
+    rsnk     nmos  sensdsnk  gsnk      snks      vss       1.5    0.5   1
+    mdsnk    pmos  sensdsnk  sensdsnk  vcc       vcc       10     1     1
+    mosnk    pmos  senssnk   sensdsnk  vcc       vcc       10     1     1
+    dsnk     nmos  senssnk   senssnk   vss       vss       4      2     1
+    tsnk     nmos  zsnk      senssnk   vss       vss       2.2    1     1
 
     # capacitors: top plate, bottom plate, w, l, units (each unit w by l/units)
-    cdp      mim   isnk      vcc       30    33    2
-    cdn      mim   vbn       vss       30    33    2
-    cdc      mim   isrc      vss       30    33    2
-    cdpc     mim   vcasp     vcc       30    33    2
-    cdsrc    mim   restdsrc  vss       15    15    1
-    cdsnk    mim   restdsnk  vss       15    15    1
+    cdn      mim   vcasn     vss       30     67.5  3
+    cdp      mim   vcasp     vcc       30     67.5  3
+    cdsrc    mim   restdsrc  vss       15     15    1
+    cdsnk    mim   restdsnk  vss       15     15    1
 }
 
 # Rows, bottom to top: kind, then segments of body net and tokens. A token is a group (one
-# finger), group*k (one device of k fingers on shared diffusion), {mix group n ...} (single
-# fingers interdigitated), or dummy (a copy of its neighbour finger with every terminal on the
-# body). Each PMOS segment has a well of its own. A block (kind, body, fingers a row, tokens)
-# cuts one interdigitated sequence into rows with a dummy at each row end.
+# finger), group*k (one device of k fingers on shared diffusion), {mix group n ...} (group
+# devices interdigitated, where a group may be written group*k), or dummy (a copy of its
+# neighbour finger with every terminal on the body). Each PMOS segment has a well of its own. A
+# block (kind, body, devices a row, tokens) cuts one interdigitated sequence into rows with a
+# dummy at each row end. The short top devices of the fold stacks stand in rows of one side
+# each, in the order src snk snk src, so each fold node runs along two rows, not four; the long
+# levels below them, which set the ratio, are interdigitated. The signal path (fold tops, pair,
+# cascodes, level shifts, followers and clamps) sits in the middle rows, between the long NMOS
+# groups below and the long PMOS groups above, so its nodes stay short.
 set rows {
-    {mim  {- {cdp cdn cdc cdpc cdsrc cdsnk}}}
-    {nmos {vss {{mix cassrc 2 cassnk 2} nrefc pcasi ncas lssrc clsrc lssnk clsnk
-                tsrc tsnk dsrc dsnk rpsrc*2 rpsnk rsrc rsnk}}}
-    {nvt  {vss {sfn*2 frsnk}}}
-    {block nmos vss 36 {{mix sinksrc 100 sinksnk 100 nref 4}}}
-    {block nmos vss 36 {{mix sfnisf 80 fisnk 10 lsisrc 1 lsisnk 1}}}
-    {pmos {vcc {tailc*6 {mix topcsrc 3 topcsnk 3} prefc pnc pcasd mdsrc mosrc mdsnk mosnk}}
-          {gsrc {sfp*2}} {restgsrc {frsrc}}}
-    {block pmos vcc 22 {{mix tail 120 topsrc 39 topsnk 39 pn 4 pref 5}}}
-    {block pmos vcc 22 {{mix sfpisf 80 fisrc 10 risrc 1 risnk 1}}}
-    {pmos {tail {dummy insns*3 inref*3 inref*3 insns*3 dummy}}}
-    {pmos {tail {dummy inref*3 insns*3 insns*3 inref*3 dummy}}}
+    {block nmos vss 36 {{mix fsrc2 132 fsnk2 132 fsrc3 132 fsnk3 132 set2 96 set3 96
+                              nref2 48 nref3 48 bisrc2 3 bisrc3 3 bisnk2 3 bisnk3 3}}}
+    {block nmos vss 75 {{mix set1 96 nref1 48 bisrc1 3 bisnk1 3}}}
+    {nmos {vss {nrefc*4 setc*8 nb2 ncp ncd1*4 ncd2*4 ncd3*4}}}
+    {nmos {vss {rpsrc*6 rpsnk*8 nisrc*2 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
+    {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
+    {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
+    {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
+    {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
+    {pmos {tail {dummy insns*10 inref*10 inref*10 insns*10 dummy}}}
+    {pmos {tail {dummy inref*10 insns*10 insns*10 inref*10 dummy}}}
+    {nmos {vss {cassrc*2 cassnk*2 nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk}}}
+    {nvt  {vss {nssrc*2 clsrc bisrc nssnk*2 clsnk bisnk sfn*8}}}
+    {pmos {vcc {ucsrc*2 ucsnk*2 isfp*16}} {gsrc {sfp*8}}}
+    {nvt  {vss {rcsrc bsrc nsrc rcsnk bsnk nsnk frsnk}}}
+    {pmos {vcc {tailc*8 pdc*8 pb2 pn2 pcn pcasd mdsrc mosrc mdsnk mosnk bdsrc bdsnk
+                cdrsrc cdrsnk bmsrc bmsnk fisrc*2}} {restgsrc {frsrc}}}
+    {block pmos vcc 40 {{mix tail1 144 tail2 144 pd1 96 pd2 96 usrc1 57 usrc2 57 usnk1 57 usnk2 57
+                              irsrc1 1 irsrc2 1 irsnk1 1 irsnk2 1}}}
+    {mim  {- {cdn cdp cdsrc cdsnk}}}
 }
+
+# Nets whose straps sit next to the rows, so their tracks stay short
+set near {foldsrc foldsnk outsrc outsnk lssrc lssnk gsrc gsnk}
 
 set ports {vcc vss vref vttsns vtt snks isrc isnk outsrc outsnk gsrc gsnk zsrc zsnk}
 
@@ -204,7 +271,11 @@ proc expand {tokens} {
     foreach token $tokens {
         if {[lindex $token 0] eq "mix"} {
             foreach name [mix [lrange $token 1 end]] {
-                lappend devices [list $name 1]
+                if {[regexp {^(\w+)\*(\d+)$} $name -> base k]} {
+                    lappend devices [list $base $k]
+                } else {
+                    lappend devices [list $name 1]
+                }
             }
         } elseif {[regexp {^(\w+)\*(\d+)$} $token -> name k]} {
             lappend devices [list $name $k]
@@ -216,6 +287,9 @@ proc expand {tokens} {
 }
 
 # Place one generated cell with its lower left corner at x y; return its name and bbox
+# Magic names a generated cell by a short hash of its parameter values, and two sizes can share a
+# name (w 2 nf 2 and w 6 nf 1 at l 1), so the second would be drawn into the first cell. Each new
+# cell is renamed at once.
 proc place {device params x y} {
     global cellof serial
     set key "$device $params"
@@ -226,7 +300,8 @@ proc place {device params x y} {
         identify $name
     } else {
         magic::gencell sky130::$device $name {*}$params
-        set cellof($key) [instance list celldef $name]
+        set cellof($key) ${device}_[array size cellof]
+        cellname rename [instance list celldef $name] $cellof($key)
     }
     select cell $name
     return [concat [list $name] [box values]]
@@ -263,9 +338,11 @@ set channels {}
 set y 0.0
 
 # Draw the rows
+set rownumber 0
 foreach row $rows {
     set kind [lindex $row 0]
     set segments [lrange $row 1 end]
+    puts "kreg_core: row [incr rownumber] of [llength $rows], $kind"
     set rowterms {}
     set x 0.0
     set ybase $y
@@ -389,7 +466,14 @@ foreach row $rows {
     set chbase [expr {$rowtop + 0.6}]
     set tracky {}
     set i 0
+    # signal nets first, on the shortest stubs, each with a free track above it
+    foreach net $near {
+        if {[lsearch -exact $nets $net] < 0} continue
+        dict set tracky $net [g [expr {$chbase + 0.5 + $i * $trackpitch}]]
+        incr i 2
+    }
     foreach net $nets {
+        if {[dict exists $tracky $net]} continue
         dict set tracky $net [g [expr {$chbase + 0.5 + $i * $trackpitch}]]
         incr i
     }
@@ -414,7 +498,9 @@ foreach channel $channels {
     }
 }
 set s 0
-foreach net [dict keys $count] {
+set order [concat $near [dict keys $count]]
+foreach net $order {
+    if {[dict exists $strapped $net] || ![dict exists $count $net]} continue
     if {[dict get $count $net] > 1} {
         dict set strapped $net [g [expr {-2.0 - $s * $strappitch}]]
         incr s
@@ -427,14 +513,21 @@ foreach channel $channels {
     lassign $channel tracky rowterms
     dict for {net ty} $tracky {
         set xs {}
-        foreach term $rowterms {
+        set lastx -1e9
+        foreach term [lsort -real -index 1 $rowterms] {
             lassign $term tnet tx ty0 layer width
             if {$tnet ne $net} continue
             lappend xs $tx
             if {$layer ne "m4"} {
                 via1 $tx $ty0 $layer
                 rect m2 [expr {$tx - $width / 2.0}] $ty0 [expr {$tx + $width / 2.0}] [expr {$ty + 0.185}]
-                via2 $tx $ty
+                # join stubs closer than the via2 spacing on metal2
+                if {$tx - $lastx < 0.6} {
+                    rect m2 [expr {$lastx - 0.14}] [expr {$ty - 0.185}] [expr {$tx + 0.14}] [expr {$ty + 0.185}]
+                } else {
+                    via2 $tx $ty
+                }
+                set lastx $tx
             } else {
                 rect m4 [expr {$tx - $width / 2.0}] $ty0 [expr {$tx + $width / 2.0}] [expr {$ty + 0.3}]
                 via3 $tx $ty
