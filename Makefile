@@ -11,7 +11,7 @@ MERGED := build/extracted/kreg_core.merged.spice
 
 
 # load function and step at typical
-main: $(MERGED)
+main:
 	$(SIM) func --corner typical --samples 0
 	$(SIM) step --corner typical --samples 0
 
@@ -22,9 +22,10 @@ test:
 # every row at every corner, as CI runs it
 signoff: $(MERGED)
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/kreg_core.toml
 
 # both loops at every locked load, typical
-loop: $(MERGED)
+loop:
 	$(SIM) loop --corner typical --samples 0
 
 # each block's short benches once at the crossings of the ranges, outside CI

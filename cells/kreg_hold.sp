@@ -28,21 +28,21 @@ xhsnk outsnk hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 p
 * follower's floor near 1 V, where the source device would charge VTT at several mA. Once rdy
 * rises, a diode pulls the ramp node quickly down to one threshold, and 0.2 uA then carries it
 * through the hold devices' own threshold at about 0.05 V/us.
-xrsu gate rdy vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsf gate rdy rfd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsu rel rdy vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsf rel rdy rfd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsfd rfd rfd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsd gate vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcr gate vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrsd rel vbn2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcr rel vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * Gate holds
 * When the reference starts, its start pulse drives the follower current sources to several mA for a
 * few hundred ns. w 100 holds gsrc under 0.2 V against that, and the sink gate is held likewise.
-xhgsrc gsrc gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-xhgsnk gsnk gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhgsrc gsrc rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xhgsnk gsnk rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Soft start
 * vref is held at vss until the gate holds let go, and then rises through the divider's filter (about 1 us),
 * so VTT follows it up and VDDQ never sees more than about 1 mA
-xhref vref gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xhref vref rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 .ends kreg_hold

@@ -15,9 +15,16 @@ xpass vddqp gsrc gsnk vtt snks vss kreg_pass
 xcout vtt vss kreg_cout
 
 * wire loads
-* estimated at 0.1 fF/um of metal 2 over the expected runs between blocks; the core's own nets
-* carry their extracted wiring
+* estimated at 0.1 fF/um of metal 2 over the expected runs between blocks
 cwvref vref vss 20f
+cwgsrc gsrc vss 60f
+cwgsnk gsnk vss 60f
+cwoutsrc outsrc vss 10f
+cwoutsnk outsnk vss 10f
 cwzsrc zsrc vss 10f
 cwzsnk zsnk vss 10f
+cwsns vttsns vss 50f
+cwisrc isrc vss 20f
+cwisnk isnk vss 20f
+cwsnks snks vss 20f
 .ends kreg_top

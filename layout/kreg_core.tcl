@@ -92,7 +92,7 @@ set groups {
     cdrsrc   pmos  cdsrc     cdsrc     vcc       vcc       8      1     1
     bmsrc    pmos  bxsnk     cdsrc     vcc       vcc       8      1     1
     btsnk    nmos  bxsnk     vbn2      vss       vss       8      2     2
-    bisnk    nvt   bxsnk     bxsnk     outsnk    vss       4      1     1
+    bisnk    nmos  bxsnk     bxsnk     outsnk    vss       4      1     1
 
     # sink rest chain
     irsnk1   pmos  restdsnk  vbp       risnk2    vcc       2      17.5  1
@@ -112,7 +112,7 @@ set groups {
     cdrsnk   pmos  cdsnk     cdsnk     vcc       vcc       8      1     1
     bmsnk    pmos  bxsrc     cdsnk     vcc       vcc       8      1     1
     btsrc    nmos  bxsrc     vbn2      vss       vss       8      2     2
-    bisrc    nvt   bxsrc     bxsrc     outsrc    vss       4      1     1
+    bisrc    nmos  bxsrc     bxsrc     outsrc    vss       4      1     1
 
     # level shifts and followers
     nssrc    nvt   vcc       outsrc    lssrc     vss       1.5    2     2
@@ -139,8 +139,27 @@ set groups {
     # capacitors: top plate, bottom plate, w, l, units (each unit w by l/units)
     cdn      mim   vcasn     vss       30     67.5  3
     cdp      mim   vcasp     vcc       30     67.5  3
-    cdsrc    mim   restdsrc  vss       15     15    1
-    cdsnk    mim   restdsnk  vss       15     15    1
+    cdsrc    mim   restdsrc  vss       30     30    1
+    cdsnk    mim   restdsnk  vss       30     30    1
+    cr       mim   rel       vss       30     67.5  3
+
+    # start-up hold
+    dp       pmos  rdy       vbp       vcc       vcc       4      1     1
+    dn1      nmos  rdy       vcc       dn2       vss       0.42   20    1
+    dn2      nmos  dn2       vcc       dn3       vss       0.42   20    1
+    dn3      nmos  dn3       vcc       dn4       vss       0.42   20    1
+    dn4      nmos  dn4       vcc       vss       vss       0.42   20    1
+    hu       pmos  hold      rdy       vcc       vcc       1      4     1
+    hd       nmos  hold      rdy       vss       vss       1      4     1
+    rsu      pmos  rel       rdy       vcc       vcc       4      1     1
+    rsf      nmos  rel       rdy       rfd       vss       2      1     1
+    rsfd     nmos  rfd       rfd       vss       vss       2      1     1
+    rsd      nmos  rel       vbn2      vss       vss       1      6     1
+    hsrc     nmos  outsrc    hold      vss       vss       4      1     1
+    hsnk     nmos  outsnk    hold      vss       vss       4      1     1
+    hgsrc    nmos  gsrc      rel       vss       vss       100    0.5   10
+    hgsnk    nmos  gsnk      rel       vss       vss       10     0.5   1
+    href     nmos  vref      rel       vss       vss       60     0.5   6
 }
 
 # Rows, bottom to top: kind, then segments of body net and tokens. A token is a group (one
@@ -159,21 +178,22 @@ set rows {
     {block nmos vss 75 {{mix set1 96 nref1 48 bisrc1 3 bisnk1 3}}}
     {nmos {vss {nrefc*4 setc*8 nb2 ncp ncd1*4 ncd2*4 ncd3*4}}}
     {nmos {vss {rpsrc*6 rpsnk*8 nisrc*2 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
+    {nmos {vss {dn1 dn2 dn3 dn4 hd rsf rsfd rsd hgsrc*10 hgsnk href*6}}}
     {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
     {pmos {tail {dummy insns*10 inref*10 inref*10 insns*10 dummy}}}
     {pmos {tail {dummy inref*10 insns*10 insns*10 inref*10 dummy}}}
-    {nmos {vss {cassrc*2 cassnk*2 nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk}}}
-    {nvt  {vss {nssrc*2 clsrc bisrc nssnk*2 clsnk bisnk sfn*8}}}
+    {nmos {vss {cassrc*2 cassnk*2 nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk bisrc bisnk hsrc hsnk}}}
+    {nvt  {vss {nssrc*2 clsrc nssnk*2 clsnk sfn*8}}}
     {pmos {vcc {ucsrc*2 ucsnk*2 isfp*16}} {gsrc {sfp*8}}}
     {nvt  {vss {rcsrc bsrc nsrc rcsnk bsnk nsnk frsnk}}}
     {pmos {vcc {tailc*8 pdc*8 pb2 pn2 pcn pcasd mdsrc mosrc mdsnk mosnk bdsrc bdsnk
-                cdrsrc cdrsnk bmsrc bmsnk fisrc*2}} {restgsrc {frsrc}}}
+                cdrsrc cdrsnk bmsrc bmsnk fisrc*2 dp hu rsu}} {restgsrc {frsrc}}}
     {block pmos vcc 40 {{mix tail1 144 tail2 144 pd1 96 pd2 96 usrc1 57 usrc2 57 usnk1 57 usnk2 57
                               irsrc1 1 irsrc2 1 irsnk1 1 irsnk2 1}}}
-    {mim  {- {cdn cdp cdsrc cdsnk}}}
+    {mim  {- {cdn cdp cdsrc cdsnk cr}}}
 }
 
 # Nets whose straps sit next to the rows, so their tracks stay short

@@ -3,67 +3,75 @@
 KoltermReg is an on-die VTT termination regulator for a memory interface on SKY130. It holds VTT
 at VDDQ/2 (0.81 to 0.99 V) while it sources or sinks up to 10 mA into a 1 nF MIM capacitor, from a
 3.0 to 3.6 V analog supply, over -20 to 110 C, untrimmed. One PMOS input pair compares the sensed
-VTT with half of VDDQ and folds into two outputs whose static currents differ by a 40:38 step, so
-at zero error both outputs rest on their off sides inside a dead band of a few millivolts. A PMOS
-follower drives the NMOS source device and a native NMOS follower drives the NMOS sink device.
-Each loop is compensated by a capacitor and a resistor that a deep-triode NMOS shunts; a 1:500
-replica of each pass device biases that triode, so the compensation zero follows the load
-(adaptive zero compensation, after "Design and implementation of a 3-A source and sink linear
-regulator for bus terminators", sections 3 and 4).
+VTT with half of VDDQ and folds into two outputs. At each output the matched pull-down group and the
+pull-up group stand 40:38 above the pair's own share, so at zero error both outputs rest on their
+off sides inside a dead band of a few millivolts. Every standing current at those nodes is a
+multiple of one of two long-channel units in strong inversion, and the NMOS to PMOS ratio is taken
+once, by large groups. A native level shift lifts each output above the floor of its pull-down
+group. A PMOS follower drives the NMOS source device and a native NMOS follower drives the NMOS
+sink device. A rest clamp per output, set by a replica chain of the pass device, follower and level
+shift, holds the idle pass device near 5 uA; the clamp's current beyond a threshold lifts the other
+output during the handover. Each loop is compensated by a capacitor and a resistor that a
+deep-triode NMOS shunts; a replica of each pass device biases that triode, so the compensation zero
+follows the load (adaptive zero compensation, after "Design and implementation of a 3-A source and
+sink linear regulator for bus terminators", sections 3 and 4). At power-up a hold block keeps both
+outputs and both pass gates low until the bias is ready and then lets VTT rise with a soft start.
 
 ## Block diagram
 
 ```
- vddq ──[kreg_div]── vref ─────────┐
-                                   │        kreg_core
- vttsns ─────────────────────┐     │  ┌───────────────────────────────────────────┐
-                             └─────┼──┤ kreg_ota: shared PMOS pair, folded         │
-                                   └──┤ cascodes, 40:38 static sources            │
- vcc ──[kreg_bias]── isrc, isnk ──────┤                                            │
-                                      │  outsrc ──[kreg_sfp]── gsrc ───────────────┼──┐
-                                      │  outsnk ──[kreg_sfn]── gsnk ───────────────┼─┐│
-                                      │  kreg_rest: rest clamps from pass replicas │ ││
-                                      │  kreg_sense: 1:500 replicas, triode bias   │ ││
-                                      └───┬──────────┬─────────────────────────────┘ ││
-                                     zsrc │          │ zsnk                          ││
-                           [kreg_comp] Cc, Rc per loop, shunted by the triodes       ││
-                                                                                     ││
- vddqp ─────────────────────────────── [kreg_pass] source NMOS (gate gsrc) ◄─────────┘│
-                                                   sink NMOS (gate gsnk)  ◄──────────┘
-                                            │
- vtt ───────────────────────────────────────┴──── [kreg_cout] 1 nF cap_mim_m3_1
+ vddq ──[kreg_div]── vref (20 pF filter) ──┐
+                                           │       kreg_core (drawn)
+ vttsns ──────────────────────────────┐    │  ┌──────────────────────────────────────────────┐
+                                      └────┼──┤ kreg_ota: PMOS pair, matched fold groups,     │
+                                           └──┤ cascodes, 40:38 pull-up groups               │
+ vcc ──[kreg_bias]── isrc (12 uA), isnk ──────┤ kreg_sfp: level shift, PMOS follower ─ gsrc ─┼──┐
+                                              │ kreg_sfn: level shift, native follower ─ gsnk┼─┐│
+                                              │ kreg_rest: replica chains, rest clamps, boost│ ││
+                                              │ kreg_sense: pass replicas, triode bias       │ ││
+                                              │ kreg_hold: start-up hold and soft start      │ ││
+                                              └───┬──────────┬────────────────────────────────┘ ││
+                                             zsrc │          │ zsnk                             ││
+                                   [kreg_comp] Cc, Rc per loop, shunted by the triodes          ││
+                                                                                                ││
+ vddqp ──────────────────────────────── [kreg_pass] source NMOS (gate gsrc) ◄───────────────────┘│
+                                                    sink NMOS (gate gsnk)  ◄────────────────────┘
+                                             │
+ vtt ────────────────────────────────────────┴──── [kreg_cout] 1 nF cap_mim_m3_1
 ```
 
 ## Results
 
-Schematic figures from `signoff run signoff/koltermreg.toml` (kind models, five corners, 30
-mismatch samples on the two sampled rows). Nothing is drawn or extracted yet, and there is no
-model yet.
+Figures from `signoff run signoff/koltermreg.toml` on the schematic (kind models, five corners,
+30 mismatch samples on the sampled rows) and from `signoff run signoff/kreg_core.toml` on the drawn
+and extracted core. The extracted column gives the same rows with the regulator simulating the
+extracted core (one full run outside CI); that configuration is not yet the signed-off one, because
+several rows miss there (signoff/pending). There is no model yet.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| Static error over +-10 mA, 30 samples | 15 mV | 12.1 mV | 13.4 mV (slow_cold) | met |
-| Peak step deviation, -10 to +10 mA and back | 45 mV | 37.7 mV | 45.3 mV (slow_cold) | pending |
-| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 58.7 deg | 48.4 deg (slown_fastp_cold, 1 mA) | met |
-| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 53.1 deg | 37.9 deg (slown_fastp_cold, 1 mA) | pending |
-| Loop phase margin at 10 uA, each way (project rows) | 45 deg | 70.4 deg | 67.1 deg (slow_cold, sink) | met |
-| Shoot-through at zero load, 30 samples | 20 uA | 6.2 uA nominal | 30.8 mA (fast_hot sample 15) | pending |
-| Shoot-through at zero load, nominal (project row) | 20 uA | 6.2 uA | typical only | met |
-| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 37.7 dB | 37.7 dB (typical) | met |
-| VCC quiescent current | 300 uA | 199 uA | typical only | met |
-| Start-up error from 20 us after VCC at 90% | 2 % | 0.000003 % | 0.11 % (slow_cold) | met |
-| Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 5.2 mV | 6.5 mV (slow_cold) | met |
-| Bias start-up time | 20 us | 1.0 us | 1.0 us (slow_cold) | met |
-| Bias start-up on a 1 ms VCC ramp (project row) | 20 us | 0 us | 0 us (every corner) | met |
-| Bias restart after VCC dips to 1.5 V for 10 us (project row) | 20 us | 0.28 us | 0.66 us (slown_fastp_cold) | met |
-| Model against transistors | 15 % | | | not built |
+| Row | Limit | Typical (schematic) | Worst corner (schematic) | Worst, extracted core | Status |
+|---|---|---|---|---|---|
+| Static error over +-10 mA, 30 samples | 15 mV | 4.8 mV nominal | 9.8 mV (fastn_slowp_hot) | not rerun | met |
+| Peak step deviation, -10 to +10 mA and back | 45 mV | 62.3 mV | 108.7 mV (fastn_slowp_hot) | 143 mV | pending |
+| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 62.7 deg | 51.1 deg (slown_fastp_cold, 0.1 mA) | 44.0 deg | met |
+| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 49.0 deg | 45.8 deg (slown_fastp_cold, 1 mA) | 36.9 deg | met |
+| Loop phase margin at 10 uA each way | 45 deg | 66.2 deg | 61.9 deg (fastn_slowp_hot, sink) | | met |
+| Shoot-through at zero load, 30 samples | 20 uA | 5.5 uA nominal | 14.5 uA (slow_cold sample 15) | 37.9 uA | met |
+| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 40.9 dB | 37.1 dB (fastn_slowp_hot) | 31.2 dB (typical) | met |
+| VCC quiescent current | 300 uA | 283 uA | typical only | 281 uA | met |
+| Start-up error from 20 us after VCC at 90% | 2 % | 0.02 % | 0.96 % (slow_cold) | 2.69 % | met |
+| Peak VDDQ current during start-up | 2 mA | 0.96 mA | 1.62 mA (slown_fastp_cold) | | met |
+| VTT above its final value during start-up | 45 mV | 0 mV | 7.7 mV (slow_cold) | | met |
+| Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.6 mV | 7.0 mV (fastn_slowp_hot) | 4.9 mV (typical) | met |
+| Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | | met |
+| Rest replica loops: overshoot after a step | 20 % | 0 % | 4.5 % (fast_hot) | 45.8 % | met |
+| Dead-band step, sigma over mean, 30 samples | 0.063 | 0.045 | 0.052 (slown_fastp_cold) | 0.056 (slown_fastp_cold) | met (extracted) |
+| kreg_core DRC, LVS | clean | | | clean, match | met |
+| Model against transistors | 15 % | | | | not built |
 
-The two bias rows on the 1 ms ramp and the dip, and the start-up row after the change of the bias
-start-up, were run with `signoff sim` at each corner, not yet in a whole `signoff run`. A figure of 0 us means that the current was within 2% of final before
-VCC reached 90%.
+The stretch rows (8 mV static error, 40 dB rejection) are printed and missed. The crossings of the
+ranges are in doc/crossings.rst. The core's layout, drawn by `make layout`:
 
-The pending rows and the parts not yet built are listed, with their reasons, in
-`signoff/pending`. The stretch rows (8 mV static error, 40 dB rejection) are printed and missed.
+![kreg_core layout](doc/kreg_core_layout.png)
 
 ## Setting up and running
 
@@ -80,23 +88,29 @@ python3 -m pip install numpy pytest && make main
 make test
 ```
 
-`make signoff` runs every row at every corner, as CI does, and
-`make loop` runs both loops at every locked load at typical. To run one bench at one corner while
-you work, use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
+`make main`, `make signoff` and `make loop` first draw and extract kreg_core (`make layout`,
+`make extract`, Magic from the kit's device generators, about 4 minutes), because every bench
+simulates the extracted core. `make signoff` runs every row at every corner, as CI does, and
+`make loop` runs both loops at every locked load at typical. `make crossings` runs each block's
+short benches at the crossings of the ranges (doc/crossings.rst), outside CI, and
+`make layout-plot` redraws doc/kreg_core_layout.png. To run one bench at one corner while you work,
+use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
-The whole CI run (`.ci/run` in a fresh clone: package install, tests and `signoff run`) took
-589 s on an 8-core machine.
+The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
+the core, and `signoff run` on both configurations) is recorded in the closing commit.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with its wire loads |
-| `benches/` | ngspice decks for dc, step, loop, idle, psrr, startup, func, bias, bias_ramp and bias_dip |
+| `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with the wire loads of the undrawn routes |
+| `benches/` | ngspice decks for dc, step, loop, idle, psrr, startup, func, bias, bias_ramp, bias_dip, rest and ratio |
+| `layout/` | the Magic script that draws kreg_core, the merge of its extracted units, the layout plot |
+| `crossings/` | configurations with the four crossing corners, run by `make crossings` |
 | `benches/measure.py` | waveform measurements beyond a plain `.meas`, run as the benches' post step |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements; `tests/faults/` holds planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the crossings and the layout plot |
 
 ## Ports of kreg_top
 
