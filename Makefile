@@ -9,7 +9,6 @@ MERGED := build/extracted/kreg_core.merged.spice
 
 .PHONY: main test signoff loop crossings layout extract layout-plot clean
 
-
 # load function and step at typical
 main:
 	$(SIM) func --corner typical --samples 0
@@ -55,7 +54,7 @@ extract: layout
 	$(SIGNOFF) extract signoff/kreg_core.toml kreg_core -D merged=
 	python3 layout/merge_units.py build/extracted/kreg_core.spice build/extracted/kreg_core.merged.spice
 
-# every regulator bench simulates the extracted core
+# the drawn core's benches (signoff/kreg_core.toml) simulate the merged extracted netlist
 $(MERGED): layout/kreg_core.tcl layout/merge_units.py $(wildcard cells/*.sp)
 	$(MAKE) extract
 
