@@ -10,7 +10,7 @@ MERGED := build/extracted/kreg_core.merged.spice
 .PHONY: main test signoff loop crossings layout extract layout-plot clean
 
 # load function and step at typical
-main:
+main: $(MERGED)
 	$(SIM) func --corner typical --samples 0
 	$(SIM) step --corner typical --samples 0
 
@@ -24,21 +24,19 @@ signoff: $(MERGED)
 	$(SIGNOFF) run signoff/kreg_core.toml
 
 # both loops at every locked load, typical
-loop:
+loop: $(MERGED)
 	$(SIM) loop --corner typical --samples 0
 
 # each block's short benches once at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_vddq_high ff_hot_vcc_low ss_rc_low ff_rc_high
+CROSSINGS := ss_cold_vddq_high,ff_hot_vcc_low,ss_rc_low,ff_rc_high
 CROSS_BENCHES := bias idle dc loop startup rest psrr step
-crossings:
+crossings: $(MERGED)
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  echo "crossing $$corner"; \
-	  $(SIGNOFF) sim crossings/kreg_core.toml ratio --corner $$corner --samples 0 | grep '^ratio'; \
-	  for bench in $(CROSS_BENCHES); do \
-	    $(SIGNOFF) sim crossings/koltermreg.toml $$bench --corner $$corner --samples 0 | grep "^$$bench"; \
-	  done; \
-	done 2>&1 | tee build/crossings/results.txt
+	{ $(SIGNOFF) sim crossings/kreg_core.toml ratio --corner $(CROSSINGS) --samples 0 && \
+	  $(SIGNOFF) sim crossings/koltermreg.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0; } \
+	  > build/crossings/log.txt 2>&1; status=$$?; \
+	  grep -v '^ *note:' build/crossings/log.txt > build/crossings/results.txt; \
+	  cat build/crossings/results.txt; exit $$status
 
 # kreg_core from its Magic script; a failed script leaves no GDS behind
 layout:
@@ -54,7 +52,7 @@ extract: layout
 	$(SIGNOFF) extract signoff/kreg_core.toml kreg_core -D merged=
 	python3 layout/merge_units.py build/extracted/kreg_core.spice build/extracted/kreg_core.merged.spice
 
-# the drawn core's benches (signoff/kreg_core.toml) simulate the merged extracted netlist
+# every bench of both configurations simulates the merged extracted netlist of the core
 $(MERGED): layout/kreg_core.tcl layout/merge_units.py $(wildcard cells/*.sp)
 	$(MAKE) extract
 

@@ -17,6 +17,9 @@ iload load 0 pwl(0 -10m 30u -10m 31u 10m 61u 10m 62u -10m)
 
 .control
 set num_threads=1
+* Find the operating point at -10 mA by a 40 us power-up transient alone, as the loop bench does:
+* on the extracted core gmin and source stepping fail at slown_fastp_cold.
+optran 0 0 0 50n 40u 0
 set wr_singlescale
 set wr_vecnames
 save v(vtt) i(vmon)

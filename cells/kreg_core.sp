@@ -12,5 +12,5 @@ xrest vcc vss vttsns vbp isrc vbn2 isnk outsrc outsnk kreg_rest
 xsfp vcc vss vbn2 isnk outsrc gsrc kreg_sfp
 xsfn vcc vss vbn2 outsnk gsnk kreg_sfn
 xsense vcc vss vtt snks gsrc gsnk zsrc zsnk kreg_sense
-xhold vcc vss vbp vbn2 vref outsrc outsnk gsrc gsnk kreg_hold
+xhold vcc vss vbp vbn2 isrc isnk vref outsrc outsnk gsrc gsnk kreg_hold
 .ends kreg_core

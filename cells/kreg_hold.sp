@@ -1,5 +1,5 @@
 * kreg_hold
-.subckt kreg_hold vcc vss vbp vbn2 vref outsrc outsnk gsrc gsnk
+.subckt kreg_hold vcc vss vbp vbn2 isrc isnk vref outsrc outsnk gsrc gsnk
 
 * Bias detector
 * rdy rises once the PMOS line vbp carries current, which the setter gives it only after vbn is up,
@@ -11,6 +11,16 @@ xdn2 dn2 vcc dn3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 xdn3 dn3 vcc dn4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdn4 dn4 vcc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Start kicks
+* Until rdy rises, the NMOS gate line isrc (over 100 pF of unit gates) gets a second 12 uA from
+* five copies of the isnk PMOS unit, and the PMOS line vbp (as much again) a second pull-down
+* beside the setter, itself gated by isrc, so rdy still cannot rise before the NMOS family is up.
+* Both stop once rdy rises, and take no current after.
+xkp kp isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xks isrc rdy kp vcc sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w 10 l 2 on isrc carries about the setter's 24 uA
+xkn kn isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkd vbp hold kn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Hold line
 * an inverter of long devices, high from the first volt of VCC until rdy rises; no current flows
 * in either state

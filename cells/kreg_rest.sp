@@ -38,8 +38,9 @@ xfrsrc vss restlssrc restgsrc restgsrc sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad
 xfisrc restgsrc isnk vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Replica loop compensation
-* 1.8 pF on the high-impedance replica drain: 0.45 pF let the loop overshoot 80% at typical
-xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 3.6 pF on the high-impedance replica drain: 0.45 pF let the loop overshoot 80% at typical, and
+* 1.8 pF 32 to 41% at fast_hot once the core's wiring was extracted
+xcdsrc restdsrc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=60
 
 * Source clamp
 * a copy of the buffer: sources current into outsrc only when it falls to restasrc

@@ -15,7 +15,8 @@ xpass vddqp gsrc gsnk vtt snks vss kreg_pass
 xcout vtt vss kreg_cout
 
 * wire loads
-* estimated at 0.1 fF/um of metal 2 over the expected runs between blocks
+* estimated at 0.1 fF/um of metal 2 over the expected runs between blocks, outside kreg_core;
+* the wiring inside the core comes from its extraction
 cwvref vref vss 20f
 cwgsrc gsrc vss 60f
 cwgsnk gsnk vss 60f

@@ -139,7 +139,7 @@ set groups {
     # capacitors: top plate, bottom plate, w, l, units (each unit w by l/units)
     cdn      mim   vcasn     vss       30     67.5  3
     cdp      mim   vcasp     vcc       30     67.5  3
-    cdsrc    mim   restdsrc  vss       30     30    1
+    cdsrc    mim   restdsrc  vss       30     60    2
     cdsnk    mim   restdsnk  vss       30     30    1
     cr       mim   rel       vss       30     67.5  3
 
@@ -157,6 +157,10 @@ set groups {
     rsd      nmos  rel       vbn2      vss       vss       1      6     1
     hsrc     nmos  outsrc    hold      vss       vss       4      1     1
     hsnk     nmos  outsnk    hold      vss       vss       4      1     1
+    kp       pmos  kp        isnk      vcc       vcc       40     2     5
+    ks       pmos  isrc      rdy       kp        vcc       4      1     1
+    kn       nmos  kn        isrc      vss       vss       10     2     1
+    kd       nmos  vbp       hold      kn        vss       4      1     1
     hgsrc    nmos  gsrc      rel       vss       vss       100    0.5   10
     hgsnk    nmos  gsnk      rel       vss       vss       10     0.5   1
     href     nmos  vref      rel       vss       vss       60     0.5   6
@@ -171,33 +175,37 @@ set groups {
 # each, in the order src snk snk src, so each fold node runs along two rows, not four; the long
 # levels below them, which set the ratio, are interdigitated. The signal path (fold tops, pair,
 # cascodes, level shifts, followers and clamps) sits in the middle rows, between the long NMOS
-# groups below and the long PMOS groups above, so its nodes stay short.
+# groups below and the long PMOS groups above, so its nodes stay short. The rest chains' replicas,
+# the short top devices of their buffer sinks and their level-shift and follower sinks stand in
+# the row under the native buffers, so the replica loops' nodes stay short too. In the row of the
+# output cascodes the output nets come first, and in every channel each output's neighbour tracks
+# are its own fold node and level shift, not the other output.
 set rows {
     {block nmos vss 36 {{mix fsrc2 132 fsnk2 132 fsrc3 132 fsnk3 132 set2 96 set3 96
                               nref2 48 nref3 48 bisrc2 3 bisrc3 3 bisnk2 3 bisnk3 3}}}
-    {block nmos vss 75 {{mix set1 96 nref1 48 bisrc1 3 bisnk1 3}}}
+    {block nmos vss 75 {{mix set1 96 nref1 48}}}
     {nmos {vss {nrefc*4 setc*8 nb2 ncp ncd1*4 ncd2*4 ncd3*4}}}
-    {nmos {vss {rpsrc*6 rpsnk*8 nisrc*2 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
-    {nmos {vss {dn1 dn2 dn3 dn4 hd rsf rsfd rsd hgsrc*10 hgsnk href*6}}}
+    {nmos {vss {dn1 dn2 dn3 dn4 hd rsf rsfd rsd kn kd hgsrc*10 hgsnk href*6}}}
     {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
     {pmos {tail {dummy insns*10 inref*10 inref*10 insns*10 dummy}}}
     {pmos {tail {dummy inref*10 insns*10 insns*10 inref*10 dummy}}}
-    {nmos {vss {cassrc*2 cassnk*2 nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk bisrc bisnk hsrc hsnk}}}
+    {nmos {vss {cassrc*2 cassnk*2 bisrc bisnk hsrc hsnk nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk}}}
     {nvt  {vss {nssrc*2 clsrc nssnk*2 clsnk sfn*8}}}
     {pmos {vcc {ucsrc*2 ucsnk*2 isfp*16}} {gsrc {sfp*8}}}
+    {nmos {vss {rpsrc*6 bisrc1*3 nisrc*2 rpsnk*8 bisnk1*3 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
     {nvt  {vss {rcsrc bsrc nsrc rcsnk bsnk nsnk frsnk}}}
     {pmos {vcc {tailc*8 pdc*8 pb2 pn2 pcn pcasd mdsrc mosrc mdsnk mosnk bdsrc bdsnk
-                cdrsrc cdrsnk bmsrc bmsnk fisrc*2 dp hu rsu}} {restgsrc {frsrc}}}
+                cdrsrc cdrsnk bmsrc bmsnk fisrc*2 dp hu rsu kp*5 ks}} {restgsrc {frsrc}}}
     {block pmos vcc 40 {{mix tail1 144 tail2 144 pd1 96 pd2 96 usrc1 57 usrc2 57 usnk1 57 usnk2 57
                               irsrc1 1 irsrc2 1 irsnk1 1 irsnk2 1}}}
     {mim  {- {cdn cdp cdsrc cdsnk cr}}}
 }
 
 # Nets whose straps sit next to the rows, so their tracks stay short
-set near {foldsrc foldsnk outsrc outsnk lssrc lssnk gsrc gsnk}
+set near {foldsrc outsrc lssrc gsrc foldsnk outsnk lssnk gsnk}
 
 set ports {vcc vss vref vttsns vtt snks isrc isnk outsrc outsnk gsrc gsnk zsrc zsnk}
 

@@ -42,31 +42,35 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
 
 ## Results
 
-Figures from `signoff run signoff/koltermreg.toml` on the schematic (kind models, five corners,
-30 mismatch samples on the sampled rows) and from `signoff run signoff/kreg_core.toml` on the drawn
-and extracted core. The extracted column gives the same rows with the regulator simulating the
-extracted core (one full run outside CI); that configuration is not yet the signed-off one, because
-several rows miss there (signoff/pending). There is no model yet.
+Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
+netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
+samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
+alone. The last column is one run of the same rows with the core's schematic in its place
+(`signoff run` of a copy of the configuration without the core's layout, outside CI), for
+comparison. There is no model yet.
 
-| Row | Limit | Typical (schematic) | Worst corner (schematic) | Worst, extracted core | Status |
+| Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst, schematic core | Status |
 |---|---|---|---|---|---|
-| Static error over +-10 mA, 30 samples | 15 mV | 4.8 mV nominal | 9.8 mV (fastn_slowp_hot) | not rerun | met |
-| Peak step deviation, -10 to +10 mA and back | 45 mV | 62.3 mV | 108.7 mV (fastn_slowp_hot) | 143 mV | pending |
-| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 62.7 deg | 51.1 deg (slown_fastp_cold, 0.1 mA) | 44.0 deg | met |
-| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 49.0 deg | 45.8 deg (slown_fastp_cold, 1 mA) | 36.9 deg | met |
-| Loop phase margin at 10 uA each way | 45 deg | 66.2 deg | 61.9 deg (fastn_slowp_hot, sink) | | met |
-| Shoot-through at zero load, 30 samples | 20 uA | 5.5 uA nominal | 14.5 uA (slow_cold sample 15) | 37.9 uA | met |
-| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 40.9 dB | 37.1 dB (fastn_slowp_hot) | 31.2 dB (typical) | met |
-| VCC quiescent current | 300 uA | 283 uA | typical only | 281 uA | met |
-| Start-up error from 20 us after VCC at 90% | 2 % | 0.02 % | 0.96 % (slow_cold) | 2.69 % | met |
-| Peak VDDQ current during start-up | 2 mA | 0.96 mA | 1.62 mA (slown_fastp_cold) | | met |
-| VTT above its final value during start-up | 45 mV | 0 mV | 7.7 mV (slow_cold) | | met |
-| Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.6 mV | 7.0 mV (fastn_slowp_hot) | 4.9 mV (typical) | met |
-| Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | | met |
-| Rest replica loops: overshoot after a step | 20 % | 0 % | 4.5 % (fast_hot) | 45.8 % | met |
-| Dead-band step, sigma over mean, 30 samples | 0.063 | 0.045 | 0.052 (slown_fastp_cold) | 0.056 (slown_fastp_cold) | met (extracted) |
-| kreg_core DRC, LVS | clean | | | clean, match | met |
+| Static error over +-10 mA, 30 samples | 15 mV | 4.8 to 6.1 mV (samples 1 to 3) | 11.6 mV (fastn_slowp_hot sample 7) | 9.8 mV | met |
+| Peak step deviation, -10 to +10 mA and back | 45 mV | 111.0 mV | 199.6 mV (fastn_slowp_hot) | 161.8 mV (slow_cold) | pending |
+| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 63.4 deg (0.1 mA) | 49.6 deg (slown_fastp_cold, 0.1 mA) | 55.0 deg | met |
+| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 48.7 deg (10 mA) | 47.4 deg (slown_fastp_cold, 10 mA) | 51.7 deg | met |
+| Loop phase margin at 10 uA each way | 45 deg | 53.0 deg (sink) | 50.5 deg (fastn_slowp_hot, sink) | 50.9 deg | met |
+| Shoot-through at zero load, 30 samples | 20 uA | 4.0 uA nominal | 10.4 uA (fast_hot sample 10) | 10.5 uA | met |
+| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.4 dB | 26.5 dB (fastn_slowp_hot) | 35.6 dB | met |
+| VCC quiescent current | 300 uA | 282 uA | typical only | 282 uA | met |
+| Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.67 % | met |
+| Peak VDDQ current during start-up | 2 mA | 0.57 mA | 1.54 mA (slown_fastp_cold) | 1.49 mA | met |
+| VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 0.6 mV | met |
+| Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.0 mV | met |
+| Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same (kreg_bias is not drawn) | met |
+| Rest replica loops: overshoot after a step | 20 % | 0.07 % | 0.63 % (slown_fastp_cold, sink) | 0.76 % | met |
+| Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.038 | 0.043 (slown_fastp_cold) | | met |
+| kreg_core DRC, LVS | clean | | clean, match | | met |
 | Model against transistors | 15 % | | | | not built |
+
+VCC rejection met its row with 37 dB on the schematic core and keeps 0.5 dB of margin on the
+extracted one; doc/design_notes.rst says why the bypass capacitors that restored it were taken out.
 
 The stretch rows (8 mV static error, 40 dB rejection) are printed and missed. The crossings of the
 ranges are in doc/crossings.rst. The core's layout, drawn by `make layout`:
@@ -88,9 +92,9 @@ python3 -m pip install numpy pytest && make main
 make test
 ```
 
-`make main`, `make signoff` and `make loop` first draw and extract kreg_core (`make layout`,
-`make extract`, Magic from the kit's device generators, about 4 minutes), because every bench
-simulates the extracted core. `make signoff` runs every row at every corner, as CI does, and
+`make main`, `make signoff`, `make loop` and `make crossings` first draw and extract kreg_core
+(`make layout`, `make extract`, Magic from the kit's device generators, about 2 minutes), because
+every bench simulates the extracted core. `make signoff` runs every row at every corner, as CI does, and
 `make loop` runs both loops at every locked load at typical. `make crossings` runs each block's
 short benches at the crossings of the ranges (doc/crossings.rst), outside CI, and
 `make layout-plot` redraws doc/kreg_core_layout.png. To run one bench at one corner while you work,
