@@ -50,10 +50,12 @@ configurations and add four corners. CI does not run them.
 Results
 -------
 
-Figures from one ``make crossings`` run on the schematic, without mismatch samples. Limits are the
-specification's and the project's rows. Every row but the load step holds at every crossing. The
-load step misses its limit at three of the four, as it does at the locked corners
-(signoff/pending), and no block stops working.
+Figures from one ``make crossings`` run, with the regulator simulating the extracted core and the
+other blocks from their schematics, without mismatch samples. Limits are the specification's and
+the project's rows. Every row but the load step holds at every crossing, and no block stops
+working. The load step misses its limit at all four, as it does at the locked corners
+(signoff/pending). VCC rejection holds with 0.7 dB of margin at ff_rc_high. The VCC current is a
+row at typical only, and it is listed here to show the spread.
 
 .. list-table::
    :header-rows: 1
@@ -67,10 +69,10 @@ load step misses its limit at three of the four, as it does at the locked corner
      - ff_rc_high
    * - Dead-band step (ratio.step_ua)
      -
-     - 0.736 uA
-     - 1.211 uA
-     - 0.733 uA
-     - 1.224 uA
+     - 0.748 uA
+     - 0.671 uA
+     - 0.745 uA
+     - 0.668 uA
    * - Bias start (bias.start_us)
      - 20 us
      - 1.03
@@ -79,63 +81,64 @@ load step misses its limit at three of the four, as it does at the locked corner
      - 1.02
    * - Shoot-through (idle.shoot_ua)
      - 20 uA
-     - 4.1
-     - 6.2
-     - 3.4
-     - 5.6
+     - 0.9
+     - 7.6
+     - 5.3
+     - 4.3
    * - VCC current (idle.iq_ua)
      -
-     - 194
-     - 394
+     - 216
+     - 393
      - 290
-     - 300
+     - 298
    * - Static error (dc.err_abs_mv)
      - 15 mV
-     - 4.0
-     - 9.2
      - 4.1
-     - 10.2
+     - 6.2
+     - 4.1
+     - 6.2
    * - Worst phase margin, both loops
      - 45 deg
      - 48.4 (-10 mA)
-     - 51.0 (-10 mA)
-     - 49.9 (-10 mA)
-     - 46.8 (-10 mA)
+     - 51.1 (-10 mA)
+     - 48.1 (-10 mA)
+     - 49.1 (-10 mA)
    * - Start-up error (startup.err_pct)
      - 2 %
-     - 0.81
-     - 0.0008
-     - 0.33
-     - 0.23
+     - 0.24
+     - 0.002
+     - 0.50
+     - 0.79
    * - Peak VDDQ current at start-up
      - 2 mA
-     - 1.31
-     - 0.61
-     - 0.92
-     - 0.53
+     - 1.07
+     - 0.63
+     - 0.78
+     - 0.49
    * - VTT above final at start-up
      - 45 mV
-     - 3.4
+     - 0.4
      - 0
-     - 8.1
+     - 0
      - 0
    * - Replica loop overshoot, source and sink
      - 20 %
-     - 0, 0.4
-     - 4.1, 0
-     - 0, 0.7
-     - 2.4, 0
+     - 0.05, 0.3
+     - 0.1, 0.2
+     - 0.07, 0.5
+     - 0.07, 0.1
    * - VCC rejection at 1 MHz
      - 26 dB
-     - 37.8
-     - 43.1
-     - 41.7
-     - 37.6
+     - 27.8
+     - 30.6
+     - 31.4
+     - 26.7
    * - Load step (step.peak_mv)
      - 45 mV
-     - 59.8 (missed)
-     - 63.4 (missed)
-     - 41.8
-     - 97.2 (missed)
+     - 160.5 (missed)
+     - 103.5 (missed)
+     - 61.4 (missed)
+     - 192.8 (missed)
 
-The VCC current is a row at typical only, and it is listed here to show the spread.
+The schematic-core run of these crossings, before the compensation was retuned for the extracted
+wiring, held every row but the step as well (step 41.8 to 97.2 mV, VCC rejection 37.6 dB worst).
