@@ -101,7 +101,7 @@ short benches at the crossings of the ranges (doc/crossings.rst), outside CI, an
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
-the core, and `signoff run` on both configurations) took 1137 s on an 8-core machine.
+the core, and `signoff run` on both configurations) took 1083 s on an 8-core machine.
 
 ## Files
 
