@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MERGED := build/extracted/kreg_core.merged.spice
 
-.PHONY: main test signoff loop crossings layout extract layout-plot clean
+.PHONY: main test signoff loop crossings layout extract layout-plot datasheet clean
 
 # load function and step at typical
 main: $(MERGED)
@@ -62,3 +62,7 @@ layout-plot: layout
 
 clean:
 	rm -rf build
+
+# the datasheet's curves from runs of the benches at typical and at the step's worst corner
+datasheet: $(MERGED)
+	python3 doc/plot_datasheet.py

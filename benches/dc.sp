@@ -26,6 +26,9 @@ iload vtt 0 pwl(0 0 37u 0 37.2u -10m
 set num_threads=1
 save v(vtt) v(vddq)
 tran 50n 205u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata dc.dat v(vtt) v(vddq)
 
 * read each plateau at its end
 let err = 0

@@ -25,6 +25,9 @@ optran 0 0 0 50n 40u 0
 save v(vtt) v(vcc)
 op
 ac dec 20 1k 100meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat v(vtt) v(vcc)
 let rejection = -20 * log10(abs(v(vtt) / v(vcc)))
 meas ac vcc_1mhz_db find rejection at=1meg
 .endc

@@ -1,0 +1,215 @@
+KoltermReg datasheet
+====================
+
+KoltermReg is an on-die VTT termination regulator on SKY130. It holds VTT at half of VDDQ while it
+sources or sinks up to 10 mA into a 1 nF MIM capacitor on the die, from a 3.0 to 3.6 V analog
+supply, untrimmed. A shared PMOS input pair drives a source loop and a sink loop through a dead band
+set by a 40:38 ratio of matched current groups, so the two NMOS pass devices never conduct together
+beyond a small rest current. Each pass device is driven by a follower and each loop carries a
+compensation zero that follows its load (adaptive zero compensation).
+
+What is not met
+---------------
+
+* **Load step.** The peak VTT deviation for a -10 to +10 mA step and back with 1 us edges is 111 mV
+  at typical and 200 mV at fastn_slowp_hot, against 45 mV. It comes from the return edge (+10 to
+  -10 mA): the sink output rises on its 14.25 uA pull-up into the 6.7 pF sink compensation
+  capacitor, and while it slews the 1 nF output moves by about 10 mV every 10 ns. The capacitor is
+  what holds the sink loop at 45 degrees at slown_fastp_cold; six attempts to trade it are recorded
+  in doc/design_notes.rst. A system that needs 45 mV must today add output capacitance or limit
+  the load's slew.
+* **Model.** The real-number model and its agreement with the transistors are not built, so every
+  figure below comes from transistor simulation.
+* **Stretch goals.** Static error under 8 mV (11.6 mV worst with mismatch) and VCC rejection of
+  40 dB at 1 MHz (26.5 dB worst) are missed. The VCC rejection row itself (26 dB) holds with only
+  0.5 dB of margin at fastn_slowp_hot.
+
+Ports and supplies
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Port
+     - Use
+   * - vcc
+     - analog supply, 3.0 to 3.6 V; about 280 uA at zero load (typical)
+   * - vddq
+     - VDDQ sense for the reference divider (about 9 uA through the divider at 1.8 V)
+   * - vddqp
+     - drain of the source pass device, tied to VDDQ on the die; carries the sourced load current
+   * - vtt
+     - VTT: the pass devices and the 1 nF output capacitor
+   * - vttsns
+     - feedback sense, tied to vtt at the load
+   * - vss
+     - ground
+
+Operating range
+---------------
+
+VCC 3.0 to 3.6 V, VDDQ 1.62 to 1.98 V, junction temperature -20 to 110 C, load current from
+-10 mA (sunk) to +10 mA (sourced), the 1 nF output capacitor of kreg_cout on VTT. VCC may ramp
+with VDDQ present: a hold block keeps both pass devices off until the bias is ready, then releases
+VTT along a soft start. Nothing is trimmed.
+
+Figures
+-------
+
+Every figure comes from ``signoff run signoff/koltermreg.toml`` as ``.ci/run`` runs it in a fresh
+clone (run of the commit that added the crossings on the extracted core). That run simulates the
+drawn core's extracted netlist (kreg_core, drawn by ``make layout`` and extracted by
+``make extract``) with the other blocks from their schematics, at five corners: typical (tt, 3.3 V,
+1.8 V, 27 C), slow_cold (ss, 3.0 V, 1.98 V, -20 C), fast_hot (ff, 3.6 V, 1.62 V, 110 C),
+fastn_slowp_hot and slown_fastp_cold (the mixed process corners). Rows marked "30 samples" take 30
+fixed-seed mismatch samples at every corner; their typical figure is the worst of the 30 typical
+samples. The dead-band row comes from ``signoff run signoff/kreg_core.toml`` on the core alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 12 22 9 10
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Margin
+     - Status
+   * - Static error over +-10 mA DC, 30 samples
+     - 15 mV
+     - 9.0 mV
+     - 11.6 mV (fastn_slowp_hot)
+     - 3.4 mV
+     - met
+   * - Peak step deviation, -10 to +10 mA and back
+     - 45 mV
+     - 111.0 mV
+     - 199.6 mV (fastn_slowp_hot)
+     - -154.6 mV
+     - not met
+   * - Source loop phase margin, 0.1, 1, 10 mA
+     - 45 deg
+     - 63.4 deg
+     - 49.6 deg (slown_fastp_cold, 0.1 mA)
+     - 4.6 deg
+     - met
+   * - Sink loop phase margin, 0.1, 1, 10 mA
+     - 45 deg
+     - 48.7 deg
+     - 47.4 deg (slown_fastp_cold, 10 mA)
+     - 2.4 deg
+     - met
+   * - Phase margin at 10 uA each way
+     - 45 deg
+     - 53.0 deg
+     - 50.5 deg (fastn_slowp_hot, sink)
+     - 5.5 deg
+     - met
+   * - Shoot-through at zero load, 30 samples
+     - 20 uA
+     - 4.7 uA
+     - 10.4 uA (fast_hot)
+     - 9.6 uA
+     - met
+   * - VCC rejection at 1 MHz, 5 mA sourced
+     - 26 dB
+     - 29.4 dB
+     - 26.5 dB (fastn_slowp_hot)
+     - 0.5 dB
+     - met
+   * - VCC quiescent current, zero load
+     - 300 uA
+     - 282.3 uA
+     - typical only
+     - 17.7 uA
+     - met
+   * - Start-up error, 20 us after VCC at 90%
+     - 2 %
+     - 0.62 %
+     - 0.62 % (typical)
+     - 1.38 %
+     - met
+   * - Peak VDDQ current during start-up
+     - 2 mA
+     - 0.57 mA
+     - 1.54 mA (slown_fastp_cold)
+     - 0.46 mA
+     - met
+   * - VTT above its final value during start-up
+     - 45 mV
+     - 0 mV
+     - 1.2 mV (slown_fastp_cold)
+     - 43.8 mV
+     - met
+   * - Function: settled error at 0, +10, -10, 0 mA
+     - 15 mV
+     - 4.7 mV
+     - 7.1 mV (fastn_slowp_hot)
+     - 7.9 mV
+     - met
+   * - Bias start-up, 10 us VCC ramp
+     - 20 us
+     - 1.0 us
+     - 1.03 us (slow_cold)
+     - 19 us
+     - met
+   * - Bias start-up on a 1 ms ramp / after a dip to 1.5 V
+     - 20 us
+     - 0 / 0.31 us
+     - 0 / 0.77 us (slown_fastp_cold)
+     - 19 us
+     - met
+   * - Rest replica loops, overshoot after a step
+     - 20 %
+     - 0.29 %
+     - 0.63 % (slown_fastp_cold, sink)
+     - 19 %
+     - met
+   * - Dead-band step, sigma over mean, 30 samples, core alone
+     - 0.063
+     - 0.038
+     - 0.043 (slown_fastp_cold)
+     - 0.020
+     - met
+   * - Model against transistors, peak step
+     - 15 %
+     -
+     -
+     -
+     - not built
+
+Curves
+------
+
+``make datasheet`` runs ``doc/plot_datasheet.py``, which simulates the step, loop, dc, psrr and
+startup benches at typical and at fastn_slowp_hot with the extracted core, without mismatch, and
+draws these plots from those runs.
+
+Load step at typical and at fastn_slowp_hot, the step's worst corner. The source edge is held by
+the source follower; the return edge shows the sink output's slew.
+
+.. image:: datasheet/step.png
+
+Loop gain of both loops at typical, opened at the sense input, at 0.1, 1 and 10 mA each way.
+
+.. image:: datasheet/loop.png
+
+DC regulation at typical over the load range. The step near zero load is the dead band: VTT sits a
+few mV below VDDQ/2 while sourcing and above it while sinking.
+
+.. image:: datasheet/dc.png
+
+VCC rejection over frequency at 5 mA sourced, typical.
+
+.. image:: datasheet/psrr.png
+
+Start-up with VDDQ present and a 10 us VCC ramp, typical. The hold block releases VTT once the
+bias lines are up, about 1.5 us after the ramp ends.
+
+.. image:: datasheet/startup.png
+
+Layout of kreg_core (``make layout-plot``), about 0.89 by 1.13 mm. The long-channel unit groups of
+the amplifier fill the upper and lower blocks; the signal path sits in the rows between them.
+
+.. image:: kreg_core_layout.png

@@ -72,7 +72,8 @@ comparison. There is no model yet.
 VCC rejection met its row with 37 dB on the schematic core and keeps 0.5 dB of margin on the
 extracted one; doc/design_notes.rst says why the bypass capacitors that restored it were taken out.
 
-The stretch rows (8 mV static error, 40 dB rejection) are printed and missed. The crossings of the
+The datasheet for the integrator, with the main curves, is doc/datasheet.rst. The stretch rows
+(8 mV static error, 40 dB rejection) are printed and missed. The crossings of the
 ranges are in doc/crossings.rst. The core's layout, drawn by `make layout`:
 
 ![kreg_core layout](doc/kreg_core_layout.png)
@@ -96,8 +97,10 @@ make test
 (`make layout`, `make extract`, Magic from the kit's device generators, about 2 minutes), because
 every bench simulates the extracted core. `make signoff` runs every row at every corner, as CI does, and
 `make loop` runs both loops at every locked load at typical. `make crossings` runs each block's
-short benches at the crossings of the ranges (doc/crossings.rst), outside CI, and
-`make layout-plot` redraws doc/kreg_core_layout.png. To run one bench at one corner while you work,
+short benches at the crossings of the ranges (doc/crossings.rst), outside CI.
+`make layout-plot` redraws doc/kreg_core_layout.png, and `make datasheet` runs the benches
+behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matplotlib:
+`python3 -m pip install matplotlib`). To run one bench at one corner while you work,
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
@@ -114,7 +117,7 @@ the core, and `signoff run` on both configurations) took 1083 s on an 8-core mac
 | `benches/measure.py` | waveform measurements beyond a plain `.meas`, run as the benches' post step |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements; `tests/faults/` holds planted faults |
-| `doc/` | the design review table, the design notes, the crossings and the layout plot |
+| `doc/` | the datasheet and its plot script, the design review table, the design notes, the crossings and the layout plot |
 
 ## Ports of kreg_top
 
