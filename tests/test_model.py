@@ -1,0 +1,145 @@
+"""Tests of the real-number model (model/kreg_model.sv) in Icarus Verilog.
+
+Each test compiles the model with a testbench from tests/cases/ and a parameter file made from
+tests/cases/model_base.params, and checks a figure with a known answer.
+"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+MODEL = os.path.join(ROOT, "model", "kreg_model.sv")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+UT = 0.02585
+
+
+def base_params():
+    values = {}
+    with open(os.path.join(CASES, "model_base.params"), encoding="ascii") as handle:
+        for line in handle:
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            name, value = (part.strip() for part in line.split("="))
+            values[name] = float(value)
+    return values
+
+
+def write_params(path, values):
+    with open(path, "w", encoding="ascii") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} = {value!r}\n")
+
+
+def run(tmp_path, bench, params_path, **parameters):
+    """Compile and run one testbench; return its printed figures, or raise with its output."""
+    binary = tmp_path / "sim.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)]
+    command += [f"-Ptb.{name}={value!r}" for name, value in parameters.items()]
+    command += [os.path.join(CASES, bench), MODEL]
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+kreg_params={params_path}"],
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise RuntimeError(result.stdout + result.stderr)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_output_capacitor_step(tmp_path):
+    """1 mA out of 1 nF falls by 1 V/us; through 0.4 Ohm into a 1 F capacitor it steps by 0.4 mV."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0, esr=0.0)
+    write_params(tmp_path / "ramp.params", values)
+    figures = run(tmp_path, "model_rc.sv", tmp_path / "ramp.params")
+    assert figures["ramp_mv_per_us"] == pytest.approx(1000.0, rel=0.01)
+    values.update(cout=1.0, esr=0.4)
+    write_params(tmp_path / "step.params", values)
+    figures = run(tmp_path, "model_rc.sv", tmp_path / "step.params")
+    assert figures["esr_step_mv"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_dead_band_crossed_by_a_ramp(tmp_path):
+    """Band of +-istep/gm = +-2.5 mV around vddq/2 + vos, vos = +1 mV."""
+    values = base_params()
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_band.sv", tmp_path / "p.params")
+    half = values["istep"] / values["gm"] * 1e3
+    offset = values["vos"] * 1e3
+    assert figures["snk_edge_mv"] == pytest.approx(offset + half, abs=0.01)
+    assert figures["src_edge_mv"] == pytest.approx(offset - half, abs=0.01)
+
+
+def source_loop_gain(values, current, freq):
+    """The model's source loop, linearised at the source device's current, at freq (Hz)."""
+    s = 2j * math.pi * freq
+    n = values["n_src"]
+    # ekv: I = is ln(1 + e^u)^2 with u = vov / (2 n ut); solve u for the current, then dI/dvov
+    root = math.sqrt(current / values["is_src"])
+    u = math.log(math.exp(root) - 1.0)
+    gp = values["is_src"] * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
+    triode = values["kt_src"] / math.sqrt(current + values["ion"])
+    r = values["rc_src"] * triode / (values["rc_src"] + triode)
+    series = r + 1.0 / (s * values["cc_src"])
+    node = series / (1.0 + s * values["cp"] * series)
+    out = 1.0 / (s * values["cout"]) + values["esr"]
+    follower = 1.0 / (1.0 + s * values["tau_f"])
+    return values["gm"] * node * follower * gp * out / (1.0 + gp * out)
+
+
+def unity_crossing(values, current):
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(source_loop_gain(values, current, middle)) > 1.0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def test_source_loop_phase_margin(tmp_path):
+    """At the crossover of the linearised loop, the simulated loop gain is 1 with its phase margin."""
+    values = base_params()
+    write_params(tmp_path / "p.params", values)
+    current = 1.0e-3 + 5.0e-6
+    freq = unity_crossing(values, current)
+    margin = 180.0 + math.degrees(cmath.phase(source_loop_gain(values, current, freq)))
+    assert 30.0 < margin < 80.0, "the test's loop should have a two-pole margin"
+    figures = run(tmp_path, "model_loop.sv", tmp_path / "p.params", FREQ=freq)
+    vtt = complex(figures["vtt_re"], figures["vtt_im"])
+    sense = complex(figures["sns_re"], figures["sns_im"])
+    gain = -vtt / sense
+    # linearised at the simulated current
+    expected = source_loop_gain(values, figures["ipass_ma"] * 1e-3, freq)
+    assert abs(gain) == pytest.approx(abs(expected), rel=0.05)
+    assert abs(gain) == pytest.approx(1.0, rel=0.1)
+    assert 180.0 + math.degrees(cmath.phase(gain)) == pytest.approx(margin, abs=3.0)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="cannot open parameter file"):
+        run(tmp_path, "model_rc.sv", tmp_path / "none.params")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("gm = ", "gmx = "), "no parameter named gmx"),
+    (lambda text: re.sub(r"^cout = .*$", "cout = 1 nF", text, flags=re.M), "unreadable line"),
+    (lambda text: re.sub(r"^esr = .*$", "esr = x", text, flags=re.M), "unreadable line"),
+    (lambda text: re.sub(r"^esr = .*$", "", text, flags=re.M), "no value for esr"),
+    (lambda text: text + "gm = 1e-4\n", "gm given twice"),
+    (lambda text: text.replace("cc_src = ", "cc_src = -"), "cc_src is negative"),
+])
+def test_garbled_parameter_file_fails(tmp_path, change, message):
+    write_params(tmp_path / "good.params", base_params())
+    text = (tmp_path / "good.params").read_text(encoding="ascii")
+    garbled = change(text)
+    assert garbled != text
+    (tmp_path / "bad.params").write_text(garbled, encoding="ascii")
+    with pytest.raises(RuntimeError, match=message):
+        run(tmp_path, "model_rc.sv", tmp_path / "bad.params")

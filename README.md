@@ -80,7 +80,8 @@ ranges are in doc/crossings.rst. The core's layout, drawn by `make layout`:
 
 ## Setting up and running
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, GNU make, Python 3 and the `signoff` command.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (for the model's tests), GNU make,
+Python 3 and the `signoff` command.
 `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each
 figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -113,10 +114,11 @@ the core, and `signoff run` on both configurations) took 1083 s on an 8-core mac
 | `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with the wire loads of the undrawn routes |
 | `benches/` | ngspice decks for dc, step, loop, idle, psrr, startup, func, bias, bias_ramp, bias_dip, rest and ratio |
 | `layout/` | the Magic script that draws kreg_core, the merge of its extracted units, the layout plot |
+| `model/` | the real-number SystemVerilog model of the regulator (Icarus Verilog, `iverilog -g2012`); its parameter fit and the model bench are not built yet |
 | `crossings/` | configurations with the four crossing corners, run by `make crossings` |
 | `benches/measure.py` | waveform measurements beyond a plain `.meas`, run as the benches' post step |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements; `tests/faults/` holds planted faults |
+| `tests/` | tests of the measurements and of the model (its testbenches and parameters in `tests/cases/`); `tests/faults/` holds planted faults |
 | `doc/` | the datasheet and its plot script, the design review table, the design notes, the crossings and the layout plot |
 
 ## Ports of kreg_top
