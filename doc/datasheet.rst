@@ -200,7 +200,8 @@ few mV below VDDQ/2 while sourcing and above it while sinking.
 
 .. image:: datasheet/dc.png
 
-VCC rejection over frequency at 5 mA sourced, typical.
+VCC rejection over frequency at 5 mA sourced, typical. The specification sets it at 1 MHz (26 dB);
+between 1.4 and 32 MHz, around the loops' crossover, it is under 26 dB, with 19 dB at 4.5 MHz (typical).
 
 .. image:: datasheet/psrr.png
 
