@@ -32,9 +32,9 @@ CROSSINGS := ss_cold_vddq_high,ff_hot_vcc_low,ss_rc_low,ff_rc_high
 CROSS_BENCHES := bias idle dc loop startup rest psrr step
 crossings: $(MERGED)
 	mkdir -p build/crossings
-	{ $(SIGNOFF) sim crossings/kreg_core.toml ratio --corner $(CROSSINGS) --samples 0 && \
-	  $(SIGNOFF) sim crossings/koltermreg.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0; } \
-	  > build/crossings/log.txt 2>&1; status=$$?; \
+	( $(SIGNOFF) sim crossings/kreg_core.toml ratio --corner $(CROSSINGS) --samples 0; first=$$?; \
+	  $(SIGNOFF) sim crossings/koltermreg.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 || exit $$?; \
+	  exit $$first ) > build/crossings/log.txt 2>&1; status=$$?; \
 	  grep -v '^ *note:' build/crossings/log.txt > build/crossings/results.txt; \
 	  cat build/crossings/results.txt; exit $$status
 

@@ -8,7 +8,7 @@ xccsrc outsrc zsrc sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cbpsrc zsrc vss 56f
 
 * source loop resistor
-* 167 kOhm with 3.2 pF holds the zero where 195 kOhm with 2.6 pF had it, and moves the pole that
+* 167 kOhm with 3.2 pF keeps the zero within 5% of where 195 kOhm with 2.6 pF had it, and moves the pole that
 * this resistance makes with the wiring of outsrc up; 195 kOhm left 45.9 degrees at 100 uA sourced at
 * slown_fastp_cold on the extracted core
 xrcsrc1 zsrc nrcsrc1 vss sky130_fd_pr__res_high_po w=1.41 l=120

@@ -3,8 +3,8 @@
 // The ports are kreg_top's, as real voltages, plus the load current drawn from vtt (positive when
 // the regulator sources). The state is integrated by forward Euler at a fixed step DT; every
 // parameter comes from a parameter file of "name = value" lines in SI units, named by PARAMS or
-// by the plusarg +kreg_params=FILE. A missing file, an unknown name, an unreadable line or a
-// missing parameter stops the simulation.
+// by the plusarg +kreg_params=FILE. A missing file, an unknown or repeated name, an unreadable
+// line, a missing parameter or a negative one (other than vos) stops the simulation.
 //
 // Equations, for each loop x in {src, snk}, with e = vddq/2 + vos - vttsns:
 //   amplifier    i_x   = clamp(s_x gm e - istep, -idn, iup),   s_src = +1, s_snk = -1
