@@ -3,20 +3,29 @@
 // The ports are kreg_top's, as real voltages, plus the load current drawn from vtt (positive when
 // the regulator sources). The state is integrated by forward Euler at a fixed step DT; every
 // parameter comes from a parameter file of "name = value" lines in SI units, named by PARAMS or
-// by the plusarg +kreg_params=FILE. A missing file, an unknown or repeated name, an unreadable
-// line, a missing parameter or a negative one (other than vos) stops the simulation.
+// by the plusarg +kreg_params=FILE. model/fit.py writes that file from runs of the blocks.
+// A missing file, an unknown or repeated name, an unreadable line, a missing parameter or a
+// negative one (other than vos, fs and vsh of either side) stops the simulation.
 //
-// Equations, for each loop x in {src, snk}, with e = vddq/2 + vos - vttsns:
-//   amplifier    i_x   = clamp(s_x gm e - istep, -idn, iup),   s_src = +1, s_snk = -1
-//                (the 40:38 step istep pulls each output to its rest clamp inside the dead band
+// Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns and
+// f(u) = ln(1 + e^u)^2, the law of every device in the model:
+//   amplifier    i_x   = clamp(ia tanh(s_x gm e / ia) - istep, -idn, iup),   s_src = +1, s_snk = -1
+//                (the 40:38 step istep pulls each output onto its rest clamp inside the dead band
 //                |e| < istep/gm)
-//   output node  cp dvo_x/dt = i_x - (vo_x - vc_x)/r_x,   vo_x >= vrest_x (rest clamp)
+//   rest clamp   icl_x = cl_is_x f((cl_v_x - vo_x) / (2 cl_n_x ut)), which supplies istep at rest
+//   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - (vo_x - vc_x)/r_x
 //                cc_x dvc_x/dt = (vo_x - vc_x)/r_x
-//                r_x = rc_x || kt_x / sqrt(ipass_x + ion)   (the triode follows the pass current)
-//   follower     tau_f dvg_x/dt = (vo_x - vsh_x) - vg_x
+//                r_x = rc_x || kt_x / sqrt(ipf_x + ion_x)   (the triode follows the pass current)
+//                dipf_x/dt = (ipass_x - ipf_x) sqrt(ipf_x + ion_x) / ks_x   (its square-law diode)
+//   slew boost   ib_x = kb max(0, icl_y - ibth)
+//   follower     tau_x dvg_x/dt = fa_x vo_x - vsh_x - fs_x (vo_x - vs_x) - vg_x
+//                ts_x dvs_x/dt = vo_x - vs_x
+//                (a line of gain fa_x at DC, whose gain is fa_x - fs_x for times under ts_x)
 //   pass devices ipass_src = is_src f((vg_src - vtt - vth_src) / (2 n_src ut))
-//                ipass_snk = is_snk f((vg_snk - vth_snk) / (2 n_snk ut)),   f(u) = ln(1 + e^u)^2
+//                ipass_snk = is_snk f((vg_snk - vth_snk) / (2 n_snk ut))
 //   output       cout dvp/dt = ipass_src - ipass_snk - iload,   vtt = vp + esr (ipass_src - ipass_snk - iload)
+// Every state moves by forward Euler; with DT = 0.1 ns the stiffest, an output node on its clamp
+// (cp near 0.1 pF, under 0.3 mS at 30 uA), moves by a third of its time constant a step.
 
 `timescale 1ns / 1ps
 
@@ -32,28 +41,32 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 26;
+    localparam int NPAR = 44;
     localparam real UT = 0.02585;
 
     // parameters, read by name from the file
-    real gm, istep, iup, idn, vos, cp;
-    real vrest_src, vsh_src, cc_src, rc_src, kt_src;
-    real vrest_snk, vsh_snk, cc_snk, rc_snk, kt_snk;
-    real tau_f, ion;
+    real gm, ia, istep, iup, idn, vos;
+    real kb, ibth;
+    real cl_is_src, cl_v_src, cl_n_src, cp_src, cc_src, rc_src, kt_src, ion_src, ks_src;
+    real fa_src, vsh_src, fs_src, ts_src, tau_src;
+    real cl_is_snk, cl_v_snk, cl_n_snk, cp_snk, cc_snk, rc_snk, kt_snk, ion_snk, ks_snk;
+    real fa_snk, vsh_snk, fs_snk, ts_snk, tau_snk;
     real is_src, vth_src, n_src, is_snk, vth_snk, n_snk;
     real cout, esr;
     string names [0:NPAR-1] = '{
-        "gm", "istep", "iup", "idn", "vos", "cp",
-        "vrest_src", "vsh_src", "cc_src", "rc_src", "kt_src",
-        "vrest_snk", "vsh_snk", "cc_snk", "rc_snk", "kt_snk",
-        "tau_f", "ion",
+        "gm", "ia", "istep", "iup", "idn", "vos",
+        "kb", "ibth",
+        "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ion_src", "ks_src",
+        "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
+        "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ion_snk", "ks_snk",
+        "fa_snk", "vsh_snk", "fs_snk", "ts_snk", "tau_snk",
         "is_src", "vth_src", "n_src", "is_snk", "vth_snk", "n_snk",
         "cout", "esr"
     };
 
     // state
-    real vo_src, vc_src, vg_src, vo_snk, vc_snk, vg_snk, vp;
-    real ipass_src, ipass_snk, i_src, i_snk, e;
+    real vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, vp;
+    real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, e;
     bit ready = 0;
 
     function automatic int index(input string name);
@@ -73,9 +86,15 @@ module kreg_model #(
         return is * $ln(1.0 + $exp(u)) ** 2;
     endfunction
 
-    function automatic real parallel(input real a, input real b);
-        return a * b / (a + b);
+    // the output level at which a clamp of law is f((v - vo) / (2 n ut)) supplies the step
+    function automatic real rest_level(input real is, input real v, input real n);
+        return v - 2.0 * n * UT * $ln($exp($sqrt(istep / is)) - 1.0);
     endfunction
+
+    function automatic real max0(input real x);
+        return x > 0.0 ? x : 0.0;
+    endfunction
+
 
     // read the parameter file
     task automatic load();
@@ -96,26 +115,45 @@ module kreg_model #(
             if (code != 2) $fatal(1, "kreg_model: %s: unreadable line: %s", file, line);
             k = index(name);
             if (seen[k]) $fatal(1, "kreg_model: %s: %s given twice", file, name);
-            if (name != "vos" && value < 0.0) $fatal(1, "kreg_model: %s: %s is negative", file, name);
+            if (name != "vos" && name != "vsh_src" && name != "vsh_snk" && name != "fs_src"
+                && name != "fs_snk" && value < 0.0) $fatal(1, "kreg_model: %s: %s is negative", file, name);
             seen[k] = 1;
             if (name == "gm") gm = value;
+            else if (name == "ia") ia = value;
             else if (name == "istep") istep = value;
             else if (name == "iup") iup = value;
             else if (name == "idn") idn = value;
             else if (name == "vos") vos = value;
-            else if (name == "cp") cp = value;
-            else if (name == "vrest_src") vrest_src = value;
-            else if (name == "vsh_src") vsh_src = value;
+            else if (name == "kb") kb = value;
+            else if (name == "ibth") ibth = value;
+            else if (name == "cl_is_src") cl_is_src = value;
+            else if (name == "cl_v_src") cl_v_src = value;
+            else if (name == "cl_n_src") cl_n_src = value;
+            else if (name == "cp_src") cp_src = value;
             else if (name == "cc_src") cc_src = value;
             else if (name == "rc_src") rc_src = value;
             else if (name == "kt_src") kt_src = value;
-            else if (name == "vrest_snk") vrest_snk = value;
-            else if (name == "vsh_snk") vsh_snk = value;
+            else if (name == "ion_src") ion_src = value;
+            else if (name == "ks_src") ks_src = value;
+            else if (name == "fa_src") fa_src = value;
+            else if (name == "vsh_src") vsh_src = value;
+            else if (name == "fs_src") fs_src = value;
+            else if (name == "ts_src") ts_src = value;
+            else if (name == "tau_src") tau_src = value;
+            else if (name == "cl_is_snk") cl_is_snk = value;
+            else if (name == "cl_v_snk") cl_v_snk = value;
+            else if (name == "cl_n_snk") cl_n_snk = value;
+            else if (name == "cp_snk") cp_snk = value;
             else if (name == "cc_snk") cc_snk = value;
             else if (name == "rc_snk") rc_snk = value;
             else if (name == "kt_snk") kt_snk = value;
-            else if (name == "tau_f") tau_f = value;
-            else if (name == "ion") ion = value;
+            else if (name == "ion_snk") ion_snk = value;
+            else if (name == "ks_snk") ks_snk = value;
+            else if (name == "fa_snk") fa_snk = value;
+            else if (name == "vsh_snk") vsh_snk = value;
+            else if (name == "fs_snk") fs_snk = value;
+            else if (name == "ts_snk") ts_snk = value;
+            else if (name == "tau_snk") tau_snk = value;
             else if (name == "is_src") is_src = value;
             else if (name == "vth_src") vth_src = value;
             else if (name == "n_src") n_src = value;
@@ -132,16 +170,22 @@ module kreg_model #(
 
     initial begin
         load();
-        // start at rest with the pass gates at their rest levels and vtt at vddq/2
-        vo_src = vrest_src; vc_src = vo_src; vg_src = vo_src - vsh_src;
-        vo_snk = vrest_snk; vc_snk = vo_snk; vg_snk = vo_snk - vsh_snk;
+        // start at rest: each output where its clamp supplies the step, the pass gates at their
+        // rest levels and vtt at vddq/2
+        vo_src = rest_level(cl_is_src, cl_v_src, cl_n_src);
+        vo_snk = rest_level(cl_is_snk, cl_v_snk, cl_n_snk);
+        vc_src = vo_src; vs_src = vo_src; vg_src = fa_src * vo_src - vsh_src;
+        vc_snk = vo_snk; vs_snk = vo_snk; vg_snk = fa_snk * vo_snk - vsh_snk;
+        ipf_src = ekv(is_src, vg_src - vddq / 2.0 - vth_src, n_src);
+        ipf_snk = ekv(is_snk, vg_snk - vth_snk, n_snk);
+        icl_src = istep; icl_snk = istep;
         vp = vddq / 2.0;
         vtt = vp;
         ready = 1;
     end
 
     always #(DT * 1e9) if (ready) begin
-        real r_src, r_snk, ir_src, ir_snk, inet;
+        real r_src, r_snk, ir_src, ir_snk, in_src, in_snk, inet;
 
         // pass devices and the error
         ipass_src = ekv(is_src, vg_src - vtt - vth_src, n_src);
@@ -149,24 +193,34 @@ module kreg_model #(
         e = vddq / 2.0 + vos - vttsns;
 
         // amplifier outputs with the dead band
-        i_src = clamp(gm * e - istep, -idn, iup);
-        i_snk = clamp(-gm * e - istep, -idn, iup);
+        i_src = clamp(ia * $tanh(gm * e / ia) - istep, -idn, iup);
+        i_snk = clamp(ia * $tanh(-gm * e / ia) - istep, -idn, iup);
 
-        // compensation: Cc in series with Rc shunted by the triode
-        r_src = parallel(rc_src, kt_src / $sqrt(ipass_src + ion));
-        r_snk = parallel(rc_snk, kt_snk / $sqrt(ipass_snk + ion));
+        // compensation: Cc in series with Rc shunted by the triode, whose gate follows the pass
+        // current through a square-law diode
+        r_src = 1.0 / (1.0 / rc_src + $sqrt(ipf_src + ion_src) / kt_src);
+        r_snk = 1.0 / (1.0 / rc_snk + $sqrt(ipf_snk + ion_snk) / kt_snk);
+        ipf_src = ipf_src + DT * (ipass_src - ipf_src) * $sqrt(ipf_src + ion_src) / ks_src;
+        ipf_snk = ipf_snk + DT * (ipass_snk - ipf_snk) * $sqrt(ipf_snk + ion_snk) / ks_snk;
         ir_src = (vo_src - vc_src) / r_src;
         ir_snk = (vo_snk - vc_snk) / r_snk;
         vc_src = vc_src + DT * ir_src / cc_src;
         vc_snk = vc_snk + DT * ir_snk / cc_snk;
-        vo_src = vo_src + DT * (i_src - ir_src) / cp;
-        vo_snk = vo_snk + DT * (i_snk - ir_snk) / cp;
-        if (vo_src < vrest_src) vo_src = vrest_src;
-        if (vo_snk < vrest_snk) vo_snk = vrest_snk;
+
+        // output nodes: amplifier, the boost from the other side's clamp current of the last step,
+        // the compensation branch and their own clamp
+        in_src = i_src + kb * max0(icl_snk - ibth) - ir_src;
+        in_snk = i_snk + kb * max0(icl_src - ibth) - ir_snk;
+        icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
+        icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
+        vo_src = vo_src + DT * (in_src + icl_src) / cp_src;
+        vo_snk = vo_snk + DT * (in_snk + icl_snk) / cp_snk;
 
         // followers
-        vg_src = vg_src + DT * ((vo_src - vsh_src) - vg_src) / tau_f;
-        vg_snk = vg_snk + DT * ((vo_snk - vsh_snk) - vg_snk) / tau_f;
+        vg_src = vg_src + DT * (fa_src * vo_src - vsh_src - fs_src * (vo_src - vs_src) - vg_src) / tau_src;
+        vg_snk = vg_snk + DT * (fa_snk * vo_snk - vsh_snk - fs_snk * (vo_snk - vs_snk) - vg_snk) / tau_snk;
+        vs_src = vs_src + DT * (vo_src - vs_src) / ts_src;
+        vs_snk = vs_snk + DT * (vo_snk - vs_snk) / ts_snk;
 
         // output capacitor and its series resistance
         inet = ipass_src - ipass_snk - iload;

@@ -1,0 +1,465 @@
+"""KoltermReg model: the real-number model's parameters, fitted from runs of the blocks.
+
+The decks in model/fit/ run the blocks as kreg_top wires them (kreg_div, kreg_bias, kreg_core,
+kreg_pass, kreg_comp, kreg_cout), at one corner, from the header and cells that signoff gives a
+command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that signoff simulates.
+
+    sweep.sp  one amplifier output swept while the other rests: pass devices, followers, triodes;
+              a current pulled out of each output: the rest clamps
+    idle.sp   vtt on vref: the rest level of each output
+    sense.sp  the pass current stepped down and up: the triodes' delay
+    amp.sp    vtt swept across VDDQ/2 with held and free outputs: transconductance, dead band,
+              offset, output current limits and the slew boosts
+    ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
+              output capacitor and its series resistance
+
+Every fit below is a plain function of arrays, so the tests can give it a signal with a known answer.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+DECKS = os.path.join(ROOT, "model", "fit")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+UT = 0.02585
+
+# the model's parameters, in the order that model/kreg_model.sv lists them
+NAMES = (
+    "gm", "ia", "istep", "iup", "idn", "vos",
+    "kb", "ibth",
+    "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ion_src", "ks_src",
+    "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
+    "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ion_snk", "ks_snk",
+    "fa_snk", "vsh_snk", "fs_snk", "ts_snk", "tau_snk",
+    "is_src", "vth_src", "n_src", "is_snk", "vth_snk", "n_snk",
+    "cout", "esr",
+)
+
+# pass currents over which the pass devices, shifts and triodes are fitted (A)
+FIT_LOW = 10e-6
+FIT_HIGH = 12e-3
+# the pass current at which the held outputs sit in the amplifier and AC decks (A)
+HELD_CURRENT = 1e-3
+
+
+class FitError(Exception):
+    pass
+
+
+# ---- fits of arrays -----------------------------------------------------------------------------
+
+def crossing(x, y):
+    """The one x where y crosses zero, linearly interpolated."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    sign = np.sign(y)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    exact = np.nonzero(sign == 0)[0]
+    if changes.size + exact.size != 1:
+        raise FitError(f"expected one zero crossing, found {changes.size + exact.size}")
+    if exact.size:
+        return float(x[exact[0]])
+    k = changes[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def slope_near_zero(x, y, span):
+    """Least-squares slope of y against x over the points where |y| < span."""
+    near = np.abs(y) < span
+    if near.sum() < 3:
+        raise FitError(f"{near.sum()} points within {span:g} of zero, at least 3 are needed")
+    return float(np.polyfit(np.asarray(x)[near], np.asarray(y)[near], 1)[0])
+
+
+def amp_law(x, gm, ia, istep, iup, idn, vos, sign):
+    """The model's amplifier: clamp(ia tanh(sign gm (vos - x) / ia) - istep, -idn, iup)."""
+    return np.clip(ia * np.tanh(sign * gm * (vos - np.asarray(x, float)) / ia) - istep, -idn, iup)
+
+
+def fit_amp(x, i_src, i_snk, flat=0.02):
+    """Amplifier law from its output currents against x = vttsns - vddq/2.
+
+    The model has i_src = ia tanh(gm (vos - x) / ia) - istep and i_snk = ia tanh(gm (x - vos) / ia)
+    - istep, each limited to [-idn, iup]; the currents are those driven into held outputs (positive
+    pulls the output up). gm is the slope at the crossings, ia the tanh's reach.
+    """
+    x, i_src, i_snk = (np.asarray(a, float) for a in (x, i_src, i_snk))
+    if not (np.all(np.diff(x) > 0) and len(x) >= 10):
+        raise FitError("the error sweep must rise and have at least 10 points")
+    ends = []
+    for name, current in (("source", i_src), ("sink", i_snk)):
+        for part in (current[:5], current[-5:]):
+            spread = np.ptp(part)
+            if spread > flat * abs(part.mean()):
+                raise FitError(f"the {name} output current does not reach its limit in the sweep")
+        ends.append(current)
+    iup = float(np.mean([i_src[0], i_snk[-1]]))
+    idn = float(-np.mean([i_src[-1], i_snk[0]]))
+    if iup <= 0 or idn <= 0:
+        raise FitError(f"output limits of the wrong sign: up {iup:g} A, down {idn:g} A")
+    span = 0.25 * min(iup, idn)
+    gm = float(np.mean([-slope_near_zero(x, i_src, span), slope_near_zero(x, i_snk, span)]))
+    if gm <= 0:
+        raise FitError(f"transconductance of the wrong sign: {gm:g} S")
+    x_src, x_snk = crossing(x, i_src), crossing(x, i_snk)
+    vos = 0.5 * (x_src + x_snk)
+    istep = 0.5 * gm * (x_snk - x_src)
+    if istep <= 0:
+        raise FitError(f"the outputs overlap: the source output turns on {(x_src - x_snk) * 1e3:.3f} mV "
+                       "above the sink output")
+    # the tanh's reach, from the points inside the limits
+    inside = [(np.abs(current) < 0.9 * min(iup, idn)) for current in (i_src, i_snk)]
+    reaches = np.linspace(1.0, 5.0, 401) * max(iup, idn)
+    errors = [sum(np.sum((amp_law(x[keep], gm, ia, istep, iup, idn, vos, sign) - current[keep]) ** 2)
+                  for current, keep, sign in ((i_src, inside[0], 1.0), (i_snk, inside[1], -1.0)))
+              for ia in reaches]
+    ia = float(reaches[int(np.argmin(errors))])
+    return {"gm": gm, "ia": ia, "istep": istep, "iup": iup, "idn": idn, "vos": vos}
+
+
+def fit_boost(i_clamp, i_boost, floor=0.1e-6):
+    """Slew boost: i_boost = kb (i_clamp - ibth) where positive, from points above floor."""
+    i_clamp, i_boost = np.asarray(i_clamp, float), np.asarray(i_boost, float)
+    on = (i_boost > floor) & (i_clamp > 0)
+    if on.sum() < 5:
+        raise FitError(f"{on.sum()} points with a boost above {floor:g} A, at least 5 are needed")
+    kb, intercept = np.polyfit(i_clamp[on], i_boost[on], 1)
+    if kb <= 0:
+        raise FitError(f"boost falls as the clamp current rises (gain {kb:g})")
+    ibth = -intercept / kb
+    if ibth < 0:
+        raise FitError(f"boost threshold below zero ({ibth:g} A)")
+    return {"kb": float(kb), "ibth": float(ibth)}
+
+
+def ekv(v, i_s, vth, n):
+    """Pass device law of the model: i_s ln(1 + e^u)^2 with u = (v - vth) / (2 n UT)."""
+    u = (np.asarray(v, float) - vth) / (2.0 * n * UT)
+    return i_s * np.logaddexp(0.0, u) ** 2
+
+
+def fit_ekv(v, current):
+    """i_s, vth and n of the model's pass device law, least squares on log current."""
+    v, current = np.asarray(v, float), np.asarray(current, float)
+    if len(v) < 8 or np.any(current <= 0):
+        raise FitError("the pass device fit needs at least 8 points of positive current")
+    target = np.log(current)
+
+    def best(vths, ns):
+        vth, n = np.meshgrid(vths, ns, indexing="ij")
+        u = (v[None, None, :] - vth[..., None]) / (2.0 * n[..., None] * UT)
+        shape = 2.0 * np.log(np.logaddexp(0.0, u))
+        log_is = np.mean(target - shape, axis=-1)
+        error = np.sum((target - shape - log_is[..., None]) ** 2, axis=-1)
+        k = np.unravel_index(np.argmin(error), error.shape)
+        return vth[k], n[k], math.exp(log_is[k]), error[k]
+
+    vth, n, i_s, _ = best(np.linspace(v.min() - 0.5, v.max(), 301), np.linspace(1.0, 3.0, 81))
+    for step_v, step_n in ((0.01, 0.025), (0.001, 0.0025), (0.0001, 0.00025)):
+        vth, n, i_s, _ = best(np.linspace(vth - 20 * step_v, vth + 20 * step_v, 41),
+                              np.linspace(max(0.5, n - 20 * step_n), n + 20 * step_n, 41))
+    rms = float(np.sqrt(np.mean((np.log(ekv(v, i_s, vth, n)) - target) ** 2)))
+    return {"is": float(i_s), "vth": float(vth), "n": float(n), "rms_log": rms}
+
+
+def fit_clamp(current, level):
+    """Rest clamp: the current it supplies as the output falls, in the pass devices' law,
+    icl = is f((v - vo) / (2 n UT)); returns is, v and n."""
+    device = fit_ekv(-np.asarray(level, float), current)
+    return {"is": device["is"], "v": -device["vth"], "n": device["n"], "rms_log": device["rms_log"]}
+
+
+def fit_sense(time, ipass, resistance, kt, top):
+    """Delay of the triode's gate behind a fall of the pass current.
+
+    The model's triode follows a current ipf with dipf/dt = (ipass - ipf) sqrt(ipf + ion) / ks, the
+    square-law diode that discharges its own gate; after a fall to nothing, r = kt / sqrt(ipf) rises
+    as kt t / (2 ks). ks comes from the slope of the measured resistance, taken from twice its value
+    before the fall up to top, where the law stops holding.
+    """
+    time, ipass, resistance = (np.asarray(a, float) for a in (time, ipass, resistance))
+    start = ipass[0]
+    fallen = np.nonzero(ipass < 0.1 * start)[0]
+    if start <= 0 or fallen.size == 0:
+        raise FitError("the pass current does not fall in the sense run")
+    edge = fallen[0]
+    after = np.arange(len(time)) >= edge
+    keep = after & (resistance > 2.0 * resistance[0]) & (resistance < top)
+    if keep.sum() < 5:
+        raise FitError(f"{keep.sum()} points of the triode's rise after the fall, at least 5 are needed")
+    # the first stretch only, before the rise stops
+    stop = np.nonzero(after & (resistance >= top))[0]
+    if stop.size:
+        keep &= np.arange(len(time)) < stop[0]
+    slope = np.polyfit(time[keep], resistance[keep], 1)[0]
+    if slope <= 0:
+        raise FitError("the triode's resistance does not rise after the fall")
+    return kt / (2.0 * slope)
+
+
+def fit_triode(current, resistance):
+    """Triode law of the model: r = kt / sqrt(current + ion), from 1/r^2 = (current + ion) / kt^2."""
+    current, resistance = np.asarray(current, float), np.asarray(resistance, float)
+    if len(current) < 5 or np.any(resistance <= 0):
+        raise FitError("the triode fit needs at least 5 points of positive resistance")
+    g2 = resistance ** -2.0
+    # relative weights, so the light currents count as much as the heavy ones
+    slope, intercept = np.polyfit(current, g2, 1, w=1.0 / g2)
+    if slope <= 0:
+        raise FitError(f"the triode's resistance does not fall as the pass current rises (slope {slope:g})")
+    ion = intercept / slope
+    if ion < 0:
+        # a law that holds at the heavy currents only: take the light end's current as its floor
+        ion = 0.0
+    return {"kt": float(1.0 / math.sqrt(slope)), "ion": float(ion)}
+
+
+def at_frequency(freq, values, f0):
+    """values at f0, interpolated on a log frequency axis."""
+    freq = np.asarray(freq, float)
+    if not freq.min() <= f0 <= freq.max():
+        raise FitError(f"{f0:g} Hz is outside the sweep")
+    return float(np.interp(math.log(f0), np.log(freq), np.asarray(values, float)))
+
+
+def capacitance(freq, y_im, f0):
+    """Capacitance from the imaginary part of an admittance at f0."""
+    c = at_frequency(freq, y_im, f0) / (2.0 * math.pi * f0)
+    if c <= 0:
+        raise FitError(f"admittance at {f0:g} Hz is not capacitive")
+    return c
+
+
+def series_rc(freq, y_re, y_im, f_c, f_r):
+    """C and R of a series RC from its admittance: C at f_c, R as the real part of 1/Y at f_r."""
+    c = capacitance(freq, y_im, f_c)
+    z = 1.0 / complex(at_frequency(freq, y_re, f_r), at_frequency(freq, y_im, f_r))
+    if z.real <= 0:
+        raise FitError(f"series resistance at {f_r:g} Hz is not positive")
+    return c, z.real
+
+
+def fit_line(vo, vg):
+    """Follower's DC line vg = fa vo - vsh, least squares."""
+    fa, offset = np.polyfit(np.asarray(vo, float), np.asarray(vg, float), 1)
+    if fa <= 0:
+        raise FitError(f"follower gain of the wrong sign ({fa:g})")
+    return float(fa), float(-offset)
+
+
+def follower_response(freq, fa, fs, ts, tau):
+    """The model's follower: (fa - fs s ts / (1 + s ts)) / (1 + s tau)."""
+    s = 2j * math.pi * np.asarray(freq, float)
+    return (fa - fs * s * ts / (1.0 + s * ts)) / (1.0 + s * tau)
+
+
+def fit_follower(freq, re, im, f_max=30e6):
+    """Follower gain fa (at the sweep's first point), its slow part fs with time constant ts and
+    its pole tau, least squares on the complex response up to f_max."""
+    freq = np.asarray(freq, float)
+    response = np.asarray(re, float) + 1j * np.asarray(im, float)
+    keep = freq <= f_max
+    if keep.sum() < 10:
+        raise FitError(f"{keep.sum()} points of the follower's response under {f_max:g} Hz")
+    if abs(response[0].imag) > 0.01 * abs(response[0].real):
+        raise FitError("the follower's response is not flat at the sweep's start")
+    fa = float(response[0].real)
+    if fa <= 0:
+        raise FitError(f"follower gain of the wrong sign ({fa:g})")
+    s = 2j * math.pi * freq[keep]
+    h = response[keep]
+
+    def best(ts_grid, tau_grid):
+        ts, tau = np.meshgrid(ts_grid, tau_grid, indexing="ij")
+        y = h * (1.0 + s * tau[..., None])
+        b = s * ts[..., None] / (1.0 + s * ts[..., None])
+        # fs, for each pair, in closed form
+        fs = -np.real(np.sum(np.conj(b) * (y - fa), axis=-1)) / np.sum(np.abs(b) ** 2, axis=-1)
+        error = np.sum(np.abs((fa - fs[..., None] * b) / (1.0 + s * tau[..., None]) - h) ** 2, axis=-1)
+        k = np.unravel_index(np.argmin(error), error.shape)
+        return ts[k], tau[k], fs[k], error[k]
+
+    ts, tau, fs, _ = best(np.logspace(-9, -5, 81), np.logspace(-11, -7, 81))
+    for span in (0.05, 0.005):
+        ts, tau, fs, error = best(ts * np.logspace(-span, span, 41), tau * np.logspace(-span, span, 41))
+    rms = math.sqrt(error / len(h)) / fa
+    return {"fa": fa, "fs": float(fs), "ts": float(ts), "tau": float(tau), "rms": rms}
+
+
+def window(current, *arrays, low=FIT_LOW, high=FIT_HIGH):
+    """The points whose current lies in [low, high]."""
+    current = np.asarray(current, float)
+    keep = (current >= low) & (current <= high)
+    return [np.asarray(a, float)[keep] for a in (current,) + arrays]
+
+
+def level_at(current, level, target):
+    """The swept level at which the current reaches target (the current rises with the level)."""
+    current, level = np.asarray(current, float), np.asarray(level, float)
+    above = np.nonzero(current >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        raise FitError(f"the sweep does not cross {target:g} A")
+    k = above[0]
+    return float(np.interp(target, current[k - 1:k + 1], level[k - 1:k + 1]))
+
+
+# ---- block runs ---------------------------------------------------------------------------------
+
+def compose(deck, header, netlist, params=None):
+    """A fit deck with the corner's header, the cells, the harness and the given .params."""
+    with open(os.path.join(DECKS, deck), encoding="ascii") as handle:
+        title, body = handle.read().split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}",
+             f".include {os.path.join(DECKS, 'harness.sp')}"]
+    lines += [f".param {name}={value!r}" for name, value in (params or {}).items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def run_deck(deck, folder, header, netlist, params=None, timeout=1800):
+    """Run one fit deck in folder with ngspice and return the rows of the data file it writes."""
+    name = deck[:-3]
+    path = os.path.join(folder, deck)
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(compose(deck, header, netlist, params))
+    data = os.path.join(folder, f"{name}.dat")
+    if os.path.exists(data):
+        os.remove(data)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w", encoding="ascii") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise FitError(f"{deck}: ngspice took longer than {timeout} s") from None
+    with open(log, encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if result.returncode != 0 or errors or not os.path.exists(data):
+        detail = errors[0] if errors else f"exit {result.returncode}, see {log}"
+        raise FitError(f"{deck}: simulation failed: {detail}")
+    return data
+
+
+def read(path, scale, columns):
+    try:
+        return read_wrdata(path, scale, columns)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+def wire_load(node, top=os.path.join(ROOT, "cells", "kreg_top.sp")):
+    """kreg_top's estimated wire load on one of its nets (F), for the nets outside the core."""
+    scale = {"f": 1e-15, "p": 1e-12}
+    with open(top, encoding="ascii") as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 4 and fields[0].lower().startswith("cw") and fields[1] == node:
+                match = re.fullmatch(r"([0-9.]+)([fp])", fields[3].lower())
+                if not match:
+                    raise FitError(f"kreg_top.sp: unreadable wire load {fields[3]}")
+                return float(match.group(1)) * scale[match.group(2)]
+    raise FitError(f"kreg_top.sp has no wire load on {node}")
+
+
+def fit_blocks(folder, header, netlist, vddq):
+    """Run the five fit decks and return the model's parameters and notes on the fit."""
+    notes = {}
+
+    # pass devices, followers and triodes
+    rows = read(run_deck("sweep.sp", folder, header, netlist), "time", 9)
+    level, gsrc, ip_src, it_src, gsnk, ip_snk, it_snk, cl_src, cl_snk = rows.T[1:]
+    params = {}
+    held, full = {}, {}
+    for side, gate, ipass, itriode, base in (("src", gsrc, ip_src, it_src, vddq / 2.0),
+                                             ("snk", gsnk, ip_snk, it_snk, 0.0)):
+        current, vo, vg, itr = window(ipass, level, gate, itriode)
+        if len(current) < 8:
+            raise FitError(f"{side}: {len(current)} points of pass current in the fit window")
+        fa, shift = fit_line(vo, vg)
+        device = fit_ekv(fa * vo - shift - base, current)
+        if np.any(itr <= 0):
+            raise FitError(f"{side}: the triode carries no current")
+        triode = fit_triode(current, 10e-3 / itr)
+        params.update({f"fa_{side}": fa, f"vsh_{side}": shift, f"is_{side}": device["is"], f"vth_{side}": device["vth"],
+                       f"n_{side}": device["n"], f"kt_{side}": triode["kt"], f"ion_{side}": triode["ion"]})
+        notes[f"ekv_rms_log_{side}"] = device["rms_log"]
+        held[side] = level_at(ipass, level, HELD_CURRENT)
+
+        full[side] = level_at(ipass, level, 10e-3)
+
+    # rest levels
+    rows = read(run_deck("idle.sp", folder, header, netlist), "time", 7)
+    last = rows[-1]
+    rest = {"src": float(last[1]), "snk": float(last[2])}
+    notes["rest_src_ua"], notes["rest_snk_ua"] = last[5] * 1e6, last[6] * 1e6
+
+    # the triodes' delay
+    steps = {"vh_src": full["src"], "vl_src": rest["src"], "vh_snk": full["snk"], "vl_snk": rest["snk"]}
+    rows = read(run_deck("sense.sp", folder, header, netlist, steps), "time", 4)
+    time, ip_src, it_src, ip_snk, it_snk = rows.T
+    for side, ipass, itriode in (("src", ip_src, it_src), ("snk", ip_snk, it_snk)):
+        # the rising edge may drive the triode's current briefly negative through its capacitance;
+        # an infinite resistance there ends the fitted stretch, which lies before it
+        resistance = np.where(itriode > 0, 10e-3 / np.maximum(itriode, 1e-30), np.inf)
+        kt = params[f"kt_{side}"]
+        params[f"ks_{side}"] = fit_sense(time, ipass, resistance, kt,
+                                         0.5 * kt / math.sqrt(FIT_LOW + params[f"ion_{side}"]))
+
+    # amplifier and boosts
+    levels = {"vh_src": held["src"], "vh_snk": held["snk"]}
+    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 7)
+    x, i_src, i_snk, i_snk_b, i_src_c = rows.T[1:6]
+    params.update(fit_amp(x, i_src, i_snk))
+
+    # rest clamps: the pulled currents of the sweep (10 uA per volt) and the rest point, where
+    # each clamp supplies the step
+    for side, clamp in (("src", cl_src), ("snk", cl_snk)):
+        law = fit_clamp(np.append(params["istep"], 1e-5 * level), np.append(rest[side], clamp))
+        params.update({f"cl_is_{side}": law["is"], f"cl_v_{side}": law["v"], f"cl_n_{side}": law["n"]})
+        notes[f"clamp_rms_log_{side}"] = law["rms_log"]
+    # the free output's clamp supplies what its amplifier pulls; the held other output gets the boost
+    boost_snk = fit_boost(-i_src, i_snk_b - i_snk)
+    boost_src = fit_boost(-i_snk, i_src_c - i_src)
+    params["kb"] = 0.5 * (boost_snk["kb"] + boost_src["kb"])
+    params["ibth"] = 0.5 * (boost_snk["ibth"] + boost_src["ibth"])
+    notes["boost_snk"], notes["boost_src"] = boost_snk, boost_src
+
+    # admittances
+    rows = read(run_deck("ac.sp", folder, header, netlist, levels), "frequency", 14)
+    freq = rows[:, 0]
+    ysre, ysim, ykre, ykim, gsre, gsim, gkre, gkim, csre, csim, ckre, ckim, core, coim = rows.T[1:]
+    params["cp_src"] = capacitance(freq, ysim, 1e6) + wire_load("outsrc")
+    params["cp_snk"] = capacitance(freq, ykim, 1e6) + wire_load("outsnk")
+    for side, re, im in (("src", gsre, gsim), ("snk", gkre, gkim)):
+        follower = fit_follower(freq, re, im)
+        # the slow part and the pole scale with the DC line's gain
+        scale = params[f"fa_{side}"] / follower["fa"]
+        params[f"fs_{side}"] = follower["fs"] * scale
+        params[f"ts_{side}"], params[f"tau_{side}"] = follower["ts"], follower["tau"]
+        notes[f"follower_{side}"] = follower
+    params["cc_src"], params["rc_src"] = series_rc(freq, csre, csim, 1e3, 1e4)
+    params["cc_snk"], params["rc_snk"] = series_rc(freq, ckre, ckim, 1e3, 1e4)
+    params["cout"] = capacitance(freq, coim, 1e3)
+    z = 1.0 / complex(at_frequency(freq, core, 1e6), at_frequency(freq, coim, 1e6))
+    params["esr"] = z.real
+
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise FitError(f"no fit for {', '.join(missing)}")
+    return {name: params[name] for name in NAMES}, notes
+
+
+def write_params(path, params, corner):
+    """The parameter file that the model reads: one 'name = value' line each, SI units."""
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(f"# KoltermReg model parameters at corner {corner}\n")
+        handle.write("# generated by model/fit.py from runs of the blocks; not edited by hand\n")
+        for name in NAMES:
+            handle.write(f"{name} = {float(params[name])!r}\n")
