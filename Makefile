@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MERGED := build/extracted/kreg_core.merged.spice
 
-.PHONY: main test signoff loop crossings layout extract layout-plot datasheet clean
+.PHONY: main test signoff loop crossings layout extract layout-plot datasheet traffic clean
 
 # load function and step at typical
 main: $(MERGED)
@@ -66,3 +66,11 @@ clean:
 # the datasheet's curves from runs of the benches at typical and at the step's worst corner
 datasheet: $(MERGED)
 	python3 doc/plot_datasheet.py
+
+# long load traffic on the model, outside CI: the model bench fits the parameters at typical on the
+# extracted core, then model/traffic.py runs three seeded 1 ms profiles on the model and the first
+# also on the transistors (from the same run's header and cells), for deviation and speed
+MODEL_RUN := build/signoff/koltermreg.sim.model/spec/model/typical
+traffic: $(MERGED)
+	$(SIM) model --corner typical --samples 0
+	python3 model/traffic.py --params $(MODEL_RUN)/kreg_params.txt --cells $(MODEL_RUN) --out build/traffic

@@ -114,13 +114,19 @@ def fit_amp(x, i_src, i_snk, flat=0.02):
     if istep <= 0:
         raise FitError(f"the outputs overlap: the source output turns on {(x_src - x_snk) * 1e3:.3f} mV "
                        "above the sink output")
-    # the tanh's reach, from the points inside the limits
+    # the tanh's reach, with gm, from the points inside the limits
     inside = [(np.abs(current) < 0.9 * min(iup, idn)) for current in (i_src, i_snk)]
-    reaches = np.linspace(1.0, 5.0, 401) * max(iup, idn)
-    errors = [sum(np.sum((amp_law(x[keep], gm, ia, istep, iup, idn, vos, sign) - current[keep]) ** 2)
-                  for current, keep, sign in ((i_src, inside[0], 1.0), (i_snk, inside[1], -1.0)))
-              for ia in reaches]
-    ia = float(reaches[int(np.argmin(errors))])
+
+    def error(gm_try, ia_try):
+        return sum(np.sum((amp_law(x[keep], gm_try, ia_try, istep, iup, idn, vos, sign) - current[keep]) ** 2)
+                   for current, keep, sign in ((i_src, inside[0], 1.0), (i_snk, inside[1], -1.0)))
+
+    pairs = [(g, a) for g in gm * np.linspace(0.95, 1.1, 31)
+             for a in np.linspace(1.0, 5.0, 201) * max(iup, idn)]
+    gm, ia = min(pairs, key=lambda pair: error(*pair))
+    pairs = [(g, a) for g in gm * np.linspace(0.995, 1.005, 21)
+             for a in ia * np.linspace(0.98, 1.02, 41)]
+    gm, ia = (float(value) for value in min(pairs, key=lambda pair: error(*pair)))
     return {"gm": gm, "ia": ia, "istep": istep, "iup": iup, "idn": idn, "vos": vos}
 
 

@@ -65,31 +65,36 @@ def test_output_capacitor_step(tmp_path):
 
 
 def test_dead_band_crossed_by_a_ramp(tmp_path):
-    """Band of +-istep/gm = +-2.5 mV around vddq/2 + vos, vos = +1 mV."""
+    """Band of +-(ia/gm) atanh(istep/ia), 4.6 mV, around vddq/2 + vos, vos = +1 mV."""
     values = base_params()
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_band.sv", tmp_path / "p.params")
-    half = values["istep"] / values["gm"] * 1e3
+    half = values["ia"] / values["gm"] * math.atanh(values["istep"] / values["ia"]) * 1e3
     offset = values["vos"] * 1e3
     assert figures["snk_edge_mv"] == pytest.approx(offset + half, abs=0.01)
     assert figures["src_edge_mv"] == pytest.approx(offset - half, abs=0.01)
 
 
+def ekv_slope(is_, n, current):
+    """dI/dvov of the law is ln(1 + e^u)^2, u = vov / (2 n ut), at the given current."""
+    root = math.sqrt(current / is_)
+    u = math.log(math.exp(root) - 1.0)
+    return is_ * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
+
+
 def source_loop_gain(values, current, freq):
     """The model's source loop, linearised at the source device's current, at freq (Hz)."""
     s = 2j * math.pi * freq
-    n = values["n_src"]
-    # ekv: I = is ln(1 + e^u)^2 with u = vov / (2 n ut); solve u for the current, then dI/dvov
-    root = math.sqrt(current / values["is_src"])
-    u = math.log(math.exp(root) - 1.0)
-    gp = values["is_src"] * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
-    triode = values["kt_src"] / math.sqrt(current + values["ion"])
-    r = values["rc_src"] * triode / (values["rc_src"] + triode)
+    # the amplifier rests where ia tanh(gm e / ia) = istep
+    gm = values["gm"] * (1.0 - (values["istep"] / values["ia"]) ** 2)
+    gp = ekv_slope(values["is_src"], values["n_src"], current)
+    r = 1.0 / (1.0 / values["rc_src"] + math.sqrt(current + values["ion_src"]) / values["kt_src"])
     series = r + 1.0 / (s * values["cc_src"])
-    node = series / (1.0 + s * values["cp"] * series)
+    node = series / (1.0 + s * values["cp_src"] * series)
     out = 1.0 / (s * values["cout"]) + values["esr"]
-    follower = 1.0 / (1.0 + s * values["tau_f"])
-    return values["gm"] * node * follower * gp * out / (1.0 + gp * out)
+    slow = s * values["ts_src"] / (1.0 + s * values["ts_src"])
+    follower = (values["fa_src"] - values["fs_src"] * slow) / (1.0 + s * values["tau_src"])
+    return gm * node * follower * gp * out / (1.0 + gp * out)
 
 
 def unity_crossing(values, current):
@@ -120,6 +125,21 @@ def test_source_loop_phase_margin(tmp_path):
     assert abs(gain) == pytest.approx(abs(expected), rel=0.05)
     assert abs(gain) == pytest.approx(1.0, rel=0.1)
     assert 180.0 + math.degrees(cmath.phase(gain)) == pytest.approx(margin, abs=3.0)
+
+
+def test_clamp_and_boost(tmp_path):
+    """The source output rests where its clamp supplies idn; the sink output rises with the boost."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_clamp.sv", tmp_path / "p.params")
+    assert figures["src_clamp_ua"] == pytest.approx(values["idn"] * 1e6, rel=1e-3)
+    n = values["cl_n_src"]
+    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(values["idn"] / values["cl_is_src"])) - 1)
+    assert figures["src_level"] == pytest.approx(level, abs=1e-4)
+    boost = values["kb"] * (values["idn"] - values["ibth"])
+    slope = (values["iup"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
+    assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
 
 
 def test_missing_parameter_file_fails(tmp_path):

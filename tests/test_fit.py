@@ -1,0 +1,284 @@
+"""Tests of the model's parameter fits (model/fit.py) and its benches' helpers (model/bench.py).
+
+Each fit gets a signal made from its own law with known parameters, and must give them back closely
+enough that a factor of 2 or a swapped sign shows; where a fit picks a side or a worst, both orders
+are given; a garbled input must fail.
+"""
+
+import math
+import re
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import bench  # noqa: E402
+import fit  # noqa: E402
+
+AMP = dict(gm=1.6e-4, ia=1.8e-5, istep=0.74e-6, iup=14e-6, idn=15.6e-6, vos=1.5e-3)
+
+
+def amp_currents(**change):
+    law = dict(AMP, **change)
+    x = np.linspace(-0.15, 0.15, 601)
+    args = (law["gm"], law["ia"], law["istep"], law["iup"], law["idn"], law["vos"])
+    return x, fit.amp_law(x, *args, 1.0), fit.amp_law(x, *args, -1.0)
+
+
+def test_amp_law_recovered():
+    x, i_src, i_snk = amp_currents()
+    got = fit.fit_amp(x, i_src, i_snk)
+    for name in ("gm", "ia", "istep", "iup", "idn"):
+        assert got[name] == pytest.approx(AMP[name], rel=0.01), name
+    assert got["vos"] == pytest.approx(AMP["vos"], abs=20e-6)
+
+
+def test_amp_offset_sign():
+    x, i_src, i_snk = amp_currents(vos=-2e-3)
+    assert fit.fit_amp(x, i_src, i_snk)["vos"] == pytest.approx(-2e-3, abs=20e-6)
+
+
+def test_amp_swapped_outputs_fail():
+    x, i_src, i_snk = amp_currents()
+    with pytest.raises(fit.FitError):
+        fit.fit_amp(x, i_snk, i_src)
+
+
+def test_amp_overlapping_outputs_fail():
+    x, i_src, i_snk = amp_currents(istep=-0.74e-6)
+    with pytest.raises(fit.FitError, match="overlap"):
+        fit.fit_amp(x, i_src, i_snk)
+
+
+def test_amp_unsaturated_sweep_fails():
+    x, i_src, i_snk = amp_currents()
+    middle = np.abs(x) < 0.05
+    with pytest.raises(fit.FitError, match="limit"):
+        fit.fit_amp(x[middle], i_src[middle], i_snk[middle])
+
+
+def test_crossing_needs_exactly_one():
+    x = np.linspace(-1, 1, 21)
+    assert fit.crossing(x, x - 0.25) == pytest.approx(0.25)
+    assert fit.crossing(x, 0.25 - x) == pytest.approx(0.25)
+    with pytest.raises(fit.FitError):
+        fit.crossing(x, x * x - 0.25)
+    with pytest.raises(fit.FitError):
+        fit.crossing(x, x + 5)
+
+
+def test_ekv_recovered():
+    v = np.linspace(0.5, 1.6, 200)
+    current = fit.ekv(v, 1.4e-3, 0.81, 1.88)
+    keep = (current > 10e-6) & (current < 12e-3)
+    got = fit.fit_ekv(v[keep], current[keep])
+    assert got["is"] == pytest.approx(1.4e-3, rel=0.01)
+    assert got["vth"] == pytest.approx(0.81, abs=2e-3)
+    assert got["n"] == pytest.approx(1.88, rel=0.01)
+
+
+def test_ekv_needs_positive_current():
+    with pytest.raises(fit.FitError):
+        fit.fit_ekv(np.linspace(0, 1, 10), np.linspace(-1e-6, 1e-3, 10))
+
+
+def test_clamp_recovered():
+    vo = np.linspace(1.0, 1.3, 60)
+    current = fit.ekv(1.33 - vo, 0.75e-6, 0.0, 0.7)
+    got = fit.fit_clamp(current, vo)
+    assert got["v"] == pytest.approx(1.33, abs=2e-3)
+    assert got["is"] == pytest.approx(0.75e-6, rel=0.02)
+
+
+def test_triode_recovered():
+    current = np.geomspace(10e-6, 12e-3, 50)
+    resistance = 740.0 / np.sqrt(current + 20e-6)
+    got = fit.fit_triode(current, resistance)
+    assert got["kt"] == pytest.approx(740.0, rel=0.01)
+    assert got["ion"] == pytest.approx(20e-6, rel=0.05)
+
+
+def test_triode_rising_resistance_fails():
+    current = np.geomspace(10e-6, 12e-3, 50)
+    with pytest.raises(fit.FitError, match="does not fall"):
+        fit.fit_triode(current, 1.0 + 1e3 * current)
+
+
+def test_sense_delay_recovered():
+    """After a fall to nothing, the model's sense current gives r = kt t / (2 ks)."""
+    kt, ks = 740.0, 2.5e-10
+    time = np.linspace(0, 2e-6, 2001)
+    ipass = np.where(time < 0.5e-6, 10e-3, 0.0)
+    # the solution of dipf/dt = -ipf^1.5 / ks from 10 mA: 1/sqrt(ipf) = 1/sqrt(10 mA) + t / (2 ks)
+    resistance = kt / math.sqrt(10e-3) + kt * np.maximum(time - 0.5e-6, 0.0) / (2.0 * ks)
+    got = fit.fit_sense(time, ipass, resistance, kt, top=kt / math.sqrt(10e-6) / 2)
+    assert got == pytest.approx(ks, rel=0.03)
+
+
+def test_sense_without_fall_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(fit.FitError, match="does not fall"):
+        fit.fit_sense(time, np.full(100, 1e-3), np.full(100, 1e4), 740.0, 1e6)
+
+
+def test_follower_recovered():
+    freq = np.geomspace(1e3, 1e9, 61)
+    response = fit.follower_response(freq, 0.735, 0.045, 60e-9, 1.3e-9)
+    got = fit.fit_follower(freq, response.real, response.imag)
+    assert got["fa"] == pytest.approx(0.735, rel=1e-3)
+    assert got["fs"] == pytest.approx(0.045, rel=0.03)
+    assert got["ts"] == pytest.approx(60e-9, rel=0.05)
+    assert got["tau"] == pytest.approx(1.3e-9, rel=0.05)
+
+
+def test_follower_slow_part_sign():
+    freq = np.geomspace(1e3, 1e9, 61)
+    response = fit.follower_response(freq, 0.815, -0.017, 250e-9, 3.7e-9)
+    got = fit.fit_follower(freq, response.real, response.imag)
+    assert got["fs"] == pytest.approx(-0.017, rel=0.05)
+
+
+def test_series_rc_and_capacitance():
+    freq = np.geomspace(1e3, 1e8, 51)
+    s = 2j * math.pi * freq
+    y = 1.0 / (61e3 + 1.0 / (s * 6.8e-12))
+    c, r = fit.series_rc(freq, y.real, y.imag, 1e3, 1e4)
+    assert c == pytest.approx(6.8e-12, rel=0.01)
+    assert r == pytest.approx(61e3, rel=0.01)
+    assert fit.capacitance(freq, (s * 1e-9).imag, 1e6) == pytest.approx(1e-9, rel=1e-6)
+    with pytest.raises(fit.FitError, match="not capacitive"):
+        fit.capacitance(freq, -(s * 1e-9).imag, 1e6)
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.capacitance(freq, (s * 1e-9).imag, 1e9)
+
+
+def test_boost_recovered():
+    clamp = np.linspace(0, 16e-6, 50)
+    boost = np.maximum(0.0, 0.77 * (clamp - 5.4e-6))
+    got = fit.fit_boost(clamp, boost)
+    assert got["kb"] == pytest.approx(0.77, rel=0.01)
+    assert got["ibth"] == pytest.approx(5.4e-6, rel=0.02)
+    with pytest.raises(fit.FitError):
+        fit.fit_boost(clamp, -boost)
+
+
+def test_level_at_and_window():
+    level = np.linspace(1.0, 2.0, 11)
+    current = np.linspace(0.0, 10e-3, 11)
+    assert fit.level_at(current, level, 7.5e-3) == pytest.approx(1.75)
+    with pytest.raises(fit.FitError):
+        fit.level_at(current, level, 1.0)
+    kept, = fit.window(current, low=2e-3, high=5e-3)[:1]
+    assert list(kept) == pytest.approx([2e-3, 3e-3, 4e-3, 5e-3])
+
+
+def test_garbled_data_fails(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text("time a b\n0 1 2\n1e-9 1 x\n2e-9 1 2\n", encoding="ascii")
+    with pytest.raises(fit.FitError):
+        fit.read(str(path), "time", 2)
+    with pytest.raises(fit.FitError):
+        fit.read(str(tmp_path / "missing.dat"), "time", 2)
+
+
+def test_failed_deck_fails(tmp_path):
+    """A fit deck whose cells are missing fails in ngspice, and the fit says so."""
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n", encoding="ascii")
+    with pytest.raises(fit.FitError, match="simulation failed"):
+        fit.run_deck("idle.sp", str(tmp_path), str(empty), str(empty), timeout=120)
+
+
+def test_wire_load():
+    assert fit.wire_load("outsrc") == pytest.approx(10e-15)
+    with pytest.raises(fit.FitError):
+        fit.wire_load("nonet")
+
+
+def test_step_error_both_orders():
+    assert bench.step_error(112.0, 100.0) == pytest.approx(12.0)
+    assert bench.step_error(88.0, 100.0) == pytest.approx(12.0)
+    assert bench.step_error(100.0, 50.0) == pytest.approx(100.0)
+    with pytest.raises(bench.BenchError):
+        bench.step_error(10.0, 0.0)
+
+
+def test_span_known_ratio_in_either_order():
+    current = np.geomspace(1e-6, 20e-3, 80)
+    resistance = 740.0 / np.sqrt(current)
+    assert bench.span(current, resistance) == pytest.approx(10.0, rel=0.01)
+    assert bench.span(current[::-1], resistance[::-1]) == pytest.approx(10.0, rel=0.01)
+    with pytest.raises(bench.BenchError):
+        bench.span(current[current < 5e-3], resistance[current < 5e-3])
+
+
+def test_step_profile_read_from_deck():
+    deck = "title\niload load 0 pwl(0 -10m 30u -10m 31u 10m)\n.control\ntran 5n 92u 0 5n\n.endc\n"
+    corners, stop = bench.step_profile(deck)
+    assert np.array(corners) == pytest.approx(np.array([(0.0, -10e-3), (30e-6, -10e-3), (31e-6, 10e-3)]))
+    assert stop == pytest.approx(92e-6)
+    with pytest.raises(bench.BenchError):
+        bench.step_profile(deck.replace("pwl(0 -10m", "pwl(0"))
+    with pytest.raises(bench.BenchError):
+        bench.step_profile(deck.replace("-10m 30u", "-10x 30u"))
+    with pytest.raises(bench.BenchError):
+        bench.step_profile("title\n")
+
+
+def test_step_deck_in_the_project_reads():
+    with open(bench.STEP_DECK, encoding="ascii") as handle:
+        corners, stop = bench.step_profile(handle.read())
+    assert min(current for _, current in corners) == pytest.approx(-10e-3)
+    assert max(current for _, current in corners) == pytest.approx(10e-3)
+    assert stop > corners[-1][0]
+
+
+def test_model_run_with_garbled_load_fails(tmp_path):
+    params = os.path.join(ROOT, "tests", "cases", "model_base.params")
+    with pytest.raises(bench.BenchError, match="model run failed"):
+        bench.run_model(str(tmp_path), params, [(0.0, 0.0), (0.0, 1e-3)], 1e-6, 1.8, 3.3, "bad")
+
+
+import traffic  # noqa: E402
+
+
+def test_traffic_profile_is_seeded_and_in_range():
+    first, again, other = traffic.profile(1, 200e-6), traffic.profile(1, 200e-6), traffic.profile(2, 200e-6)
+    assert first == again and first != other
+    times = [when for when, _ in first]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert max(abs(current) for _, current in first) <= 10e-3
+    assert times[-1] >= 200e-6
+    # every change of level takes the 1 us edge
+    for (t0, i0), (t1, i1) in zip(first, first[1:]):
+        if i0 != i1:
+            assert t1 - t0 == pytest.approx(1e-6)
+
+
+def test_traffic_figures_known_signal():
+    """20 mV above VDDQ/2 for 3 us and 50 mV below for 1 us, from t = 30 us."""
+    time_s = np.arange(0, 40e-6, 1e-9)
+    vtt = np.full_like(time_s, 0.9)
+    vtt[(time_s >= 30e-6) & (time_s < 33e-6)] = 0.92
+    vtt[(time_s >= 34e-6) & (time_s < 35e-6)] = 0.85
+    got = traffic.figures(time_s, vtt, 1.8)
+    assert got["peak_mv"] == pytest.approx(50.0)
+    assert got["outside_15mv_us"] == pytest.approx(4.0, abs=0.01)
+    assert got["outside_45mv_us"] == pytest.approx(1.0, abs=0.01)
+    # the same with the deviations in the other order and of the other sign
+    swapped = np.full_like(time_s, 0.9)
+    swapped[(time_s >= 30e-6) & (time_s < 31e-6)] = 0.95
+    swapped[(time_s >= 32e-6) & (time_s < 35e-6)] = 0.88
+    assert traffic.figures(time_s, swapped, 1.8) == pytest.approx(got, abs=0.01)
+    with pytest.raises(traffic.TrafficError):
+        traffic.figures(time_s[:10], vtt[:10], 1.8)
+
+
+def test_traffic_deck_takes_the_profile():
+    deck = traffic.transistor_deck([(0.0, 0.0), (1e-6, 5e-3)], 2e-6, "h.spice", "c.spice", "top.sp")
+    assert "pwl(0.0 0.0 1e-06 0.005)" in deck
+    assert re.search(r"^tran 5n 2e-06", deck, re.M)
+    assert ".include h.spice" in deck and "wrdata traffic.dat" in deck
