@@ -68,9 +68,13 @@ datasheet: $(MERGED)
 	python3 doc/plot_datasheet.py
 
 # long load traffic on the model, outside CI: the model bench fits the parameters at typical on the
-# extracted core, then model/traffic.py runs three seeded 1 ms profiles on the model and the first
-# also on the transistors (from the same run's header and cells), for deviation and speed
+# extracted core; its parameter file, header and cells are copied to build/traffic/fit, and
+# model/traffic.py runs three seeded 1 ms profiles on the model and the first also on the
+# transistors, for deviation and speed
 MODEL_RUN := build/signoff/koltermreg.sim.model/spec/model/typical
 traffic: $(MERGED)
 	$(SIM) model --corner typical --samples 0
-	python3 model/traffic.py --params $(MODEL_RUN)/kreg_params.txt --cells $(MODEL_RUN) --out build/traffic
+	rm -rf build/traffic
+	mkdir -p build/traffic/fit
+	cp $(MODEL_RUN)/kreg_params.txt $(MODEL_RUN)/header.spice $(MODEL_RUN)/cells.spice build/traffic/fit/
+	python3 model/traffic.py --params build/traffic/fit/kreg_params.txt --cells build/traffic/fit --out build/traffic

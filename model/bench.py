@@ -35,6 +35,8 @@ UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 # pass currents between which the zero's span is read (A)
 SPAN_LOW = 0.1e-3
 SPAN_HIGH = 10e-3
+# the triode's conductance is read no lower than this (S): 1 GOhm, far above Rc, stands for off
+G_FLOOR = 1e-9
 
 
 class BenchError(Exception):
@@ -188,8 +190,9 @@ def zero_bench():
     rows = fit.read(data, "time", 9)
     level, _, ip_src, it_src, _, ip_snk, it_snk = rows.T[1:8]
     for side, ipass, itriode in (("src", ip_src, it_src), ("snk", ip_snk, it_snk)):
-        keep = (ipass > 0) & (itriode > 0)
-        resistance = 10e-3 / itriode[keep]
+        keep = ipass > 0
+        # an off triode leaks either way; below the floor it counts as off
+        resistance = 1.0 / np.maximum(itriode[keep] / 10e-3, G_FLOOR)
         print(f"span_{side} = {span(ipass[keep], resistance):.6g}")
         current, r = fit.window(ipass[keep], resistance)
         try:

@@ -131,8 +131,16 @@ def fit_amp(x, i_src, i_snk, flat=0.02):
 
 
 def fit_boost(i_clamp, i_boost, floor=0.1e-6):
-    """Slew boost: i_boost = kb (i_clamp - ibth) where positive, from points above floor."""
+    """Slew boost: i_boost = kb (i_clamp - ibth) where positive, from points above floor.
+
+    Where the boost stays under the floor over the whole sweep, the clamp never reaches the boost's
+    threshold at this corner: kb = 0, with the threshold at the largest clamp current seen.
+    """
     i_clamp, i_boost = np.asarray(i_clamp, float), np.asarray(i_boost, float)
+    if i_clamp.max() <= 0:
+        raise FitError("the clamp supplies no current in the sweep")
+    if np.all(i_boost <= floor):
+        return {"kb": 0.0, "ibth": float(i_clamp.max())}
     on = (i_boost > floor) & (i_clamp > 0)
     if on.sum() < 5:
         raise FitError(f"{on.sum()} points with a boost above {floor:g} A, at least 5 are needed")
@@ -266,9 +274,16 @@ def follower_response(freq, fa, fs, ts, tau):
     return (fa - fs * s * ts / (1.0 + s * ts)) / (1.0 + s * tau)
 
 
+# bounds of the follower's time constants (s): the pole stays two model steps or more, and the slow
+# part at least five times slower than the pole, so the two cannot trade places
+TAU_RANGE = (0.2e-9, 100e-9)
+TS_RANGE = (10e-9, 10e-6)
+
+
 def fit_follower(freq, re, im, f_max=30e6):
     """Follower gain fa (at the sweep's first point), its slow part fs with time constant ts and
-    its pole tau, least squares on the complex response up to f_max."""
+    its pole tau, least squares on the complex response up to f_max, within TAU_RANGE and TS_RANGE
+    and with ts at least 5 tau."""
     freq = np.asarray(freq, float)
     response = np.asarray(re, float) + 1j * np.asarray(im, float)
     keep = freq <= f_max
@@ -289,10 +304,13 @@ def fit_follower(freq, re, im, f_max=30e6):
         # fs, for each pair, in closed form
         fs = -np.real(np.sum(np.conj(b) * (y - fa), axis=-1)) / np.sum(np.abs(b) ** 2, axis=-1)
         error = np.sum(np.abs((fa - fs[..., None] * b) / (1.0 + s * tau[..., None]) - h) ** 2, axis=-1)
+        allowed = ((tau >= TAU_RANGE[0]) & (tau <= TAU_RANGE[1]) & (ts >= TS_RANGE[0])
+                   & (ts <= TS_RANGE[1]) & (ts >= 5.0 * tau))
+        error = np.where(allowed, error, np.inf)
         k = np.unravel_index(np.argmin(error), error.shape)
         return ts[k], tau[k], fs[k], error[k]
 
-    ts, tau, fs, _ = best(np.logspace(-9, -5, 81), np.logspace(-11, -7, 81))
+    ts, tau, fs, _ = best(np.geomspace(*TS_RANGE, 81), np.geomspace(*TAU_RANGE, 81))
     for span in (0.05, 0.005):
         ts, tau, fs, error = best(ts * np.logspace(-span, span, 41), tau * np.logspace(-span, span, 41))
     rms = math.sqrt(error / len(h)) / fa

@@ -5,7 +5,8 @@
 // parameter comes from a parameter file of "name = value" lines in SI units, named by PARAMS or
 // by the plusarg +kreg_params=FILE. model/fit.py writes that file from runs of the blocks.
 // A missing file, an unknown or repeated name, an unreadable line, a missing parameter or a
-// negative one (other than vos, fs and vsh of either side) stops the simulation.
+// negative one (other than vos, fs and vsh of either side), or a follower time constant under two
+// steps, stops the simulation.
 //
 // Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns and
 // f(u) = ln(1 + e^u)^2, the law of every device in the model:
@@ -166,6 +167,9 @@ module kreg_model #(
         $fclose(fd);
         for (k = 0; k < NPAR; k++)
             if (!seen[k]) $fatal(1, "kreg_model: %s: no value for %s", file, names[k]);
+        // forward Euler holds only for time constants of two steps or more
+        if (tau_src < 2.0 * DT || tau_snk < 2.0 * DT || ts_src < 2.0 * DT || ts_snk < 2.0 * DT)
+            $fatal(1, "kreg_model: %s: a follower time constant is under two steps of %g s", file, DT);
     endtask
 
     initial begin

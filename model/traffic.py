@@ -94,6 +94,7 @@ def run_transistors(folder, corners, stop, cells):
         lines = [line for line in handle if not line.lower().startswith(".include")]
     with open(top, "w", encoding="ascii") as handle:
         handle.writelines(lines)
+    cells = os.path.abspath(cells)
     deck = transistor_deck(corners, stop, os.path.join(cells, "header.spice"),
                            os.path.join(cells, "cells.spice"), top)
     with open(os.path.join(folder, "traffic.sp"), "w", encoding="ascii") as handle:

@@ -161,8 +161,13 @@ def test_boost_recovered():
     got = fit.fit_boost(clamp, boost)
     assert got["kb"] == pytest.approx(0.77, rel=0.01)
     assert got["ibth"] == pytest.approx(5.4e-6, rel=0.02)
+    # a boost that never leaves the floor: none at this corner
+    assert fit.fit_boost(clamp, -boost) == {"kb": 0.0, "ibth": pytest.approx(16e-6)}
+    # one that falls as the clamp current rises has its sign wrong
+    with pytest.raises(fit.FitError, match="falls"):
+        fit.fit_boost(clamp, np.maximum(0.0, 0.77 * (11e-6 - clamp)))
     with pytest.raises(fit.FitError):
-        fit.fit_boost(clamp, -boost)
+        fit.fit_boost(-clamp, boost)
 
 
 def test_level_at_and_window():
