@@ -415,7 +415,6 @@ def fit_blocks(folder, header, netlist, vddq):
                        f"n_{side}": device["n"], f"kt_{side}": triode["kt"], f"ion_{side}": triode["ion"]})
         notes[f"ekv_rms_log_{side}"] = device["rms_log"]
         held[side] = level_at(ipass, level, HELD_CURRENT)
-
         full[side] = level_at(ipass, level, 10e-3)
 
     # rest levels
@@ -463,7 +462,7 @@ def fit_blocks(folder, header, netlist, vddq):
     params["cp_snk"] = capacitance(freq, ykim, 1e6) + wire_load("outsnk")
     for side, re, im in (("src", gsre, gsim), ("snk", gkre, gkim)):
         follower = fit_follower(freq, re, im)
-        # the slow part and the pole scale with the DC line's gain
+        # the slow part is a share of the gain, so it scales to the DC line's gain
         scale = params[f"fa_{side}"] / follower["fa"]
         params[f"fs_{side}"] = follower["fs"] * scale
         params[f"ts_{side}"], params[f"tau_{side}"] = follower["ts"], follower["tau"]

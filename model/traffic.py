@@ -89,6 +89,7 @@ def transistor_deck(corners, stop, header, netlist, top):
 
 
 def run_transistors(folder, corners, stop, cells):
+    folder = os.path.abspath(folder)
     top = os.path.join(folder, "kreg_top.sp")
     with open(bench.TOP, encoding="ascii") as handle:
         lines = [line for line in handle if not line.lower().startswith(".include")]
