@@ -12,7 +12,7 @@
 // f(u) = ln(1 + e^u)^2, the law of every device in the model:
 //   amplifier    i_x   = clamp(ia tanh(s_x gm e / ia) - istep, -idn, iup),   s_src = +1, s_snk = -1
 //                (the 40:38 step istep pulls each output onto its rest clamp inside the dead band
-//                |e| < istep/gm)
+//                |e| < (ia/gm) atanh(istep/ia), close to istep/gm)
 //   rest clamp   icl_x = cl_is_x f((cl_v_x - vo_x) / (2 cl_n_x ut)), which supplies istep at rest
 //   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - (vo_x - vc_x)/r_x
 //                cc_x dvc_x/dt = (vo_x - vc_x)/r_x
@@ -26,7 +26,7 @@
 //                ipass_snk = is_snk f((vg_snk - vth_snk) / (2 n_snk ut))
 //   output       cout dvp/dt = ipass_src - ipass_snk - iload,   vtt = vp + esr (ipass_src - ipass_snk - iload)
 // Every state moves by forward Euler; with DT = 0.1 ns the stiffest, an output node on its clamp
-// (cp near 0.1 pF, under 0.3 mS at 30 uA), moves by a third of its time constant a step.
+// (cp near 0.1 pF, under 0.3 mS at 30 uA), moves by about a quarter of its time constant a step.
 
 `timescale 1ns / 1ps
 
