@@ -67,6 +67,8 @@ drawn core's extracted netlist (kreg_core, drawn by ``make layout`` and extracte
 fastn_slowp_hot and slown_fastp_cold (the mixed process corners). Rows marked "30 samples" take 30
 fixed-seed mismatch samples at every corner; their typical figure is the worst of the 30 typical
 samples. The dead-band row comes from ``signoff run signoff/kreg_core.toml`` on the core alone.
+The adaptive zero rows and the model row come from the same CI run of the commit that added the
+model's fit and benches; the model row is the fitted real-number model against the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -109,7 +109,7 @@ behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matpl
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
-the core, and `signoff run` on both configurations) took 1082 s on an 8-core machine.
+the core, and `signoff run` on both configurations) took 1297 s on an 8-core machine.
 
 ## Files
 
