@@ -82,7 +82,7 @@ ranges are in doc/crossings.rst. The core's layout, drawn by `make layout`:
 
 ## Setting up and running
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (for the model's tests), GNU make,
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (for the model, its bench and its tests), GNU make,
 Python 3 and the `signoff` command.
 `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each
 figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off;
