@@ -103,6 +103,19 @@ Speed: in the typical run above the model took 16.4 s for the bench's 92 us and 
 with the extracted core, 17.2 s (``model_s`` and ``tran_s`` in the bench's output). At a 0.1 ns
 step the model is no faster than ngspice on this circuit, whose time steps grow while nothing moves.
 
+What the model leaves out
+-------------------------
+
+- Supplies: vcc and vddqp are ports only. The model has no VCC rejection, no headroom limit at
+  VCC 3.0 V and no pass-device drain dependence; its corner comes only from the fitted parameters.
+- The rest replica loops: in DC the clamp level follows VTT (about 70 mV over a 150 mV sweep of the
+  sense line at typical); the model's clamps stand still, as the replica loop does during an edge.
+- The slew boost's own delay (its PMOS mirror, threshold sink and diode), which sets the return edge
+  at fastn_slowp_hot.
+- The fold nodes' pole, the amplifier's output resistance and every mismatch: the fit runs
+  without samples.
+- Start-up and the hold block: the model starts at rest with VTT at VDDQ/2.
+
 Load traffic
 ------------
 
