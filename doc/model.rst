@@ -108,8 +108,9 @@ What the model leaves out
 
 - Supplies: vcc and vddqp are ports only. The model has no VCC rejection, no headroom limit at
   VCC 3.0 V and no pass-device drain dependence; its corner comes only from the fitted parameters.
-- The rest replica loops: in DC the clamp level follows VTT (about 70 mV over a 150 mV sweep of the
-  sense line at typical); the model's clamps stand still, as the replica loop does during an edge.
+- The rest replica loops: their replicas sit on the sense line, so in DC each clamp's level rises
+  with VTT (amp.sp shows it on the free outputs); the model's clamps stand still, as the replica
+  loops nearly do during an edge.
 - The slew boost's own delay (its PMOS mirror, threshold sink and diode), which sets the return edge
   at fastn_slowp_hot.
 - The fold nodes' pole, the amplifier's output resistance and every mismatch: the fit runs
