@@ -28,7 +28,7 @@ from measure import MeasureError, measure_step, read_wrdata  # noqa: E402
 
 STEP_DECK = os.path.join(ROOT, "benches", "step.sp")
 TOP = os.path.join(ROOT, "cells", "kreg_top.sp")
-MODEL = os.path.join(ROOT, "model", "kreg_model.sv")
+MODEL = fit.MODEL
 TESTBENCH = os.path.join(ROOT, "model", "tb_pwl.sv")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -76,33 +76,44 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_transistor_step(folder, header, netlist):
-    """benches/step.sp on the corner's cells; returns its data file and the time it took (s)."""
+def transistor_deck(folder, header, netlist, name, corners=None, stop=None):
+    """benches/step.sp on the corner's cells, written to folder as name.sp: kreg_top without its
+    includes, the header and the cells in place of the include; optionally another load (corners)
+    and stop time. The deck writes name.dat."""
     with open(TOP, encoding="ascii") as handle:
         top = [line for line in handle if not line.lower().startswith(".include")]
     with open(os.path.join(folder, "kreg_top.sp"), "w", encoding="ascii") as handle:
         handle.writelines(top)
     with open(STEP_DECK, encoding="ascii") as handle:
         text = handle.read()
-    include = re.compile(r"^\.include\s+\.\./cells/kreg_top\.sp\s*$", re.M | re.I)
-    if len(include.findall(text)) != 1:
-        raise BenchError("the step deck does not include kreg_top once")
-    text = include.sub(f".include {header}\n.include {netlist}\n.include kreg_top.sp", text)
-    with open(os.path.join(folder, "tran_step.sp"), "w", encoding="ascii") as handle:
+
+    def replace(pattern, new, what):
+        nonlocal text
+        text, count = re.subn(pattern, new, text, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"the step deck has no single {what}")
+
+    replace(r"^\.include\s+\.\./cells/kreg_top\.sp\s*$",
+            lambda _: f".include {header}\n.include {netlist}\n.include kreg_top.sp", "include of kreg_top")
+    if corners is not None:
+        pairs = " ".join(f"{when!r} {current!r}" for when, current in corners)
+        replace(r"^(iload\s+\S+\s+\S+\s+)pwl\([^)]*\)", lambda m: m.group(1) + f"pwl({pairs})",
+                "iload pwl line")
+    if stop is not None:
+        replace(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop!r}", "tran line")
+    replace(r"^wrdata step\.dat", lambda _: f"wrdata {name}.dat", "wrdata line")
+    with open(os.path.join(folder, f"{name}.sp"), "w", encoding="ascii") as handle:
         handle.write(text)
-    data = os.path.join(folder, "step.dat")
-    if os.path.exists(data):
-        os.remove(data)
+    return f"{name}.sp"
+
+
+def run_transistors(folder, header, netlist, name, corners=None, stop=None, timeout=3600):
+    """The step bench's circuit on the transistors (see transistor_deck); returns its data file
+    and the time it took (s)."""
+    deck = transistor_deck(folder, header, netlist, name, corners, stop)
     started = time.monotonic()
-    with open(os.path.join(folder, "tran_step.log"), "w", encoding="ascii") as log:
-        result = subprocess.run(["ngspice", "-b", "tran_step.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=3600)
-    took = time.monotonic() - started
-    with open(os.path.join(folder, "tran_step.log"), encoding="ascii", errors="replace") as log:
-        errors = [line for line in log if re.match(r"\s*(error|fatal)", line, re.I)]
-    if result.returncode != 0 or errors or not os.path.exists(data):
-        raise BenchError(f"transistor step failed: {errors[0].strip() if errors else 'see tran_step.log'}")
-    return data, took
+    data = fit.run_ngspice(deck, folder, f"{name}.dat", timeout)
+    return data, time.monotonic() - started
 
 
 def run_model(folder, params, corners, stop, vddq, vcc, out, every=1):
@@ -160,7 +171,7 @@ def model_bench():
     with open(STEP_DECK, encoding="ascii") as handle:
         corners, stop = step_profile(handle.read())
     model_data, model_s = run_model(folder, path, corners, stop, vddq, vcc, "model_step")
-    tran_data, tran_s = run_transistor_step(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    tran_data, tran_s = run_transistors(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "tran_step")
 
     model_mv, tran_mv = peak(model_data), peak(tran_data)
     print(f"model_peak_mv = {model_mv:.6g}")
@@ -184,11 +195,9 @@ def span(current, resistance, low=SPAN_LOW, high=SPAN_HIGH):
 
 def zero_bench():
     env = environment()
-    folder = env["SIGNOFF_DIR"]
-    vddq = float(env["SIGNOFF_VDDQ"])
-    data = fit.run_deck("sweep.sp", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    data = fit.run_deck("sweep.sp", env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     rows = fit.read(data, "time", 9)
-    level, _, ip_src, it_src, _, ip_snk, it_snk = rows.T[1:8]
+    _, _, ip_src, it_src, _, ip_snk, it_snk = rows.T[1:8]
     for side, ipass, itriode in (("src", ip_src, it_src), ("snk", ip_snk, it_snk)):
         keep = ipass > 0
         # an off triode leaks either way; below the floor it counts as off

@@ -31,17 +31,20 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 
 UT = 0.02585
 
-# the model's parameters, in the order that model/kreg_model.sv lists them
-NAMES = (
-    "gm", "ia", "istep", "iup", "idn", "vos",
-    "kb", "ibth",
-    "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ion_src", "ks_src",
-    "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
-    "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ion_snk", "ks_snk",
-    "fa_snk", "vsh_snk", "fs_snk", "ts_snk", "tau_snk",
-    "is_src", "vth_src", "n_src", "is_snk", "vth_snk", "n_snk",
-    "cout", "esr",
-)
+MODEL = os.path.join(ROOT, "model", "kreg_model.sv")
+
+
+def model_names(path=MODEL):
+    """The model's parameter names, in the order of its names list, read from model/kreg_model.sv."""
+    with open(path, encoding="ascii") as handle:
+        match = re.search(r"string names \[0:NPAR-1\] = '\{(.*?)\};", handle.read(), re.S)
+    if not match:
+        raise RuntimeError(f"{path}: no names list")
+    return tuple(re.findall(r'"(\w+)"', match.group(1)))
+
+
+# the model's parameters, as the model lists them
+NAMES = model_names()
 
 # pass currents over which the pass devices, shifts and triodes are fitted (A)
 FIT_LOW = 10e-6
@@ -346,16 +349,13 @@ def compose(deck, header, netlist, params=None):
     return "\n".join(lines) + "\n" + body
 
 
-def run_deck(deck, folder, header, netlist, params=None, timeout=1800):
-    """Run one fit deck in folder with ngspice and return the rows of the data file it writes."""
-    name = deck[:-3]
-    path = os.path.join(folder, deck)
-    with open(path, "w", encoding="ascii") as handle:
-        handle.write(compose(deck, header, netlist, params))
-    data = os.path.join(folder, f"{name}.dat")
+def run_ngspice(deck, folder, data, timeout=1800):
+    """Run deck (a file in folder) with ngspice in folder; return the path of the data file it must
+    write. A non-zero exit, an error line in its log, a time-out or a missing data file fails."""
+    data = os.path.join(folder, data)
     if os.path.exists(data):
         os.remove(data)
-    log = os.path.join(folder, f"{name}.log")
+    log = os.path.join(folder, f"{deck[:-3]}.log")
     with open(log, "w", encoding="ascii") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -369,6 +369,13 @@ def run_deck(deck, folder, header, netlist, params=None, timeout=1800):
         detail = errors[0] if errors else f"exit {result.returncode}, see {log}"
         raise FitError(f"{deck}: simulation failed: {detail}")
     return data
+
+
+def run_deck(deck, folder, header, netlist, params=None, timeout=1800):
+    """Run one fit deck in folder and return the path of the data file it writes."""
+    with open(os.path.join(folder, deck), "w", encoding="ascii") as handle:
+        handle.write(compose(deck, header, netlist, params))
+    return run_ngspice(deck, folder, f"{deck[:-3]}.dat", timeout)
 
 
 def read(path, scale, columns):

@@ -12,10 +12,7 @@ The results go to DIR/results.txt and are printed.
 
 import argparse
 import os
-import re
-import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -24,7 +21,7 @@ ROOT = os.path.normpath(os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import bench  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
+import fit  # noqa: E402
 
 EDGE = 1e-6          # every change of load takes 1 us (s)
 SETTLE = 20e-6       # idle stretch at the start, left out of the figures (s)
@@ -70,52 +67,24 @@ def figures(time_s, vtt, vddq, start=SETTLE, bands=BANDS_MV):
     return result
 
 
-def transistor_deck(corners, stop, header, netlist, top):
-    """The step bench's circuit, under the given load, to stop."""
-    with open(bench.STEP_DECK, encoding="ascii") as handle:
-        text = handle.read()
-    text = re.sub(r"^\.include\s+\.\./cells/kreg_top\.sp\s*$",
-                  f".include {header}\n.include {netlist}\n.include {top}", text, flags=re.M | re.I)
-    pairs = " ".join(f"{when!r} {current!r}" for when, current in corners)
-    text, count = re.subn(r"^(iload\s+\S+\s+\S+\s+)pwl\([^)]*\)", lambda m: m.group(1) + f"pwl({pairs})",
-                          text, flags=re.M | re.I)
-    if count != 1:
-        raise TrafficError("the step deck has no single iload pwl line")
-    text, count = re.subn(r"^tran\s+(\S+)\s+\S+", lambda m: f"tran {m.group(1)} {stop!r}", text,
-                          flags=re.M | re.I)
-    if count != 1:
-        raise TrafficError("the step deck has no single tran line")
-    return text.replace("wrdata step.dat", "wrdata traffic.dat")
-
-
 def run_transistors(folder, corners, stop, cells):
-    folder = os.path.abspath(folder)
-    top = os.path.join(folder, "kreg_top.sp")
-    with open(bench.TOP, encoding="ascii") as handle:
-        lines = [line for line in handle if not line.lower().startswith(".include")]
-    with open(top, "w", encoding="ascii") as handle:
-        handle.writelines(lines)
-    cells = os.path.abspath(cells)
-    deck = transistor_deck(corners, stop, os.path.join(cells, "header.spice"),
-                           os.path.join(cells, "cells.spice"), top)
-    with open(os.path.join(folder, "traffic.sp"), "w", encoding="ascii") as handle:
-        handle.write(deck)
-    started = time.monotonic()
-    with open(os.path.join(folder, "traffic.log"), "w", encoding="ascii") as log:
-        result = subprocess.run(["ngspice", "-b", "traffic.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    took = time.monotonic() - started
-    data = os.path.join(folder, "traffic.dat")
-    if result.returncode != 0 or not os.path.exists(data):
-        raise TrafficError(f"transistor run failed, see {folder}/traffic.log")
-    return data, took
+    """The first seed's profile on the transistors, from a signoff run's header and cells."""
+    folder, cells = os.path.abspath(folder), os.path.abspath(cells)
+    return bench.run_transistors(folder, os.path.join(cells, "header.spice"),
+                                 os.path.join(cells, "cells.spice"), "traffic", corners, stop,
+                                 timeout=36000)
 
 
 def read(path):
     try:
-        return read_wrdata(path, "time", 2)
-    except MeasureError as error:
+        return fit.read(path, "time", 2)
+    except fit.FitError as error:
         raise TrafficError(str(error)) from None
+
+
+def row(run, seed, got, took, stop):
+    return (f"{run:12s}  {seed:4d}  {got['peak_mv']:7.2f}  {got['outside_15mv_us']:15.3f}  "
+            f"{got['outside_45mv_us']:15.3f}  {took:6.1f}  {stop * 1e6 / took:17.2f}")
 
 
 def check_params(params):
@@ -151,17 +120,15 @@ def main(argv=None):
                                          arguments.vcc, f"model_seed{seed}", every=5)
             rows = read(data)
             got = figures(rows[:, 0], rows[:, 1], arguments.vddq)
-            lines.append(f"model         {seed:4d}  {got['peak_mv']:7.2f}  {got['outside_15mv_us']:15.3f}  "
-                         f"{got['outside_45mv_us']:15.3f}  {took:6.1f}  {stop * 1e6 / took:17.2f}")
+            lines.append(row("model", seed, got, took, stop))
             print(lines[-1], flush=True)
             if arguments.cells and seed == arguments.seeds[0]:
                 data, took = run_transistors(arguments.out, corners, stop, arguments.cells)
                 rows = read(data)
                 got = figures(rows[:, 0], rows[:, 1], arguments.vddq)
-                lines.append(f"transistors   {seed:4d}  {got['peak_mv']:7.2f}  {got['outside_15mv_us']:15.3f}  "
-                             f"{got['outside_45mv_us']:15.3f}  {took:6.1f}  {stop * 1e6 / took:17.2f}")
+                lines.append(row("transistors", seed, got, took, stop))
                 print(lines[-1], flush=True)
-    except (TrafficError, bench.BenchError, OSError) as error:
+    except (TrafficError, bench.BenchError, fit.FitError, OSError) as error:
         lines.append(f"# failed: {error}")
         print(f"traffic.py: error: {error}", file=sys.stderr)
         status = 1

@@ -282,8 +282,23 @@ def test_traffic_figures_known_signal():
         traffic.figures(time_s[:10], vtt[:10], 1.8)
 
 
-def test_traffic_deck_takes_the_profile():
-    deck = traffic.transistor_deck([(0.0, 0.0), (1e-6, 5e-3)], 2e-6, "h.spice", "c.spice", "top.sp")
+def test_transistor_deck_takes_the_profile(tmp_path):
+    name = bench.transistor_deck(str(tmp_path), "h.spice", "c.spice", "traffic",
+                                 [(0.0, 0.0), (1e-6, 5e-3)], 2e-6)
+    deck = (tmp_path / name).read_text(encoding="ascii")
     assert "pwl(0.0 0.0 1e-06 0.005)" in deck
     assert re.search(r"^tran 5n 2e-06", deck, re.M)
     assert ".include h.spice" in deck and "wrdata traffic.dat" in deck
+    assert ".include" not in (tmp_path / "kreg_top.sp").read_text(encoding="ascii")
+    # the step bench itself keeps its load and stop time
+    name = bench.transistor_deck(str(tmp_path), "h.spice", "c.spice", "tran_step")
+    deck = (tmp_path / name).read_text(encoding="ascii")
+    assert "pwl(0 -10m 30u" in deck and re.search(r"^tran 5n 92u", deck, re.M)
+
+
+def test_parameter_names_read_from_the_model():
+    assert len(fit.NAMES) == 44 and len(set(fit.NAMES)) == 44
+    assert fit.NAMES[:3] == ("gm", "ia", "istep") and fit.NAMES[-1] == "esr"
+    with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
+        given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]
+    assert sorted(given) == sorted(fit.NAMES)
