@@ -1,5 +1,5 @@
 * kreg_hold
-.subckt kreg_hold vcc vss vbp vbn2 isrc isnk vref outsrc outsnk gsrc gsnk
+.subckt kreg_hold vcc vss vbp vbn2 isrc isnk vref outsrc outsnk gsrc gsnk relb
 
 * Bias detector
 * rdy rises once the PMOS line vbp carries current, which the setter gives it only after vbn is up,
@@ -54,5 +54,13 @@ xhgsnk gsnk rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd
 * vref is held at vss until the gate holds let go, and then rises through the divider's filter (about 1 us),
 * so VTT follows it up and VDDQ never sees more than about 1 mA
 xhref vref rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* Drive release
+* an inverter on the ramp with a weak pull-up into 1.8 pF, so relb rises over a few us once the
+* ramp is under about one NMOS threshold, after the bias lines and the soft start have settled;
+* no current flows in either state
+xrbu relb rel vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcrb relb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrbd relb rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kreg_hold
