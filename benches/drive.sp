@@ -16,9 +16,9 @@ iload vtt 0 pwl(0 0 45u 0 45.2u -10u 53u -10u 53.2u -10m)
 
 * Drive current
 * The extracted core keeps net names but not device names, so the drive's output group xpo is
-* copied here on the drive's own gate line drvg, with its source at VCC and its drain 1.6 V under it,
-* near the sink output's level at DC loads; the copy's current is the drive's current into outsnk. The copy draws a
-* mismatch sample of its own, which is small beside the figure's margin for a 12-finger PMOS group.
+* copied here on the drive's own gate line drvg, with its source at VCC and its drain 1.6 V under
+* it, near the sink output's level at DC loads. The copy's current is the drive's current into
+* outsnk; the copy draws a mismatch sample of its own.
 ecopy drvg 0 xreg.xcore.drvg 0 1
 vcopy vccc 0 {vdd}
 xcopy vout drvg vccc vccc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
