@@ -16,9 +16,9 @@ vinject sns vtt dc 0 ac 1
 iload vtt 0 dc {iload}
 
 * Drive held engaged
-* 10 uA drawn out of the sink output must come from the amplifier and the drive at DC, so the
-* loop settles with the drive carrying about two thirds of it, in the middle of its range
-ihold xreg.outsnk 0 dc 10u
+* 0.5 uA drawn out of the drive's gate line turns its diode on, so the capacitor from the source
+* output reaches the sink output through the 1:12 mirror at about 6 uA, as during a handover
+ihold xreg.xcore.drvg 0 dc 0.5u
 
 
 .control
