@@ -17,7 +17,7 @@ iload vtt 0 dc {iload}
 
 * Drive held engaged
 * 0.5 uA drawn out of the drive's gate line turns its diode on, so the capacitor from the source
-* output reaches the sink output through the 1:12 mirror at about 6 uA, as during a handover
+* output reaches the sink output through the 1:24 mirror at about 12 uA, as during a handover
 ihold xreg.xcore.drvg 0 dc 0.5u
 
 
