@@ -170,10 +170,10 @@ set groups {
     rbd      nmos  relb      rel       vss       vss       4      1     1
 
     # handover drive
-    pd       pmos  drvg      drvg      vcc       vcc       1      1     1
-    po       pmos  vcc       drvg      outsnk    vcc       24     1     24
+    pd       pmos  drvg      drvg      vcc       vcc       0.5    1     1
+    po       pmos  vcc       drvg      outsnk    vcc       12     1     12
     cl       pmos  vss       vb        drvg      vcc       0.5    1     1
-    r1       pmos  r1        r1        vcc       vcc       200    1     200
+    r1       pmos  r1        r1        vcc       vcc       100    1     200
     r2       pmos  vb        vb        r1        vcc       16     1     8
     ri1      nmos  vb        isrc      ri2       vss       0.5    2     1
     ri2      nmos  ri2       isrc      ri3       vss       0.5    20    1
@@ -201,7 +201,8 @@ set groups {
 #
 # The handover drive's output mirror, clamp and replica stack have a short row under the output
 # cascodes: in their 15 um tall row the mirror's twelve gate stubs ran beside its outsnk stubs and
-# put 20 fF between drvg and outsnk. Its coupling capacitor stands in the MIM row.
+# put 20 fF between drvg and outsnk. Its coupling capacitor stands in a MIM row of its own just
+# under the mirror, because in the MIM row at the top the route put 190 fF on outsrc.
 set rows {
     {block nmos vss 36 {{mix fsrc2 132 fsnk2 132 fsrc3 132 fsnk3 132 set2 96 set3 96
                               nref2 48 nref3 48 bisrc2 3 bisrc3 3 bisnk2 3 bisnk3 3}}}
@@ -215,6 +216,7 @@ set rows {
     {pmos {tail {dummy inref*10 insns*10 insns*10 inref*10 dummy}}}
     {nmos {vss {cassrc*2 cassnk*2 bisrc bisnk hsrc hsnk nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk ri1* ri2* ri3* ri4*}}}
     {nvt  {vss {nssrc*2 clsrc nssnk*2 clsnk sfn*8}}}
+    {mim  {- {cd}}}
     {pmos {vcc {po* pd* off* cl* r2* {mix r1*50 *}}}}
     {pmos {vcc {ucsrc*2 ucsnk*2 isfp*16}} {gsrc {sfp*8}}}
     {nmos {vss {rpsrc*6 bisrc1*3 nisrc*2 rpsnk*8 bisnk1*3 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
@@ -223,7 +225,7 @@ set rows {
                 cdrsrc cdrsnk bmsrc bmsnk fisrc*2 dp hu rsu rbu* kp*5 ks}} {restgsrc {frsrc}}}
     {block pmos vcc 40 {{mix tail1 144 tail2 144 pd1 96 pd2 96 usrc1 57 usrc2 57 usnk1 57 usnk2 57
                               irsrc1 1 irsrc2 1 irsnk1 1 irsnk2 1}}}
-    {mim  {- {cdn cdp cdsrc cdsnk cr crb cd}}}
+    {mim  {- {cdn cdp cdsrc cdsnk cr crb}}}
 }
 
 # Nets whose straps sit next to the rows, so their tracks stay short
