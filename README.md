@@ -14,7 +14,9 @@ shift, holds the idle pass device near 5 uA; the clamp's current beyond a thresh
 output during the handover. Each loop is compensated by a capacitor and a resistor that a
 deep-triode NMOS shunts; a replica of each pass device biases that triode, so the compensation zero
 follows the load (adaptive zero compensation, after "Design and implementation of a 3-A source and
-sink linear regulator for bus terminators", sections 3 and 4). At power-up a hold block keeps both
+sink linear regulator for bus terminators", sections 3 and 4). A handover drive couples the source
+output's fall through 1 pF into a clamped PMOS diode, mirrored 1:24 into the sink output's pull-up,
+so the sink output rises while the source loop lets go of its load. At power-up a hold block keeps both
 outputs and both pass gates low until the bias is ready and then lets VTT rise with a soft start.
 
 ## Block diagram
@@ -30,6 +32,7 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
                                               │ kreg_rest: replica chains, rest clamps, boost│ ││
                                               │ kreg_sense: pass replicas, triode bias       │ ││
                                               │ kreg_hold: start-up hold and soft start      │ ││
+                                              │ kreg_drive: outsrc's fall lifts outsnk       │ ││
                                               └───┬──────────┬────────────────────────────────┘ ││
                                              zsrc │          │ zsnk                             ││
                                    [kreg_comp] Cc, Rc per loop, shunted by the triodes          ││
@@ -116,13 +119,13 @@ the core, and `signoff run` on both configurations) took 1297 s on an 8-core mac
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with the wire loads of the undrawn routes |
-| `benches/` | ngspice decks for dc, step, loop, idle, psrr, startup, func, bias, bias_ramp, bias_dip, rest and ratio |
+| `benches/` | ngspice decks for dc, step, loop, loop_drive, idle, psrr, startup, func, drive, bias, bias_ramp, bias_dip, rest and ratio |
 | `layout/` | the Magic script that draws kreg_core, the merge of its extracted units, the layout plot |
 | `model/` | the real-number SystemVerilog model of the regulator (Icarus Verilog, `iverilog -g2012`), its testbench under a piecewise-linear load, the parameter fit from block runs (`fit.py`, decks in `model/fit/`), the model and zero benches (`bench.py`) and the traffic runs (`traffic.py`); doc/model.rst |
 | `crossings/` | configurations with the four crossing corners, run by `make crossings` |
 | `benches/measure.py` | waveform measurements beyond a plain `.meas`, run as the benches' post step |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements, of the model (its testbenches and parameters in `tests/cases/`) and of its fits and traffic figures; `tests/faults/` holds the planted faults (38:40 ratio, triode gates) |
+| `tests/` | tests of the measurements, of the model (its testbenches and parameters in `tests/cases/`) and of its fits and traffic figures; `tests/faults/` holds the planted faults (38:40 ratio, triode gates, drive off, a pair finger) |
 | `doc/` | the datasheet and its plot script, the model, the design review table, the design notes, the crossings and the layout plot |
 
 ## Ports of kreg_top
