@@ -6,25 +6,24 @@ sources or sinks up to 10 mA into a 1 nF MIM capacitor on the die, from a 3.0 to
 supply, untrimmed. A shared PMOS input pair drives a source loop and a sink loop through a dead band
 set by a 40:38 ratio of matched current groups, so the two NMOS pass devices never conduct together
 beyond a small rest current. Each pass device is driven by a follower and each loop carries a
-compensation zero that follows its load (adaptive zero compensation).
+compensation zero that follows its load (adaptive zero compensation). A handover drive lifts the
+sink side while the source side lets go of its load, so a full swing from sourcing to sinking stays
+within 45 mV of the band.
 
 What is not met
 ---------------
 
-* **Load step.** The peak VTT deviation for a -10 to +10 mA step and back with 1 us edges is 111 mV
-  at typical and 200 mV at fastn_slowp_hot, against 45 mV. It comes from the return edge (+10 to
-  -10 mA): the sink output rises on its 14.25 uA pull-up into the 6.7 pF sink compensation
-  capacitor, and while it slews the 1 nF output moves by about 10 mV every 10 ns. The capacitor is
-  what holds the sink loop at 45 degrees at slown_fastp_cold; six attempts to trade it are recorded
-  in doc/design_notes.rst. A system that needs 45 mV must today add output capacitance or limit
-  the load's slew.
-* **Model outside typical.** The real-number model (doc/model.rst) meets its row at typical, 2.4%
-  from the transistors' step peak, but is 13% off at slow_cold and 50% off at fastn_slowp_hot (runs
-  outside CI): there the return edge rests on the slew boost, whose delay the model leaves out. Every
-  figure below except the model row comes from transistor simulation.
-* **Stretch goals.** Static error under 8 mV (11.6 mV worst with mismatch) and VCC rejection of
-  40 dB at 1 MHz (26.5 dB worst) are missed. The VCC rejection row itself (26 dB) holds with only
-  0.5 dB of margin at fastn_slowp_hot.
+* **Stretch goals.** Static error under 8 mV (10.3 mV worst with mismatch) and VCC rejection of
+  40 dB at 1 MHz (26.7 dB worst) are missed. The VCC rejection row itself (26 dB) holds with only
+  0.7 dB of margin at fastn_slowp_hot; one attempt to raise it (filtered bias copies for the
+  followers) broke start-up and is recorded in doc/design_notes.rst.
+* **Model outside typical.** The real-number model (doc/model.rst) is held to the transistors at
+  typical only; its figures at the other corners are recorded there.
+
+Margins to know about: the source loop keeps 0.9 degrees over its row at slown_fastp_cold and
+0.1 mA, and the sink loop 1.1 degrees at slown_fastp_cold and 1 mA, both lower than before the
+handover drive, because the drive's gate line, in series with its 1 pF coupling capacitor, loads
+the source output.
 
 Ports and supplies
 ------------------
@@ -60,15 +59,14 @@ Figures
 -------
 
 Every figure comes from ``signoff run signoff/koltermreg.toml`` as ``.ci/run`` runs it in a fresh
-clone (run of the commit that added the crossings on the extracted core). That run simulates the
+clone (the CI run that the README records). That run simulates the
 drawn core's extracted netlist (kreg_core, drawn by ``make layout`` and extracted by
 ``make extract``) with the other blocks from their schematics, at five corners: typical (tt, 3.3 V,
 1.8 V, 27 C), slow_cold (ss, 3.0 V, 1.98 V, -20 C), fast_hot (ff, 3.6 V, 1.62 V, 110 C),
 fastn_slowp_hot and slown_fastp_cold (the mixed process corners). Rows marked "30 samples" take 30
 fixed-seed mismatch samples at every corner; their typical figure is the worst of the 30 typical
 samples. The dead-band row comes from ``signoff run signoff/kreg_core.toml`` on the core alone.
-The adaptive zero rows and the model row come from the same CI run of the commit that added the
-model's fit and benches; the model row is the fitted real-number model against the extracted core.
+The model row is the fitted real-number model against the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -82,45 +80,45 @@ model's fit and benches; the model row is the fitted real-number model against t
      - Status
    * - Static error over +-10 mA DC, 30 samples
      - 15 mV
-     - 9.0 mV
-     - 11.6 mV (fastn_slowp_hot)
-     - 3.4 mV
+     - 9.5 mV
+     - 10.3 mV (fast_hot)
+     - 4.7 mV
      - met
    * - Peak step deviation, -10 to +10 mA and back
      - 45 mV
-     - 111.0 mV
-     - 199.6 mV (fastn_slowp_hot)
-     - -154.6 mV
-     - not met
+     - 20.9 mV
+     - 36.1 mV (fastn_slowp_hot)
+     - 8.9 mV
+     - met
    * - Source loop phase margin, 0.1, 1, 10 mA
      - 45 deg
-     - 63.4 deg
-     - 49.6 deg (slown_fastp_cold, 0.1 mA)
-     - 4.6 deg
+     - 61.3 deg
+     - 45.9 deg (slown_fastp_cold, 0.1 mA)
+     - 0.9 deg
      - met
    * - Sink loop phase margin, 0.1, 1, 10 mA
      - 45 deg
-     - 48.7 deg
-     - 47.4 deg (slown_fastp_cold, 10 mA)
-     - 2.4 deg
+     - 48.0 deg
+     - 46.1 deg (slown_fastp_cold, 1 mA)
+     - 1.1 deg
      - met
    * - Phase margin at 10 uA each way
      - 45 deg
-     - 53.0 deg
-     - 50.5 deg (fastn_slowp_hot, sink)
-     - 5.5 deg
+     - 52.8 deg
+     - 50.4 deg (fastn_slowp_hot, sink)
+     - 5.4 deg
      - met
    * - Shoot-through at zero load, 30 samples
      - 20 uA
-     - 4.7 uA
-     - 10.4 uA (fast_hot)
-     - 9.6 uA
+     - 5.0 uA
+     - 9.6 uA (fast_hot)
+     - 10.4 uA
      - met
    * - VCC rejection at 1 MHz, 5 mA sourced
      - 26 dB
-     - 29.4 dB
-     - 26.5 dB (fastn_slowp_hot)
-     - 0.5 dB
+     - 29.5 dB
+     - 26.7 dB (fastn_slowp_hot)
+     - 0.7 dB
      - met
    * - VCC quiescent current, zero load
      - 300 uA
@@ -136,9 +134,9 @@ model's fit and benches; the model row is the fitted real-number model against t
      - met
    * - Peak VDDQ current during start-up
      - 2 mA
-     - 0.57 mA
-     - 1.54 mA (slown_fastp_cold)
      - 0.46 mA
+     - 1.49 mA (fastn_slowp_hot)
+     - 0.51 mA
      - met
    * - VTT above its final value during start-up
      - 45 mV
@@ -167,14 +165,26 @@ model's fit and benches; the model row is the fitted real-number model against t
    * - Rest replica loops, overshoot after a step
      - 20 %
      - 0.29 %
-     - 0.63 % (slown_fastp_cold, sink)
-     - 19 %
+     - 1.46 % (fast_hot, source)
+     - 18.5 %
+     - met
+   * - Handover drive's current at DC loads, 30 samples, in units of the step
+     - 0.1
+     - 0.053
+     - 0.062 (slown_fastp_cold)
+     - 0.038
+     - met
+   * - Phase margin with the drive's diode held on, 0.1 and 1 mA each way
+     - 45 deg
+     - 90.8 deg
+     - 77.9 deg (slow_cold, 1 mA sunk)
+     - 32.9 deg
      - met
    * - Dead-band step, sigma over mean, 30 samples, core alone
      - 0.063
-     - 0.038
-     - 0.043 (slown_fastp_cold)
-     - 0.020
+     - 0.040
+     - 0.047 (slown_fastp_cold)
+     - 0.016
      - met
    * - Adaptive zero: triode resistance at 0.1 mA over 10 mA, source / sink
      - 4
@@ -197,7 +207,11 @@ startup benches at typical and at fastn_slowp_hot with the extracted core, witho
 draws these plots from those runs.
 
 Load step at typical and at fastn_slowp_hot, the step's worst corner. The source edge is held by
-the source follower; the return edge shows the sink output's slew.
+the source follower. On the return edge the handover drive lifts the sink output while the source
+output falls, so VTT peaks about 20 mV beyond the band at typical. After the edge VTT comes back to
+the source side's level and reaches the sink side's settled level over about 10 us (20 us at
+fastn_slowp_hot), because the drive's current decays slowly after a large fall of the source
+output (about 24 x 1 pF x nVt / t). VTT stays inside the band meanwhile.
 
 .. image:: datasheet/step.png
 
@@ -220,7 +234,7 @@ bias lines are up, about 1.5 us after the ramp ends.
 
 .. image:: datasheet/startup.png
 
-Layout of kreg_core (``make layout-plot``), about 0.89 by 1.13 mm. The long-channel unit groups of
+Layout of kreg_core (``make layout-plot``), about 0.90 by 1.16 mm. The long-channel unit groups of
 the amplifier fill the upper and lower blocks; the signal path sits in the rows between them.
 
 .. image:: kreg_core_layout.png

@@ -48,34 +48,37 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
 Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
 samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
-alone. The last column is one run of the same rows with the core's schematic in its place
-(`signoff run` of a copy of the configuration without the core's layout, outside CI), for
-comparison. The model row compares the real-number model, fitted from runs of the blocks at
-typical, with the transistors (doc/model.rst).
+alone, both in the CI run recorded below. The last column is the worst figure of the landing
+before the handover drive (its CI run, also on the extracted core), for comparison. The model row
+compares the real-number model, fitted from runs of the blocks at typical, with the transistors
+(doc/model.rst).
 
-| Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst, schematic core | Status |
+| Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst before the drive | Status |
 |---|---|---|---|---|---|
-| Static error over +-10 mA, 30 samples | 15 mV | 4.8 to 6.1 mV (samples 1 to 3) | 11.6 mV (fastn_slowp_hot sample 7) | 9.8 mV | met |
-| Peak step deviation, -10 to +10 mA and back | 45 mV | 111.0 mV | 199.6 mV (fastn_slowp_hot) | 161.8 mV (slow_cold) | pending |
-| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 63.4 deg (0.1 mA) | 49.6 deg (slown_fastp_cold, 0.1 mA) | 55.0 deg | met |
-| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 48.7 deg (10 mA) | 47.4 deg (slown_fastp_cold, 10 mA) | 51.7 deg | met |
-| Loop phase margin at 10 uA each way | 45 deg | 53.0 deg (sink) | 50.5 deg (fastn_slowp_hot, sink) | 50.9 deg | met |
-| Shoot-through at zero load, 30 samples | 20 uA | 4.0 uA nominal | 10.4 uA (fast_hot sample 10) | 10.5 uA | met |
-| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.4 dB | 26.5 dB (fastn_slowp_hot) | 35.6 dB | met |
-| VCC quiescent current | 300 uA | 282 uA | typical only | 282 uA | met |
-| Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.67 % | met |
-| Peak VDDQ current during start-up | 2 mA | 0.57 mA | 1.54 mA (slown_fastp_cold) | 1.49 mA | met |
-| VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 0.6 mV | met |
-| Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.0 mV | met |
-| Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same (kreg_bias is not drawn) | met |
-| Rest replica loops: overshoot after a step | 20 % | 0.07 % | 0.63 % (slown_fastp_cold, sink) | 0.76 % | met |
-| Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.038 | 0.043 (slown_fastp_cold) | | met |
-| kreg_core DRC, LVS | clean | | clean, match | | met |
-| Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 15.9 (sink) | 10.1 (fastn_slowp_hot, sink) | | met |
-| Model against transistors, peak step (typical only) | 15 % | 2.4 % (113.6 against 111.0 mV) | typical only; 13.1 % at slow_cold, 49.7 % at fastn_slowp_hot outside CI | | met |
+| Static error over +-10 mA, 30 samples | 15 mV | 9.5 mV (worst of 30 samples) | 10.3 mV (fast_hot sample 17) | 11.6 mV | met |
+| Peak step deviation, -10 to +10 mA and back | 45 mV | 20.9 mV | 36.1 mV (fastn_slowp_hot) | 199.6 mV | met |
+| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 61.3 deg (0.1 mA) | 45.9 deg (slown_fastp_cold, 0.1 mA) | 49.6 deg | met |
+| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 48.0 deg (10 mA) | 46.1 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
+| Loop phase margin at 10 uA each way | 45 deg | 52.8 deg (sink) | 50.4 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
+| Shoot-through at zero load, 30 samples | 20 uA | 5.0 uA (worst of 30 samples) | 9.6 uA (fast_hot sample 18) | 10.4 uA | met |
+| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.5 dB | 26.7 dB (fastn_slowp_hot) | 26.5 dB | met |
+| VCC quiescent current | 300 uA | 282.3 uA | typical only | 282.3 uA | met |
+| Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.62 % | met |
+| Peak VDDQ current during start-up | 2 mA | 0.46 mA | 1.49 mA (fastn_slowp_hot) | 1.54 mA | met |
+| VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 1.2 mV | met |
+| Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.1 mV | met |
+| Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same | met |
+| Rest replica loops: overshoot after a step | 20 % | 0.29 % | 1.46 % (fast_hot, source) | 0.63 % | met |
+| Handover drive at DC loads, 30 samples (fraction of the 40:38 step) | 0.1 | 0.053 | 0.062 (slown_fastp_cold sample 11) | | met |
+| Phase margin with the drive's diode held on, 0.1 and 1 mA each way | 45 deg | 90.8 deg | 77.9 deg (slow_cold, 1 mA sunk) | | met |
+| Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.040 | 0.047 (slown_fastp_cold) | 0.043 | met |
+| kreg_core DRC, LVS | clean | | clean, match | clean, match | met |
+| Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 16.0 (sink) | 10.1 (fastn_slowp_hot, sink) | 10.1 | met |
+| Model against transistors, peak step (typical only) | 15 % | MODELFIG | typical only | 2.4 % (without the drive) | MODELSTATUS |
 
-VCC rejection met its row with 37 dB on the schematic core and keeps 0.5 dB of margin on the
-extracted one; doc/design_notes.rst says why the bypass capacitors that restored it were taken out.
+VCC rejection keeps 0.7 dB of margin on the extracted core, and the source and sink loops about
+1 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the filtered
+bias copies that would raise the rejection were taken out, and what the drive costs the loops.
 
 The datasheet for the integrator, with the main curves, is doc/datasheet.rst. The stretch rows
 (8 mV static error, 40 dB rejection) are printed and missed. The crossings of the
