@@ -51,10 +51,9 @@ Results
 -------
 
 Figures from one ``make crossings`` run, with the regulator simulating the extracted core and the
-other blocks from their schematics, without mismatch samples. Limits are the specification's and
-the project's rows. Every row but the load step holds at every crossing, and no block stops
-working. The load step misses its limit at all four, as it does at the locked corners
-(signoff/pending). VCC rejection holds with 0.7 dB of margin at ff_rc_high. The VCC current is a
+other blocks from their schematics and the handover drive in the core, without mismatch samples.
+Limits are the specification's and the project's rows. Every row holds at every crossing, and no
+block stops working. VCC rejection holds with 0.8 dB of margin at ff_rc_high. The VCC current is a
 row at typical only, and it is listed here to show the spread.
 
 .. list-table::
@@ -69,10 +68,10 @@ row at typical only, and it is listed here to show the spread.
      - ff_rc_high
    * - Dead-band step (ratio.step_ua)
      -
-     - 0.748 uA
-     - 0.671 uA
-     - 0.745 uA
-     - 0.668 uA
+     - 0.742 uA
+     - 0.664 uA
+     - 0.739 uA
+     - 0.661 uA
    * - Bias start (bias.start_us)
      - 20 us
      - 1.03
@@ -81,10 +80,10 @@ row at typical only, and it is listed here to show the spread.
      - 1.02
    * - Shoot-through (idle.shoot_ua)
      - 20 uA
-     - 0.9
+     - 1.8
      - 7.6
-     - 5.3
-     - 4.3
+     - 5.1
+     - 4.5
    * - VCC current (idle.iq_ua)
      -
      - 216
@@ -99,46 +98,46 @@ row at typical only, and it is listed here to show the spread.
      - 6.2
    * - Worst phase margin, both loops
      - 45 deg
-     - 48.4 (-10 mA)
-     - 51.1 (-10 mA)
-     - 48.1 (-10 mA)
-     - 49.1 (-10 mA)
+     - 47.8 (-10 mA)
+     - 50.2 (-10 mA)
+     - 47.1 (-10 mA)
+     - 48.5 (-10 mA)
    * - Start-up error (startup.err_pct)
      - 2 %
      - 0.24
      - 0.002
-     - 0.50
-     - 0.79
+     - 0.51
+     - 0.81
    * - Peak VDDQ current at start-up
      - 2 mA
      - 1.07
-     - 0.63
+     - 0.54
      - 0.78
-     - 0.49
+     - 0.44
    * - VTT above final at start-up
      - 45 mV
-     - 0.4
+     - 0.07
      - 0
      - 0
      - 0
    * - Replica loop overshoot, source and sink
      - 20 %
-     - 0.05, 0.3
-     - 0.1, 0.2
-     - 0.07, 0.5
-     - 0.07, 0.1
+     - 0.06, 0.3
+     - 0.2, 0.2
+     - 0.09, 0.5
+     - 0.1, 0.1
    * - VCC rejection at 1 MHz
      - 26 dB
-     - 27.8
-     - 30.6
-     - 31.4
-     - 26.7
+     - 28.0
+     - 30.8
+     - 31.5
+     - 26.8
    * - Load step (step.peak_mv)
      - 45 mV
-     - 160.5 (missed)
-     - 103.5 (missed)
-     - 61.4 (missed)
-     - 192.8 (missed)
+     - 21.5
+     - 24.8
+     - 17.4
+     - 35.1
 
-The schematic-core run of these crossings, before the compensation was retuned for the extracted
-wiring, held every row but the step as well (step 41.8 to 97.2 mV, VCC rejection 37.6 dB worst).
+Before the handover drive, the same crossings on the extracted core held every row but the step
+(61.4 to 192.8 mV).
