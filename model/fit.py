@@ -9,7 +9,8 @@ command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that s
     idle.sp   vtt on vref: the rest level of each output
     sense.sp  the pass current stepped down and up: the triodes' delay
     amp.sp    vtt swept across VDDQ/2 with held and free outputs: transconductance, dead band,
-              offset, output current limits and the slew boosts
+              offset, output current limits, the slew boosts and the handover drive's law
+    drive.sp  vtt stepped above VDDQ/2 and back: the handover drive's rest current and lag
     ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
               output capacitor and its series resistance
 
@@ -154,6 +155,117 @@ def fit_boost(i_clamp, i_boost, floor=0.1e-6):
     if ibth < 0:
         raise FitError(f"boost threshold below zero ({ibth:g} A)")
     return {"kb": float(kb), "ibth": float(ibth)}
+
+
+def drive_law(current, kd, idth, idw, idmax):
+    """The model's handover drive for the sink amplifier's own current:
+    min(kd idw ln(1 + e^((current - idth) / idw)), idmax)."""
+    z = (np.asarray(current, float) - idth) / idw
+    return np.minimum(kd * idw * np.logaddexp(0.0, z), idmax)
+
+
+def fit_drive(current, drive, flat=0.02):
+    """Handover drive law from the drive against the sink amplifier's current over a sweep of the
+    error that takes the drive to its cap.
+
+    The cap idmax is the drive where the sweep ends; kd, idth and idw are least squares on the points
+    under 90 % of the cap, with kd in closed form for each threshold and knee width.
+    """
+    current, drive = np.asarray(current, float), np.asarray(drive, float)
+    if len(current) < 20 or len(drive) != len(current) or not np.all(np.isfinite(current + drive)):
+        raise FitError("the drive fit needs at least 20 finite points of current and drive")
+    order = np.argsort(current)
+    current, drive = current[order], drive[order]
+    top = drive[-5:]
+    idmax = float(top.mean())
+    if idmax <= 0 or np.ptp(top) > flat * idmax:
+        raise FitError("the drive does not reach its cap in the sweep")
+    keep = drive < 0.9 * idmax
+    if np.sum(keep & (drive < 0.1 * idmax)) < 5 or np.sum(keep & (drive > 0.3 * idmax)) < 5:
+        raise FitError("the drive's sweep has too few points below its knee or along its line")
+    a, d = current[keep], drive[keep]
+    span = float(np.ptp(a))
+
+    def best(thresholds, widths):
+        th, w = np.meshgrid(thresholds, widths, indexing="ij")
+        shape = w[..., None] * np.logaddexp(0.0, (a - th[..., None]) / w[..., None])
+        kd = np.sum(shape * d, axis=-1) / np.sum(shape * shape, axis=-1)
+        error = np.sum((kd[..., None] * shape - d) ** 2, axis=-1)
+        k = np.unravel_index(np.argmin(error), error.shape)
+        return th[k], w[k], kd[k], error[k]
+
+    idth, idw, kd, _ = best(np.linspace(a.min(), a.max(), 201), np.geomspace(1e-4, 0.3, 61) * span)
+    for step in (0.02, 0.002):
+        idth, idw, kd, error = best(idth + np.linspace(-20, 20, 41) * step * span / 20,
+                                    idw * np.logspace(-10 * step, 10 * step, 41))
+    if kd <= 0:
+        raise FitError(f"the drive falls as the amplifier's current rises (gain {kd:g})")
+    rms = math.sqrt(error / len(a))
+    return {"kd": float(kd), "idth": float(idth), "idw": float(idw), "idmax": idmax, "rms": rms}
+
+
+def drive_lag(time, target, ksd, idon, start, step=0.1e-9):
+    """The model's drive behind its static level target: did/dt = (target - id) sqrt(id + idon) / ksd,
+    forward Euler in steps of at most step, target linear between the samples. ksd may be an array,
+    which gives one run each."""
+    time, target = np.asarray(time, float), np.asarray(target, float)
+    ksd = np.asarray(ksd, float)
+    level = np.full(ksd.shape, float(start))
+    out = np.empty((len(time),) + ksd.shape)
+    out[0] = level
+    for k in range(1, len(time)):
+        count = max(1, int(math.ceil((time[k] - time[k - 1]) / step)))
+        h = (time[k] - time[k - 1]) / count
+        for j in range(count):
+            goal = target[k - 1] + (target[k] - target[k - 1]) * (j + 0.5) / count
+            level = level + h * (goal - level) * np.sqrt(np.maximum(level + idon, 0.0)) / ksd
+        out[k] = level
+    return out
+
+
+def fit_drive_lag(time, offset, target, drive, idon, rise=5e-3, window=400e-9):
+    """Lag ksd of the handover drive behind steps of the error.
+
+    offset is the held error (vtt - VDDQ/2); each upward crossing of rise starts a step. target is the
+    drive's static law along the run. Each step's target is scaled to the drive measured at the end
+    of its window, so the fit sees the timing and not the law's error in level. Over each window the
+    model's lag, started from the measured drive, is matched to the measured drive, in parts of that
+    settled drive, least squares on a logarithmic grid of ksd.
+    """
+    time, offset, target, drive = (np.asarray(a, float) for a in (time, offset, target, drive))
+    if not (len(time) == len(offset) == len(target) == len(drive)) or not np.all(np.diff(time) > 0):
+        raise FitError("the drive's step run needs rising time and one sample of each signal a time")
+    if not np.all(np.isfinite(target + drive)):
+        raise FitError("the drive's step run has a sample that is not a number")
+    starts = np.nonzero((offset[:-1] < rise) & (offset[1:] >= rise))[0] + 1
+    if starts.size == 0:
+        raise FitError(f"the error never steps above {rise * 1e3:g} mV")
+    steps = []
+    for k in starts:
+        span = (time >= time[k] - 20e-9) & (time <= time[k] + window)
+        settled, goal = drive[span][-1], target[span]
+        if settled <= 10.0 * idon or not 0.5 < settled / max(goal[-1], 1e-30) < 2.0:
+            raise FitError(f"the drive does not settle near its law within {window * 1e9:g} ns of the step "
+                           f"at {time[k] * 1e6:.3f} us")
+        steps.append((time[span], goal * settled / goal[-1], drive[span], settled))
+
+    def error(grid):
+        total = 0.0
+        for t, goal, measured, settled in steps:
+            run = drive_lag(t, goal, grid, idon, measured[0])
+            total = total + np.mean((run - measured[:, None]) ** 2, axis=0) / settled ** 2
+        return total / len(steps)
+
+    grid = np.geomspace(1e-13, 1e-8, 51)
+    for factor in (1.26, 1.023):
+        found = error(grid)
+        k = int(np.argmin(found))
+        if k in (0, len(grid) - 1):
+            raise FitError("the drive's lag lies outside the fitted range")
+        grid = grid[k] * np.geomspace(1.0 / factor, factor, 21)
+    found = error(grid)
+    k = int(np.argmin(found))
+    return {"ksd": float(grid[k]), "rms": float(math.sqrt(found[k]))}
 
 
 def ekv(v, i_s, vth, n):
@@ -400,7 +512,7 @@ def wire_load(node, top=os.path.join(ROOT, "cells", "kreg_top.sp")):
 
 
 def fit_blocks(folder, header, netlist, vddq):
-    """Run the five fit decks and return the model's parameters and notes on the fit."""
+    """Run the six fit decks and return the model's parameters and notes on the fit."""
     notes = {}
 
     # pass devices, followers and triodes
@@ -444,9 +556,18 @@ def fit_blocks(folder, header, netlist, vddq):
 
     # amplifier and boosts
     levels = {"vh_src": held["src"], "vh_snk": held["snk"]}
-    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 7)
+    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 8)
     x, i_src, i_snk, i_snk_b, i_src_c = rows.T[1:6]
-    params.update(fit_amp(x, i_src, i_snk))
+    i_drive = rows[:, 8]
+    # the held sink output's current less the drive is the amplifier's own
+    params.update(fit_amp(x, i_src, i_snk - i_drive))
+    # Fit the drive against the model's own sink current over the sweep, because that is what it
+    # reads. One law serves both outputs of the 50:40 pair and gives the sink side about 15 % too
+    # little current at 30 mV, an error that the drive's threshold would enlarge.
+    amplifier = [params[name] for name in ("gm", "ia", "istep", "iup", "idn", "vos")]
+    drive = fit_drive(amp_law(x, *amplifier, -1.0), i_drive)
+    params.update({name: drive[name] for name in ("kd", "idth", "idw", "idmax")})
+    notes["drive_rms_ua"] = drive["rms"] * 1e6
 
     # rest clamps: the pulled currents of the sweep (10 uA per volt) and the rest point, where
     # each clamp supplies the step
@@ -460,6 +581,21 @@ def fit_blocks(folder, header, netlist, vddq):
     params["kb"] = 0.5 * (boost_snk["kb"] + boost_src["kb"])
     params["ibth"] = 0.5 * (boost_snk["ibth"] + boost_src["ibth"])
     notes["boost_snk"], notes["boost_src"] = boost_snk, boost_src
+
+    # the drive's rest current, from before the first step, and its lag
+    rows = read(run_deck("drive.sp", folder, header, netlist, levels), "time", 2)
+    time, offset, i_drive = rows.T
+    stepped = np.nonzero(offset >= 1e-3)[0]
+    if stepped.size == 0:
+        raise FitError("drive.sp: vtt never steps")
+    rest = (time > 1e-6) & (time < time[stepped[0]])
+    if rest.sum() < 10 or np.any(i_drive[rest] <= 0):
+        raise FitError("the drive carries no current at rest before the first step")
+    params["idon"] = float(np.mean(i_drive[rest]))
+    target = drive_law(amp_law(offset, *amplifier, -1.0), *(params[name] for name in ("kd", "idth", "idw", "idmax")))
+    lag = fit_drive_lag(time, offset, target, i_drive, params["idon"])
+    params["ksd"] = lag["ksd"]
+    notes["drive_lag_rms"] = lag["rms"]
 
     # admittances
     rows = read(run_deck("ac.sp", folder, header, netlist, levels), "frequency", 14)

@@ -5,8 +5,8 @@
 // parameter comes from a parameter file of "name = value" lines in SI units, named by PARAMS or
 // by the plusarg +kreg_params=FILE. model/fit.py writes that file from runs of the blocks.
 // A missing file, an unknown or repeated name, an unreadable line, a missing parameter or a
-// negative one (other than vos, fs and vsh of either side), or a follower time constant under two
-// steps, stops the simulation.
+// negative one (other than vos, fs and vsh of either side), a follower time constant under two
+// steps, or a drive whose lag at its cap is under two steps, stops the simulation.
 //
 // Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns and
 // f(u) = ln(1 + e^u)^2, the law of every device in the model:
@@ -14,11 +14,14 @@
 //                (the 40:38 step istep pulls each output onto its rest clamp inside the dead band
 //                |e| < (ia/gm) atanh(istep/ia), close to istep/gm)
 //   rest clamp   icl_x = cl_is_x f((cl_v_x - vo_x) / (2 cl_n_x ut)), which supplies istep at rest
-//   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - (vo_x - vc_x)/r_x
+//   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - (vo_x - vc_x)/r_x   (+ id on the sink output)
 //                cc_x dvc_x/dt = (vo_x - vc_x)/r_x
 //                r_x = rc_x || kt_x / sqrt(ipf_x + ion_x)   (the triode follows the pass current)
 //                dipf_x/dt = (ipass_x - ipf_x) sqrt(ipf_x + ion_x) / ks_x   (its square-law diode)
 //   slew boost   ib_x = kb max(0, icl_y - ibth)
+//   drive        ids = min(kd idw ln(1 + e^((i_snk - idth) / idw)), idmax)   (the replica fold group,
+//                its threshold pull-up and the 1:12 mirror from drvg into the sink output)
+//                did/dt = (ids - id) sqrt(id + idon) / ksd   (the square-law diode on drvg)
 //   follower     tau_x dvg_x/dt = fa_x vo_x - vsh_x - fs_x (vo_x - vs_x) - vg_x
 //                ts_x dvs_x/dt = vo_x - vs_x
 //                (a line of gain fa_x at DC, whose gain is fa_x - fs_x for times under ts_x)
@@ -42,12 +45,13 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 44;
+    localparam int NPAR = 50;
     localparam real UT = 0.02585;
 
     // parameters, read by name from the file
     real gm, ia, istep, iup, idn, vos;
     real kb, ibth;
+    real kd, idth, idw, idmax, ksd, idon;
     real cl_is_src, cl_v_src, cl_n_src, cp_src, cc_src, rc_src, kt_src, ion_src, ks_src;
     real fa_src, vsh_src, fs_src, ts_src, tau_src;
     real cl_is_snk, cl_v_snk, cl_n_snk, cp_snk, cc_snk, rc_snk, kt_snk, ion_snk, ks_snk;
@@ -57,6 +61,7 @@ module kreg_model #(
     string names [0:NPAR-1] = '{
         "gm", "ia", "istep", "iup", "idn", "vos",
         "kb", "ibth",
+        "kd", "idth", "idw", "idmax", "ksd", "idon",
         "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ion_src", "ks_src",
         "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
         "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ion_snk", "ks_snk",
@@ -66,8 +71,8 @@ module kreg_model #(
     };
 
     // state
-    real vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, vp;
-    real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, e;
+    real vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, idrv, vp;
+    real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, idrv_static, e;
     bit ready = 0;
 
     function automatic int index(input string name);
@@ -94,6 +99,14 @@ module kreg_model #(
 
     function automatic real max0(input real x);
         return x > 0.0 ? x : 0.0;
+    endfunction
+
+    // the drive's level for the sink amplifier's own current
+    function automatic real drive(input real current);
+        real z, level;
+        z = (current - idth) / idw;
+        level = z > 40.0 ? kd * (current - idth) : kd * idw * $ln(1.0 + $exp(z));
+        return level < idmax ? level : idmax;
     endfunction
 
 
@@ -127,6 +140,12 @@ module kreg_model #(
             else if (name == "vos") vos = value;
             else if (name == "kb") kb = value;
             else if (name == "ibth") ibth = value;
+            else if (name == "kd") kd = value;
+            else if (name == "idth") idth = value;
+            else if (name == "idw") idw = value;
+            else if (name == "idmax") idmax = value;
+            else if (name == "ksd") ksd = value;
+            else if (name == "idon") idon = value;
             else if (name == "cl_is_src") cl_is_src = value;
             else if (name == "cl_v_src") cl_v_src = value;
             else if (name == "cl_n_src") cl_n_src = value;
@@ -170,6 +189,9 @@ module kreg_model #(
         // forward Euler holds only for time constants of two steps or more
         if (tau_src < 2.0 * DT || tau_snk < 2.0 * DT || ts_src < 2.0 * DT || ts_snk < 2.0 * DT)
             $fatal(1, "kreg_model: %s: a follower time constant is under two steps of %g s", file, DT);
+        if (idw <= 0.0 || ksd < 2.0 * DT * $sqrt(idmax + idon))
+            $fatal(1, "kreg_model: %s: the drive's knee is zero or its lag at the cap under two steps of %g s",
+                   file, DT);
     endtask
 
     initial begin
@@ -183,6 +205,7 @@ module kreg_model #(
         ipf_src = ekv(is_src, vg_src - vddq / 2.0 - vth_src, n_src);
         ipf_snk = ekv(is_snk, vg_snk - vth_snk, n_snk);
         icl_src = istep; icl_snk = istep;
+        idrv = drive(-istep);
         vp = vddq / 2.0;
         vtt = vp;
         ready = 1;
@@ -211,10 +234,14 @@ module kreg_model #(
         vc_src = vc_src + DT * ir_src / cc_src;
         vc_snk = vc_snk + DT * ir_snk / cc_snk;
 
+        // handover drive behind its gate line
+        idrv_static = drive(i_snk);
+        idrv = idrv + DT * (idrv_static - idrv) * $sqrt(idrv + idon) / ksd;
+
         // output nodes: amplifier, the boost from the other side's clamp current of the last step,
-        // the compensation branch and their own clamp
+        // the drive on the sink output, the compensation branch and their own clamp
         in_src = i_src + kb * max0(icl_snk - ibth) - ir_src;
-        in_snk = i_snk + kb * max0(icl_src - ibth) - ir_snk;
+        in_snk = i_snk + kb * max0(icl_src - ibth) + idrv - ir_snk;
         icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
         icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
         vo_src = vo_src + DT * (in_src + icl_src) / cp_src;

@@ -170,6 +170,81 @@ def test_boost_recovered():
         fit.fit_boost(-clamp, boost)
 
 
+DRIVE = dict(kd=3.37, idth=1.86e-6, idw=0.49e-6, idmax=25e-6)
+
+
+def test_drive_law_recovered():
+    current = np.linspace(-12e-6, 14e-6, 521)
+    drive = fit.drive_law(current, **DRIVE)
+    got = fit.fit_drive(current, drive)
+    assert got["kd"] == pytest.approx(DRIVE["kd"], rel=0.01)
+    assert got["idth"] == pytest.approx(DRIVE["idth"], abs=0.02e-6)
+    assert got["idw"] == pytest.approx(DRIVE["idw"], rel=0.05)
+    assert got["idmax"] == pytest.approx(DRIVE["idmax"], rel=1e-6)
+    # the sweep's order does not matter
+    assert fit.fit_drive(current[::-1], drive[::-1])["kd"] == pytest.approx(got["kd"])
+
+
+def test_drive_with_swapped_sign_or_short_sweep_fails():
+    current = np.linspace(-12e-6, 14e-6, 521)
+    drive = fit.drive_law(current, **DRIVE)
+    with pytest.raises(fit.FitError):
+        fit.fit_drive(-current, drive)
+    short = current < 8e-6
+    with pytest.raises(fit.FitError, match="cap"):
+        fit.fit_drive(current[short], drive[short])
+    with pytest.raises(fit.FitError):
+        fit.fit_drive(current, np.where(current > 5e-6, np.nan, drive))
+    with pytest.raises(fit.FitError):
+        fit.fit_drive(current[:10], drive[:10])
+
+
+LAG = dict(ksd=3.0e-11, idon=8e-9)
+
+
+def drive_steps(ksd, idon):
+    """Steps of the error to 30 and 50 mV and back, 0.1 ns samples; the drive's levels 7.4 and 15.8 uA
+    along the closed-form rise of did/dt = (level - id) sqrt(id + idon) / ksd from idon:
+    sqrt(id + idon) = y tanh(y t / (2 ksd) + atanh(sqrt(2 idon) / y)), y = sqrt(level + idon)."""
+    time = np.arange(0.0, 2.4e-6, 0.1e-9)
+    offset = np.zeros_like(time)
+    target = np.full_like(time, idon)
+    drive = np.full_like(time, idon)
+    for start, stop, error, level in ((0.2e-6, 1.0e-6, 0.03, 7.4e-6), (1.4e-6, 2.2e-6, 0.05, 15.8e-6)):
+        on = (time >= start - 1e-15) & (time < stop)
+        offset[on], target[on] = error, level
+        end = math.sqrt(level + idon)
+        y = end * np.tanh(end * (time[on] - start) / (2.0 * ksd) + math.atanh(math.sqrt(2.0 * idon) / end))
+        drive[on] = y * y - idon
+    return time, offset, target, drive
+
+
+def test_drive_lag_recovered():
+    time, offset, target, drive = drive_steps(**LAG)
+    got = fit.fit_drive_lag(time, offset, target, drive, LAG["idon"])
+    assert got["ksd"] == pytest.approx(LAG["ksd"], rel=0.02)
+    assert got["rms"] < 0.01
+    # a law that misses the level by 20 % leaves the timing alone
+    got = fit.fit_drive_lag(time, offset, 1.2 * target, drive, LAG["idon"])
+    assert got["ksd"] == pytest.approx(LAG["ksd"], rel=0.02)
+    time, offset, target, drive = drive_steps(ksd=9e-11, idon=LAG["idon"])
+    assert fit.fit_drive_lag(time, offset, target, drive, LAG["idon"])["ksd"] == pytest.approx(9e-11, rel=0.02)
+
+
+def test_drive_lag_garbled_fails():
+    time, offset, target, drive = drive_steps(**LAG)
+    with pytest.raises(fit.FitError, match="never steps"):
+        fit.fit_drive_lag(time, np.zeros_like(offset), target, drive, LAG["idon"])
+    with pytest.raises(fit.FitError, match="settle"):
+        fit.fit_drive_lag(time, offset, target, np.full_like(drive, LAG["idon"]), LAG["idon"])
+    with pytest.raises(fit.FitError, match="settle"):
+        fit.fit_drive_lag(time, offset, 3.0 * target, drive, LAG["idon"])
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.fit_drive_lag(time, offset, target, np.where(time > 1e-6, np.nan, drive), LAG["idon"])
+    with pytest.raises(fit.FitError):
+        fit.fit_drive_lag(time[::-1], offset, target, drive, LAG["idon"])
+
+
 def test_level_at_and_window():
     level = np.linspace(1.0, 2.0, 11)
     current = np.linspace(0.0, 10e-3, 11)
@@ -297,7 +372,7 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 44 and len(set(fit.NAMES)) == 44
+    assert len(fit.NAMES) == 50 and len(set(fit.NAMES)) == 50
     assert fit.NAMES[:3] == ("gm", "ia", "istep") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]

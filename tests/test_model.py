@@ -128,7 +128,8 @@ def test_source_loop_phase_margin(tmp_path):
 
 
 def test_clamp_and_boost(tmp_path):
-    """The source output rests where its clamp supplies idn; the sink output rises with the boost."""
+    """The source output rests where its clamp supplies idn; the sink output rises with the boost and
+    the drive's cap."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
@@ -138,8 +139,56 @@ def test_clamp_and_boost(tmp_path):
     level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(values["idn"] / values["cl_is_src"])) - 1)
     assert figures["src_level"] == pytest.approx(level, abs=1e-4)
     boost = values["kb"] * (values["idn"] - values["ibth"])
-    slope = (values["iup"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
+    # 200 mV holds the drive at its cap
+    assert values["kd"] * (values["iup"] - values["idth"]) > 1.2 * values["idmax"]
+    slope = (values["iup"] + boost + values["idmax"]) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
     assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
+
+
+def drive_level(values, current):
+    """The drive's law, min(kd idw ln(1 + e^((current - idth) / idw)), idmax)."""
+    z = (current - values["idth"]) / values["idw"]
+    return min(values["kd"] * values["idw"] * math.log1p(math.exp(z)), values["idmax"])
+
+
+def drive_rise(values, level, start, time):
+    """did/dt = (level - id) sqrt(id + idon) / ksd from start: with y = sqrt(id + idon) and
+    y_end = sqrt(level + idon), y = y_end tanh(y_end t / (2 ksd) + atanh(y0 / y_end))."""
+    end = math.sqrt(level + values["idon"])
+    y = end * math.tanh(end * time / (2.0 * values["ksd"]) + math.atanh(math.sqrt(start + values["idon"]) / end))
+    return y * y - values["idon"]
+
+
+def test_drive_follows_its_law_and_lag(tmp_path):
+    """30 mV above vddq/2 from rest: the drive rises to its law's level along the closed-form lag."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.03)
+    error = -0.03 + values["vos"]
+    current = values["ia"] * math.tanh(values["gm"] * error / values["ia"]) * -1.0 - values["istep"]
+    assert figures["amp_snk_ua"] == pytest.approx(current * 1e6, rel=1e-6)
+    level = drive_level(values, current)
+    assert 0.1 * values["idmax"] < level < 0.9 * values["idmax"], "the test should sit on the law's line"
+    assert figures["drive_ua"] == pytest.approx(level * 1e6, rel=1e-4)
+    start = drive_level(values, -values["istep"])
+    assert figures["drive_start_ua"] == pytest.approx(start * 1e6, abs=1e-3)
+    for name, time in (("drive_10ns_ua", 10e-9), ("drive_20ns_ua", 20e-9), ("drive_40ns_ua", 40e-9)):
+        assert figures[name] == pytest.approx(drive_rise(values, level, start, time) * 1e6, rel=0.03), name
+
+
+def test_drive_cap_and_threshold(tmp_path):
+    """200 mV: the drive stops at idmax; 5 mV, under the threshold: nearly nothing flows."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.2)
+    assert figures["drive_ua"] == pytest.approx(values["idmax"] * 1e6, rel=1e-4)
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.005)
+    current = values["ia"] * math.tanh(values["gm"] * (values["vos"] - 0.005) / values["ia"]) * -1.0 - values["istep"]
+    assert current < values["idth"] - 2.0 * values["idw"]
+    assert figures["drive_ua"] == pytest.approx(drive_level(values, current) * 1e6, rel=1e-3)
+    assert figures["drive_ua"] < 0.02 * values["kd"] * values["idw"] * 1e6
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -154,6 +203,10 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: re.sub(r"^esr = .*$", "", text, flags=re.M), "no value for esr"),
     (lambda text: text + "gm = 1e-4\n", "gm given twice"),
     (lambda text: text.replace("cc_src = ", "cc_src = -"), "cc_src is negative"),
+    (lambda text: text.replace("kd = ", "kd = -"), "kd is negative"),
+    (lambda text: re.sub(r"^idon = .*$", "", text, flags=re.M), "no value for idon"),
+    (lambda text: re.sub(r"^ksd = .*$", "ksd = 1e-14", text, flags=re.M), "lag at the cap under two steps"),
+    (lambda text: re.sub(r"^idw = .*$", "idw = 0", text, flags=re.M), "knee is zero"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):
     write_params(tmp_path / "good.params", base_params())

@@ -1,6 +1,7 @@
 KoltermReg model fit: amplifier output currents and slew boosts against the error
 * vtt (the sense line) is swept 150 mV either side of VDDQ/2. Harness a holds both outputs,
 * harness b frees the source output so it falls onto its clamp, harness c frees the sink output.
+* The current into harness a's held sink output contains the handover drive, read apart.
 * The held levels vh_src and vh_snk come from the sweep deck (1 mA in each pass device).
 vvcc vcc 0 {vdd}
 vvddq vddq 0 {vddq}
@@ -14,6 +15,11 @@ vhka outsnka 0 {vh_snk}
 vdpa vddqpa 0 {vddq}
 xa vcc vddq vddqpa vtt vrefa outsrca outsnka gsrca gsnka zsrca zsnka 0 kreg_fit
 xca outsrca zsrca outsnka zsnka 0 kreg_comp
+* the handover drive's current into outsnka, read through a copy of its output mirror on a copy
+* of its gate line, because the extracted core keeps the net drvg but not the device names
+edga drvga 0 xa.xcore.drvg 0 1
+vdra drva 0 {vh_snk}
+xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * source output free, sink output held
 vhkb outsnkb 0 {vh_snk}
@@ -38,6 +44,7 @@ let isrca = i(vhsa)
 let isnka = i(vhka)
 let isnkb = i(vhkb)
 let isrcc = i(vhsc)
-wrdata amp.dat v(vtt,mid) isrca isnka isnkb isrcc v(outsrcb) v(outsnkc)
+let idrva = i(vdra)
+wrdata amp.dat v(vtt,mid) isrca isnka isnkb isrcc v(outsrcb) v(outsnkc) idrva
 .endc
 .end
