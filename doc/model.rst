@@ -13,6 +13,11 @@ forward Euler. The equations are in the file's header, one line each:
 - rest clamps: each output's clamp supplies current as the output falls, in the law of the pass
   devices; at rest it supplies the step;
 - slew boost: the current of one output's clamp beyond a threshold lifts the other output;
+- handover drive: a current into the sink output of ``kd idw ln(1 + e^((i_snk - idth) / idw))``,
+  limited to ``idmax``, where ``i_snk`` is the sink amplifier's own current. The drive follows that
+  level through the square-law diode on its gate line drvg
+  (``did/dt = (ids - id) sqrt(id + idon) / ksd``), so it starts from its rest current ``idon`` within
+  tens of ns;
 - compensation: Cc in series with Rc, which the triode shunts. The triode follows the pass current
   through its square-law sense diode (``dipf/dt = (ipass - ipf) sqrt(ipf + ion) / ks``), so after
   the pass current falls the triode turns off over hundreds of ns;
@@ -20,8 +25,9 @@ forward Euler. The equations are in the file's header, one line each:
 - pass devices: ``is ln(1 + e^u)^2`` with ``u`` from their gate drive;
 - the 1 nF capacitor and its series resistance.
 
-Its 44 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
-unreadable, missing or negative value, or a follower time constant under two steps stops it.
+Its 50 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
+unreadable, missing or negative value, a follower time constant under two steps, or a drive with no
+knee or with a lag under two steps at its cap stops it.
 
 Fit from the blocks
 -------------------
@@ -48,16 +54,31 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
      - each output stepped from its 10 mA level to rest and back
      - the triode's delay ks
    * - amp.sp
-     - VTT ramped 150 mV either side of VDDQ/2, outputs held at their 1 mA levels or free
-     - gm, ia, istep, iup, idn, offset; boost gain and threshold
+     - VTT ramped 150 mV either side of VDDQ/2, outputs held at their 1 mA levels or free; the
+       drive's current into the held sink output read apart
+     - gm, ia, istep, iup, idn, offset; boost gain and threshold; the drive's law (kd, idth, idw,
+       idmax)
+   * - drive.sp
+     - VTT stepped from VDDQ/2 to 20, 30 and 50 mV above it and back, outputs held at their 1 mA
+       levels
+     - the drive's rest current idon and lag ksd
    * - ac.sp
      - admittances and transfers from 1 kHz to 1 GHz
      - output node capacitances (plus kreg_top's wire loads), follower slow part and pole, Cc and
        Rc, Cout and its series resistance
 
-The fit takes about 45 s at typical. The DC sweeps are slow transient ramps because a DC sweep of
-these decks needed gmin stepping at every point under signoff's ngspice settings
-(doc/design_notes.rst, "Model against the transistors' load step").
+The drive is read through the net drvg, because the extracted core keeps its net names but not its
+device names. Each deck that needs it copies drvg with an E source onto the gate of a copy of the
+drive's output mirror (``pfet_g5v0d10v5`` w 1 l 1, m=12), whose drain is held at the sink output's
+level. The drive's law is fitted against the model's own sink current along the sweep, not the
+sink amplifier's measured current: one amplifier law serves both outputs of the 50:40 pair and gives
+the sink side about 15% too little current at 30 mV, and the drive reads the model's current. For
+the same reason the lag is fitted behind the steps of VTT, so ``ksd`` also holds the amplifier's
+own delay.
+
+The fit takes about 45 s at typical with kreg_core from its schematic. The DC sweeps are slow
+transient ramps because a DC sweep of these decks needed gmin stepping at every point under
+signoff's ngspice settings (doc/design_notes.rst, "Model against the transistors' load step").
 
 Agreement with the transistors
 ------------------------------
@@ -67,6 +88,9 @@ kreg_comp, kreg_pass, kreg_cout) runs the fit, writes the parameter file into it
 the model under the load step of benches/step.sp (-10 to +10 mA and back, 1 us edges) and runs that
 bench's deck on the transistors, and prints ``step_err_pct``, the model's peak deviation against the
 transistors' in percent. The locked row model_agreement holds it within 15% at typical.
+
+The figures below are for kreg_core from its schematic, because the drawn core does not have the
+handover drive yet.
 
 .. list-table::
    :header-rows: 1
@@ -78,30 +102,36 @@ transistors' in percent. The locked row model_agreement holds it within 15% at t
      - Error
      - Run
    * - typical
-     - 113.6 mV
-     - 111.0 mV
-     - 2.4 %
-     - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0`` (as in CI)
+     - 37.9 mV
+     - 27.2 mV
+     - 39.3 %
+     - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - slow_cold
-     - 193.5 mV
-     - 171.0 mV
-     - 13.1 %
-     - the same bench at slow_cold, outside CI
+     - 29.8 mV
+     - 26.4 mV
+     - 12.9 %
+     - the same bench at slow_cold
    * - fastn_slowp_hot
-     - 298.9 mV
-     - 199.6 mV
-     - 49.7 %
-     - the same bench at fastn_slowp_hot, outside CI
+     - 66.9 mV
+     - 39.5 mV
+     - 69.5 %
+     - the same bench at fastn_slowp_hot
 
-The model holds the row at typical only, which is all the specification asks. At fastn_slowp_hot its
-peak is half again the transistors': the return edge there is carried by the slew boost (halving
-the boost's gain in the model moves its peak from 299 to 470 mV), and the model takes the boost as
-a static function of the clamp's current, without the delay of its mirror and diodes. The rise edge
-(source side) is 24 mV in the model against 18 mV on the transistors at typical.
+With the handover drive the model misses the row at typical. The return edge is now set by the
+moment VTT reaches the drive's knee, near 15 mV, and the model's VTT runs 2 to 3 mV under the
+transistors' from the start of the edge. In the first 50 ns of the return edge VTT rises by 5.0 mV
+in the model against 7.0 mV, and 0.5 us into the edge it stands at 18.1 mV against 21.4 mV, where
+the drive carries 0.56 uA against 1.08 uA. A likely cause is the pass devices' law at high current.
+At 10 mA its slope is 0.070 S against the transistors' 0.053 S on the source device, and 0.075 S
+against 0.056 S on the sink device (sweep.sp at typical), so the model's pass devices answer the
+start of an edge too strongly. Before the drive, the return edge was set by the sink loop's slow
+start, and a few mV at the start of the edge did not show. The rise edge is 23.8 mV in the model
+against 25.2 mV on the transistors at typical.
 
-Speed: in the typical run above the model took 16.4 s for the bench's 92 us and the transistors,
-with the extracted core, 17.2 s (``model_s`` and ``tran_s`` in the bench's output). At a 0.1 ns
-step the model is no faster than ngspice on this circuit, whose time steps grow while nothing moves.
+Speed: in the typical run above the model took 18.3 s for the bench's 92 us and the transistors,
+with kreg_core from its schematic, 11.7 s (``model_s`` and ``tran_s`` in the bench's output). At a
+0.1 ns step the model is no faster than ngspice on this circuit, whose time steps grow while nothing
+moves.
 
 What the model leaves out
 -------------------------
@@ -111,8 +141,11 @@ What the model leaves out
 - The rest replica loops: their replicas sit on the sense line, so in DC each clamp's level rises
   with VTT (amp.sp shows it on the free outputs); the model's clamps stand still, as the replica
   loops nearly do during an edge.
-- The slew boost's own delay (its PMOS mirror, threshold sink and diode), which sets the return edge
-  at fastn_slowp_hot.
+- The slew boost's own delay (its PMOS mirror, threshold sink and diode).
+- The pair's asymmetry: the drive's ten fingers make the pair 50:40, so the sink output's gain is
+  about a quarter above the source output's, while one amplifier law serves both.
+- The pass devices' loss of transconductance at high current: their law is square at high
+  overdrive.
 - The fold nodes' pole, the amplifier's output resistance and every mismatch: the fit runs
   without samples.
 - Start-up and the hold block: the model starts at rest with VTT at VDDQ/2.
