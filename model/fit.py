@@ -588,11 +588,12 @@ def fit_blocks(folder, header, netlist, vddq):
     stepped = np.nonzero(offset >= 1e-3)[0]
     if stepped.size == 0:
         raise FitError("drive.sp: vtt never steps")
-    rest = (time > 1e-6) & (time < time[stepped[0]])
-    if rest.sum() < 10 or np.any(i_drive[rest] <= 0):
+    quiet = (time > 1e-6) & (time < time[stepped[0]])
+    if quiet.sum() < 10 or np.any(i_drive[quiet] <= 0):
         raise FitError("the drive carries no current at rest before the first step")
-    params["idon"] = float(np.mean(i_drive[rest]))
-    target = drive_law(amp_law(offset, *amplifier, -1.0), *(params[name] for name in ("kd", "idth", "idw", "idmax")))
+    params["idon"] = float(np.mean(i_drive[quiet]))
+    law = [params[name] for name in ("kd", "idth", "idw", "idmax")]
+    target = drive_law(amp_law(offset, *amplifier, -1.0), *law)
     lag = fit_drive_lag(time, offset, target, i_drive, params["idon"])
     params["ksd"] = lag["ksd"]
     notes["drive_lag_rms"] = lag["rms"]
