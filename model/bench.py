@@ -196,16 +196,22 @@ def span(current, resistance, low=SPAN_LOW, high=SPAN_HIGH):
 def zero_bench():
     env = environment()
     data = fit.run_deck("sweep.sp", env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    rows = fit.read(data, "time", 9)
+    rows = fit.read(data, "time", 13)
     _, _, ip_src, it_src, _, ip_snk, it_snk = rows.T[1:8]
-    for side, ipass, itriode in (("src", ip_src, it_src), ("snk", ip_snk, it_snk)):
+    ip_src_low, it_src_low, ip_snk_low, it_snk_low = rows.T[10:]
+    for side, ipass, itriode, ipass_low, itriode_low in (("src", ip_src, it_src, ip_src_low, it_src_low),
+                                                         ("snk", ip_snk, it_snk, ip_snk_low, it_snk_low)):
         keep = ipass > 0
         # an off triode leaks either way; below the floor it counts as off
-        resistance = 1.0 / np.maximum(itriode[keep] / 10e-3, G_FLOOR)
+        resistance = 1.0 / np.maximum(itriode[keep] / fit.ZERO_HIGH, G_FLOOR)
         print(f"span_{side} = {span(ipass[keep], resistance):.6g}")
-        current, r = fit.window(ipass[keep], resistance)
+        current, itr = fit.window(ipass, itriode)
+        current_low, itr_low = fit.window(ipass_low, itriode_low)
         try:
-            law = fit.fit_triode(current, r)
+            law = fit.fit_triode(np.concatenate([current, current_low]),
+                                 np.concatenate([np.full(len(current), fit.ZERO_HIGH),
+                                                 np.full(len(current_low), fit.ZERO_LOW)]),
+                                 np.concatenate([itr, itr_low]))
         except fit.FitError as error:
             print(f"zero: {side}: no triode law: {error}", file=sys.stderr)
             continue

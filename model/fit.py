@@ -4,11 +4,11 @@ The decks in model/fit/ run the blocks as kreg_top wires them (kreg_div, kreg_bi
 kreg_pass, kreg_comp, kreg_cout), at one corner, from the header and cells that signoff gives a
 command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that signoff simulates.
 
-    sweep.sp  one amplifier output swept while the other rests: pass devices, followers, triodes;
-              a current pulled out of each output: the rest clamps
+    sweep.sp  one amplifier output swept while the other rests: pass devices, followers, triodes
+              (at two levels of the zero node); a current pulled out of each output: the rest clamps
     idle.sp   vtt on vref: the rest level of each output
     sense.sp  the pass current stepped down and up: the triodes' delay
-    amp.sp    vtt swept across VDDQ/2 with held and free outputs: transconductance, dead band,
+    amp.sp    vtt swept across VDDQ/2 with held and free outputs: each output's share of the pair,
               offset, output current limits, the slew boosts and the handover drive's law
     drive.sp  vtt stepped above VDDQ/2 and back: the handover drive's rest current and lag
     ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
@@ -52,6 +52,9 @@ FIT_LOW = 10e-6
 FIT_HIGH = 12e-3
 # the pass current at which the held outputs sit in the amplifier and AC decks (A)
 HELD_CURRENT = 1e-3
+# the two levels of the zero node in the sweep deck (V)
+ZERO_HIGH = 10e-3
+ZERO_LOW = -100e-3
 
 
 class FitError(Exception):
@@ -60,78 +63,86 @@ class FitError(Exception):
 
 # ---- fits of arrays -----------------------------------------------------------------------------
 
-def crossing(x, y):
-    """The one x where y crosses zero, linearly interpolated."""
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    sign = np.sign(y)
-    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
-    exact = np.nonzero(sign == 0)[0]
-    if changes.size + exact.size != 1:
-        raise FitError(f"expected one zero crossing, found {changes.size + exact.size}")
-    if exact.size:
-        return float(x[exact[0]])
-    k = changes[0]
-    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+def share(u):
+    """The share of the pair's tail on its sense side, 1 / (1 + e^-u)."""
+    return 0.5 * (1.0 + np.tanh(0.5 * np.asarray(u, float)))
 
 
-def slope_near_zero(x, y, span):
-    """Least-squares slope of y against x over the points where |y| < span."""
-    near = np.abs(y) < span
-    if near.sum() < 3:
-        raise FitError(f"{near.sum()} points within {span:g} of zero, at least 3 are needed")
-    return float(np.polyfit(np.asarray(x)[near], np.asarray(y)[near], 1)[0])
+def amp_law(x, va, vos, ia, ic, iup, idn, sign):
+    """One output of the model's amplifier against x = vttsns - vddq/2:
+    clamp(ia s(sign (vos - x) / va) - ic, -idn, iup), sign +1 for the source output, -1 for the sink."""
+    return np.clip(ia * share(sign * (vos - np.asarray(x, float)) / va) - ic, -idn, iup)
 
 
-def amp_law(x, gm, ia, istep, iup, idn, vos, sign):
-    """The model's amplifier: clamp(ia tanh(sign gm (vos - x) / ia) - istep, -idn, iup)."""
-    return np.clip(ia * np.tanh(sign * gm * (vos - np.asarray(x, float)) / ia) - istep, -idn, iup)
+def amp_side(params, side):
+    """The arguments of amp_law for one output ("src" or "snk") from the model's parameters."""
+    return (params["va"], params["vos"], params[f"ia_{side}"], params[f"ic_{side}"], params[f"iup_{side}"],
+            params[f"idn_{side}"], 1.0 if side == "src" else -1.0)
 
 
-def fit_amp(x, i_src, i_snk, flat=0.02):
+def fit_amp(x, i_src, i_snk, flat=0.02, inner=0.9):
     """Amplifier law from its output currents against x = vttsns - vddq/2.
 
-    The model has i_src = ia tanh(gm (vos - x) / ia) - istep and i_snk = ia tanh(gm (x - vos) / ia)
-    - istep, each limited to [-idn, iup]; the currents are those driven into held outputs (positive
-    pulls the output up). gm is the slope at the crossings, ia the tanh's reach.
+    The model has i_src = ia_src s((vos - x) / va) - ic_src and i_snk = ia_snk s((x - vos) / va) -
+    ic_snk, each limited to the largest currents of its own output in the sweep; the currents are
+    those driven into held outputs (positive pulls the output up). va and vos are common to both,
+    because both outputs read one pair; ia and ic come in closed form for each (va, vos) of a grid,
+    least squares on the points inside inner times each limit.
     """
     x, i_src, i_snk = (np.asarray(a, float) for a in (x, i_src, i_snk))
-    if not (np.all(np.diff(x) > 0) and len(x) >= 10):
-        raise FitError("the error sweep must rise and have at least 10 points")
-    ends = []
+    if not (np.all(np.diff(x) > 0) and len(x) >= 10 and np.all(np.isfinite(i_src + i_snk))):
+        raise FitError("the error sweep must rise and have at least 10 points of finite current")
     for name, current in (("source", i_src), ("sink", i_snk)):
         for part in (current[:5], current[-5:]):
-            spread = np.ptp(part)
-            if spread > flat * abs(part.mean()):
+            if np.ptp(part) > flat * abs(part.mean()):
                 raise FitError(f"the {name} output current does not reach its limit in the sweep")
-        ends.append(current)
-    iup = float(np.mean([i_src[0], i_snk[-1]]))
-    idn = float(-np.mean([i_src[-1], i_snk[0]]))
-    if iup <= 0 or idn <= 0:
-        raise FitError(f"output limits of the wrong sign: up {iup:g} A, down {idn:g} A")
-    span = 0.25 * min(iup, idn)
-    gm = float(np.mean([-slope_near_zero(x, i_src, span), slope_near_zero(x, i_snk, span)]))
-    if gm <= 0:
-        raise FitError(f"transconductance of the wrong sign: {gm:g} S")
-    x_src, x_snk = crossing(x, i_src), crossing(x, i_snk)
-    vos = 0.5 * (x_src + x_snk)
-    istep = 0.5 * gm * (x_snk - x_src)
-    if istep <= 0:
-        raise FitError(f"the outputs overlap: the source output turns on {(x_src - x_snk) * 1e3:.3f} mV "
-                       "above the sink output")
-    # the tanh's reach, with gm, from the points inside the limits
-    inside = [(np.abs(current) < 0.9 * min(iup, idn)) for current in (i_src, i_snk)]
+    if not (i_src[0] > 0 > i_src[-1] and i_snk[0] < 0 < i_snk[-1]):
+        raise FitError("the source output must pull up below vddq/2 and the sink output above it")
+    limits = {"src": (float(i_src.max()), float(-i_src.min())), "snk": (float(i_snk.max()), float(-i_snk.min()))}
+    keep = {side: (current < inner * limits[side][0]) & (current > -inner * limits[side][1])
+            for side, current in (("src", i_src), ("snk", i_snk))}
+    span = float(np.ptp(x))
 
-    def error(gm_try, ia_try):
-        return sum(np.sum((amp_law(x[keep], gm_try, ia_try, istep, iup, idn, vos, sign) - current[keep]) ** 2)
-                   for current, keep, sign in ((i_src, inside[0], 1.0), (i_snk, inside[1], -1.0)))
+    def solve(vos, va):
+        # ia and ic of each output for every (vos, va), and the summed square error
+        vos, va = vos[..., None], va[..., None]
+        total, found = 0.0, {}
+        for side, current, sign in (("src", i_src, 1.0), ("snk", i_snk, -1.0)):
+            u = share(sign * (vos - x[keep[side]]) / va)
+            y = current[keep[side]]
+            count = u.shape[-1]
+            su, suu, sy, suy = u.sum(-1), (u * u).sum(-1), y.sum(), (u * y).sum(-1)
+            det = count * suu - su * su
+            ia = (count * suy - su * sy) / det
+            ic = (su * suy - suu * sy) / det
+            total = total + np.sum((ia[..., None] * u - ic[..., None] - y) ** 2, axis=-1)
+            found[side] = (ia, ic)
+        return total, found
 
-    pairs = [(g, a) for g in gm * np.linspace(0.95, 1.1, 31)
-             for a in np.linspace(1.0, 5.0, 201) * max(iup, idn)]
-    gm, ia = min(pairs, key=lambda pair: error(*pair))
-    pairs = [(g, a) for g in gm * np.linspace(0.995, 1.005, 21)
-             for a in ia * np.linspace(0.98, 1.02, 41)]
-    gm, ia = (float(value) for value in min(pairs, key=lambda pair: error(*pair)))
-    return {"gm": gm, "ia": ia, "istep": istep, "iup": iup, "idn": idn, "vos": vos}
+    def best(offsets, widths):
+        vos, va = np.meshgrid(offsets, widths, indexing="ij")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            error, found = solve(vos, va)
+        # a share that stays flat over the sweep leaves ia and ic undefined
+        error = np.where(np.isfinite(error), error, np.inf)
+        k = np.unravel_index(np.argmin(error), error.shape)
+        return vos[k], va[k], error[k], {side: (ia[k], ic[k]) for side, (ia, ic) in found.items()}
+
+    vos, va, _, _ = best(np.linspace(x.min(), x.max(), 121), np.geomspace(1e-3, 1.0, 121) * span)
+    for step in (0.05, 0.005, 0.0005):
+        vos, va, error, found = best(vos + np.linspace(-20, 20, 41) * step * va, va * np.logspace(-20 * step, 20 * step, 41))
+    params = {"va": float(va), "vos": float(vos)}
+    for side in ("src", "snk"):
+        ia, ic = found[side]
+        if ia <= 0 or ic <= 0:
+            raise FitError(f"the {side} output's law has a share of {ia:g} A and a standing current of {ic:g} A")
+        params.update({f"ia_{side}": float(ia), f"ic_{side}": float(ic), f"iup_{side}": limits[side][0],
+                       f"idn_{side}": limits[side][1]})
+    if params["ic_src"] / params["ia_src"] + params["ic_snk"] / params["ia_snk"] <= 1.0:
+        raise FitError("the outputs overlap: both pull up at once around vddq/2")
+    count = sum(int(keep[side].sum()) for side in ("src", "snk"))
+    params["rms"] = float(math.sqrt(error / count))
+    return params
 
 
 def fit_boost(i_clamp, i_boost, floor=0.1e-6):
@@ -204,23 +215,28 @@ def fit_drive(current, drive, flat=0.02):
     return {"kd": float(kd), "idth": float(idth), "idw": float(idw), "idmax": idmax, "rms": rms}
 
 
-def drive_lag(time, target, ksd, idon, start, step=0.1e-9):
-    """The model's drive behind its static level target: did/dt = (target - id) sqrt(id + idon) / ksd,
-    forward Euler in steps of at most step, target linear between the samples. ksd may be an array,
-    which gives one run each."""
+def follow(time, target, rate, start, step=0.1e-9):
+    """A level that follows target at d(level)/dt = (target - level) rate(level), by forward Euler in
+    steps of at most step, target linear between the samples; rate may return an array, one run each."""
     time, target = np.asarray(time, float), np.asarray(target, float)
-    ksd = np.asarray(ksd, float)
-    level = np.full(ksd.shape, float(start))
-    out = np.empty((len(time),) + ksd.shape)
+    level = np.asarray(start, float) * np.ones_like(np.asarray(rate(np.asarray(start, float)), float))
+    out = np.empty((len(time),) + level.shape)
     out[0] = level
     for k in range(1, len(time)):
         count = max(1, int(math.ceil((time[k] - time[k - 1]) / step)))
         h = (time[k] - time[k - 1]) / count
         for j in range(count):
             goal = target[k - 1] + (target[k] - target[k - 1]) * (j + 0.5) / count
-            level = level + h * (goal - level) * np.sqrt(np.maximum(level + idon, 0.0)) / ksd
+            level = level + h * (goal - level) * rate(level)
         out[k] = level
     return out
+
+
+def drive_lag(time, target, ksd, idon, start, step=0.1e-9):
+    """The model's drive behind its static level target: did/dt = (target - id) sqrt(id + idon) / ksd.
+    ksd may be an array, which gives one run each."""
+    ksd = np.asarray(ksd, float)
+    return follow(time, target, lambda level: np.sqrt(np.maximum(level + idon, 0.0)) / ksd, start, step)
 
 
 def fit_drive_lag(time, offset, target, drive, idon, rise=5e-3, window=400e-9):
@@ -298,6 +314,70 @@ def fit_ekv(v, current):
     return {"is": float(i_s), "vth": float(vth), "n": float(n), "rms_log": rms}
 
 
+def ekv_rs(v, i_s, vth, n, rs):
+    """Pass device law of the model behind its series resistance: the current i with
+    i = i_s ln(1 + e^u)^2, u = (v - vth - rs i) / (2 n UT), by Newton's method from zero."""
+    vov = np.asarray(v, float) - vth
+    current = np.zeros_like(vov)
+    for _ in range(200):
+        u = (vov - rs * current) / (2.0 * n * UT)
+        soft = np.logaddexp(0.0, u)
+        step = (i_s * soft * soft - current) / (1.0 + i_s * soft * share(u) * rs / (n * UT))
+        current = np.maximum(current + step, 0.0)
+        if np.all(np.abs(step) <= 1e-15 + 1e-10 * current):
+            break
+    return current
+
+
+def fit_ekv_rs(v, current):
+    """i_s, vth, n and rs of the model's pass device law behind a series resistance.
+
+    The law inverts in closed form, v = vth + rs i + 2 n UT ln(e^sqrt(i / i_s) - 1), which is linear in
+    vth, rs and n for each i_s, so i_s is searched on a logarithmic grid and the rest is least squares
+    on the gate voltage. A law whose threshold lies above the highest gate voltage fitted, which the
+    data can prefer when the device leaves the square law, is held at that voltage, and rs at zero or
+    more.
+    """
+    v, current = np.asarray(v, float), np.asarray(current, float)
+    if len(v) < 8 or len(v) != len(current) or np.any(current <= 0) or not np.all(np.isfinite(v)):
+        raise FitError("the pass device fit needs at least 8 points of positive current")
+    top = float(v.max())
+
+    def solve(i_s):
+        shape = 2.0 * UT * np.log(np.expm1(np.sqrt(current / i_s)))
+        options = []
+        # free, then with the threshold held at the top, then without series resistance
+        for columns, fixed in (((np.ones_like(v), current, shape), None), ((current, shape), top),
+                               ((np.ones_like(v), shape), None)):
+            matrix = np.column_stack(columns)
+            target = v - (fixed or 0.0)
+            coef = np.linalg.lstsq(matrix, target, rcond=None)[0]
+            if len(columns) == 3:
+                vth, rs, n = coef
+            elif fixed is not None:
+                vth, (rs, n) = top, coef
+            else:
+                (vth, n), rs = coef, 0.0
+            error = float(np.sqrt(np.mean((vth + rs * current + n * shape - v) ** 2)))
+            if rs >= 0 and n > 0 and vth <= top + 1e-12:
+                options.append((error, float(vth), float(rs), float(n)))
+        return min(options) if options else (math.inf, 0.0, 0.0, 0.0)
+
+    grid = np.geomspace(1e-3, 1e3, 121) * current.max()
+    errors = [solve(i_s)[0] for i_s in grid]
+    for factor in (1.12, 1.01, 1.001):
+        k = int(np.argmin(errors))
+        grid = grid[k] * np.geomspace(1.0 / factor, factor, 21)
+        errors = [solve(i_s)[0] for i_s in grid]
+    k = int(np.argmin(errors))
+    error, vth, rs, n = solve(grid[k])
+    if not math.isfinite(error):
+        raise FitError("no pass device law with a positive slope and resistance fits")
+    i_s = float(grid[k])
+    rms = float(np.sqrt(np.mean((np.log(np.maximum(ekv_rs(v, i_s, vth, n, rs), 1e-30)) - np.log(current)) ** 2)))
+    return {"is": i_s, "vth": vth, "n": n, "rs": rs, "rms_v": error, "rms_log": rms}
+
+
 def fit_clamp(current, level):
     """Rest clamp: the current it supplies as the output falls, in the pass devices' law,
     icl = is f((v - vo) / (2 n UT)); returns is, v and n."""
@@ -305,49 +385,99 @@ def fit_clamp(current, level):
     return {"is": device["is"], "v": -device["vth"], "n": device["n"], "rms_log": device["rms_log"]}
 
 
-def fit_sense(time, ipass, resistance, kt, top):
-    """Delay of the triode's gate behind a fall of the pass current.
+def diode(current, ik):
+    """The sense diode's conductance in the model's units, h = sqrt(i) (1 - e^-sqrt(i / ik))."""
+    current = np.maximum(np.asarray(current, float), 0.0)
+    return np.sqrt(current) * -np.expm1(-np.sqrt(current / ik))
 
-    The model's triode follows a current ipf with dipf/dt = (ipass - ipf) sqrt(ipf + ion) / ks, the
-    square-law diode that discharges its own gate; after a fall to nothing, r = kt / sqrt(ipf) rises
-    as kt t / (2 ks). ks comes from the slope of the measured resistance, taken from twice its value
-    before the fall up to top, where the law stops holding.
+
+def triode_law(vz, current, kt, ik, nt):
+    """The model's triode: its current out of the zero node at vz, on the gate of the sense diode
+    that carries current, (nt UT sqrt(ik) / kt) (l^2 - ln(1 + e^(w - vz / (2 nt UT)))^2) with
+    l = sqrt(current / ik) and w = ln(e^l - 1)."""
+    root = np.sqrt(np.maximum(np.asarray(current, float), 1e-300) / ik)
+    w = np.where(root > 30.0, root, np.log(np.expm1(np.minimum(root, 30.0))))
+    drain = np.logaddexp(0.0, w - np.asarray(vz, float) / (2.0 * nt * UT))
+    return nt * UT * np.sqrt(ik) / kt * (root * root - drain * drain)
+
+
+def fit_triode(current, vz, itriode):
+    """kt, ik and nt of the model's triode from its current at two or more levels of the zero node,
+    each against the pass current; least squares on the log of the current, kt in closed form."""
+    current, vz, itriode = (np.asarray(a, float) for a in (current, vz, itriode))
+    if len(current) < 10 or not (len(current) == len(vz) == len(itriode)) or np.any(current <= 0):
+        raise FitError("the triode fit needs at least 10 points of positive pass current")
+    if len(np.unique(vz)) < 2:
+        raise FitError("the triode fit needs the zero node at two levels at least")
+    if np.any(itriode == 0) or not np.all(np.isfinite(itriode)):
+        raise FitError("the triode carries no current at some point")
+    measured = np.log(np.abs(itriode))
+
+    def best(knees, slopes):
+        ik, nt = np.meshgrid(knees, slopes, indexing="ij")
+        shape = triode_law(vz, current, 1.0, ik[..., None], nt[..., None])
+        agree = np.all(np.sign(shape) == np.sign(itriode), axis=-1)
+        log_kt = np.mean(np.log(np.abs(shape)) - measured, axis=-1)
+        error = np.sqrt(np.mean((np.log(np.abs(shape)) - log_kt[..., None] - measured) ** 2, axis=-1))
+        error = np.where(agree, error, np.inf)
+        k = np.unravel_index(np.argmin(error), error.shape)
+        return ik[k], nt[k], math.exp(log_kt[k]), error[k]
+
+    ik, nt, kt, error = best(np.geomspace(1e-4, 10.0, 101) * np.median(current), np.linspace(0.3, 3.0, 55))
+    if not math.isfinite(error):
+        raise FitError("the triode's current has the wrong sign for its zero node")
+    for factor, spread in ((1.2, 0.05), (1.02, 0.005)):
+        ik, nt, kt, error = best(ik * np.geomspace(1.0 / factor, factor, 21) ** 2,
+                                 np.linspace(max(0.05, nt - 10 * spread), nt + 10 * spread, 21))
+    return {"kt": float(kt), "ik": float(ik), "nt": float(nt), "rms_log": float(error)}
+
+
+def fit_sense(time, ipass, itriode, vz, kt, ik, nt, settle=2.0):
+    """Delay ks of the triode's gate behind a fall of the pass current.
+
+    The model's sense diode carries ipf with dipf/dt = (ipass - ipf) h(ipf, ik) / ks. From the fall
+    until the measured triode current comes within settle times its final value, the triode law on
+    that ipf, started from the pass current before the fall, is matched to the measured current on
+    a log scale, least squares on a logarithmic grid of ks.
     """
-    time, ipass, resistance = (np.asarray(a, float) for a in (time, ipass, resistance))
+    time, ipass, itriode = (np.asarray(a, float) for a in (time, ipass, itriode))
     start = ipass[0]
     fallen = np.nonzero(ipass < 0.1 * start)[0]
     if start <= 0 or fallen.size == 0:
         raise FitError("the pass current does not fall in the sense run")
     edge = fallen[0]
+    # the low stretch, under 1 % of the start, ends where the pass current rises past it again
+    bottom = np.nonzero(ipass[edge:] < 0.01 * start)[0]
+    if bottom.size == 0:
+        raise FitError("the pass current does not fall under 1 % of its start in the sense run")
+    risen = np.nonzero(ipass[edge + bottom[0]:] > 0.01 * start)[0]
+    low = edge + bottom[0] + risen[0] if risen.size else len(time)
+    final = itriode[low - 1]
     after = np.arange(len(time)) >= edge
-    keep = after & (resistance > 2.0 * resistance[0]) & (resistance < top)
-    if keep.sum() < 5:
-        raise FitError(f"{keep.sum()} points of the triode's rise after the fall, at least 5 are needed")
-    # the first stretch only, before the rise stops
-    stop = np.nonzero(after & (resistance >= top))[0]
-    if stop.size:
-        keep &= np.arange(len(time)) < stop[0]
-    slope = np.polyfit(time[keep], resistance[keep], 1)[0]
-    if slope <= 0:
-        raise FitError("the triode's resistance does not rise after the fall")
-    return kt / (2.0 * slope)
+    stop = np.nonzero(after & (itriode <= settle * final))[0]
+    end = stop[0] if stop.size else low
+    if final <= 0 or np.any(itriode[edge:end] <= 0):
+        raise FitError("the triode carries no current in the sense run")
+    if end - edge < 5:
+        raise FitError(f"{end - edge} points of the triode's fall, at least 5 are needed")
+    span = slice(0, end)
+    measured = np.log(itriode[edge:end])
 
+    def error(grid):
+        run = follow(time[span], ipass[span], lambda level: diode(level, ik) / grid, start)
+        model = triode_law(vz, run[edge:end], kt, ik, nt)
+        return np.sqrt(np.mean((np.log(np.maximum(model, 1e-30)) - measured[:, None]) ** 2, axis=0))
 
-def fit_triode(current, resistance):
-    """Triode law of the model: r = kt / sqrt(current + ion), from 1/r^2 = (current + ion) / kt^2."""
-    current, resistance = np.asarray(current, float), np.asarray(resistance, float)
-    if len(current) < 5 or np.any(resistance <= 0):
-        raise FitError("the triode fit needs at least 5 points of positive resistance")
-    g2 = resistance ** -2.0
-    # relative weights, so the light currents count as much as the heavy ones
-    slope, intercept = np.polyfit(current, g2, 1, w=1.0 / g2)
-    if slope <= 0:
-        raise FitError(f"the triode's resistance does not fall as the pass current rises (slope {slope:g})")
-    ion = intercept / slope
-    if ion < 0:
-        # a law that holds at the heavy currents only: take the light end's current as its floor
-        ion = 0.0
-    return {"kt": float(1.0 / math.sqrt(slope)), "ion": float(ion)}
+    grid = np.geomspace(1e-13, 1e-7, 61)
+    for factor in (1.26, 1.023):
+        found = error(grid)
+        k = int(np.argmin(found))
+        if k in (0, len(grid) - 1):
+            raise FitError("the triode's delay lies outside the fitted range")
+        grid = grid[k] * np.geomspace(1.0 / factor, factor, 21)
+    found = error(grid)
+    k = int(np.argmin(found))
+    return {"ks": float(grid[k]), "rms_log": float(found[k])}
 
 
 def at_frequency(freq, values, f0):
@@ -515,24 +645,29 @@ def fit_blocks(folder, header, netlist, vddq):
     """Run the six fit decks and return the model's parameters and notes on the fit."""
     notes = {}
 
-    # pass devices, followers and triodes
-    rows = read(run_deck("sweep.sp", folder, header, netlist), "time", 9)
-    level, gsrc, ip_src, it_src, gsnk, ip_snk, it_snk, cl_src, cl_snk = rows.T[1:]
+    # pass devices, followers and triodes, the triodes at both levels of the zero node
+    rows = read(run_deck("sweep.sp", folder, header, netlist), "time", 13)
+    level, gsrc, ip_src, it_src, gsnk, ip_snk, it_snk, cl_src, cl_snk = rows.T[1:10]
+    ip_src_low, it_src_low, ip_snk_low, it_snk_low = rows.T[10:]
     params = {}
     held, full = {}, {}
-    for side, gate, ipass, itriode, base in (("src", gsrc, ip_src, it_src, vddq / 2.0),
-                                             ("snk", gsnk, ip_snk, it_snk, 0.0)):
+    for side, gate, ipass, itriode, ipass_low, itriode_low, base in (
+            ("src", gsrc, ip_src, it_src, ip_src_low, it_src_low, vddq / 2.0),
+            ("snk", gsnk, ip_snk, it_snk, ip_snk_low, it_snk_low, 0.0)):
         current, vo, vg, itr = window(ipass, level, gate, itriode)
         if len(current) < 8:
             raise FitError(f"{side}: {len(current)} points of pass current in the fit window")
         fa, shift = fit_line(vo, vg)
-        device = fit_ekv(fa * vo - shift - base, current)
-        if np.any(itr <= 0):
-            raise FitError(f"{side}: the triode carries no current")
-        triode = fit_triode(current, 10e-3 / itr)
+        device = fit_ekv_rs(fa * vo - shift - base, current)
+        current_low, itr_low = window(ipass_low, itriode_low)
+        triode = fit_triode(np.concatenate([current, current_low]),
+                            np.concatenate([np.full(len(current), ZERO_HIGH), np.full(len(current_low), ZERO_LOW)]),
+                            np.concatenate([itr, itr_low]))
         params.update({f"fa_{side}": fa, f"vsh_{side}": shift, f"is_{side}": device["is"], f"vth_{side}": device["vth"],
-                       f"n_{side}": device["n"], f"kt_{side}": triode["kt"], f"ion_{side}": triode["ion"]})
+                       f"n_{side}": device["n"], f"rs_{side}": device["rs"], f"kt_{side}": triode["kt"],
+                       f"ik_{side}": triode["ik"], f"nt_{side}": triode["nt"]})
         notes[f"ekv_rms_log_{side}"] = device["rms_log"]
+        notes[f"triode_rms_log_{side}"] = triode["rms_log"]
         held[side] = level_at(ipass, level, HELD_CURRENT)
         full[side] = level_at(ipass, level, 10e-3)
 
@@ -547,12 +682,10 @@ def fit_blocks(folder, header, netlist, vddq):
     rows = read(run_deck("sense.sp", folder, header, netlist, steps), "time", 4)
     time, ip_src, it_src, ip_snk, it_snk = rows.T
     for side, ipass, itriode in (("src", ip_src, it_src), ("snk", ip_snk, it_snk)):
-        # the rising edge may drive the triode's current briefly negative through its capacitance;
-        # an infinite resistance there ends the fitted stretch, which lies before it
-        resistance = np.where(itriode > 0, 10e-3 / np.maximum(itriode, 1e-30), np.inf)
-        kt = params[f"kt_{side}"]
-        params[f"ks_{side}"] = fit_sense(time, ipass, resistance, kt,
-                                         0.5 * kt / math.sqrt(FIT_LOW + params[f"ion_{side}"]))
+        law = [params[f"{name}_{side}"] for name in ("kt", "ik", "nt")]
+        sense = fit_sense(time, ipass, itriode, ZERO_HIGH, *law)
+        params[f"ks_{side}"] = sense["ks"]
+        notes[f"sense_rms_log_{side}"] = sense["rms_log"]
 
     # amplifier and boosts
     levels = {"vh_src": held["src"], "vh_snk": held["snk"]}
@@ -560,19 +693,21 @@ def fit_blocks(folder, header, netlist, vddq):
     x, i_src, i_snk, i_snk_b, i_src_c = rows.T[1:6]
     i_drive = rows[:, 8]
     # the held sink output's current less the drive is the amplifier's own
-    params.update(fit_amp(x, i_src, i_snk - i_drive))
-    # Fit the drive against the model's own sink current over the sweep, because that is what it
-    # reads. One law serves both outputs of the 50:40 pair and gives the sink side about 15 % too
-    # little current at 30 mV, an error that the drive's threshold would enlarge.
-    amplifier = [params[name] for name in ("gm", "ia", "istep", "iup", "idn", "vos")]
-    drive = fit_drive(amp_law(x, *amplifier, -1.0), i_drive)
+    amplifier = fit_amp(x, i_src, i_snk - i_drive)
+    notes["amp_rms_ua"] = amplifier.pop("rms") * 1e6
+    params.update(amplifier)
+    # the drive against the model's own sink current, which is what it reads in the model
+    drive = fit_drive(amp_law(x, *amp_side(params, "snk")), i_drive)
     params.update({name: drive[name] for name in ("kd", "idth", "idw", "idmax")})
     notes["drive_rms_ua"] = drive["rms"] * 1e6
 
     # rest clamps: the pulled currents of the sweep (10 uA per volt) and the rest point, where
-    # each clamp supplies the step
+    # each clamp supplies what its amplifier pulls with vtt on vref
     for side, clamp in (("src", cl_src), ("snk", cl_snk)):
-        law = fit_clamp(np.append(params["istep"], 1e-5 * level), np.append(rest[side], clamp))
+        pulled = -float(amp_law(0.0, *amp_side(params, side)))
+        if pulled <= 0:
+            raise FitError(f"the {side} output does not pull down at rest")
+        law = fit_clamp(np.append(pulled, 1e-5 * level), np.append(rest[side], clamp))
         params.update({f"cl_is_{side}": law["is"], f"cl_v_{side}": law["v"], f"cl_n_{side}": law["n"]})
         notes[f"clamp_rms_log_{side}"] = law["rms_log"]
     # the free output's clamp supplies what its amplifier pulls; the held other output gets the boost
@@ -593,7 +728,7 @@ def fit_blocks(folder, header, netlist, vddq):
         raise FitError("the drive carries no current at rest before the first step")
     params["idon"] = float(np.mean(i_drive[quiet]))
     law = [params[name] for name in ("kd", "idth", "idw", "idmax")]
-    target = drive_law(amp_law(offset, *amplifier, -1.0), *law)
+    target = drive_law(amp_law(offset, *amp_side(params, "snk")), *law)
     lag = fit_drive_lag(time, offset, target, i_drive, params["idon"])
     params["ksd"] = lag["ksd"]
     notes["drive_lag_rms"] = lag["rms"]

@@ -18,27 +18,38 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 
-AMP = dict(gm=1.6e-4, ia=1.8e-5, istep=0.74e-6, iup=14e-6, idn=15.6e-6, vos=1.5e-3)
+AMP = dict(va=0.055, vos=11.3e-3, ia_src=32.0e-6, ic_src=18.3e-6, iup_src=12.0e-6, idn_src=12.7e-6,
+           ia_snk=40.0e-6, ic_snk=18.7e-6, iup_snk=14.0e-6, idn_snk=16.6e-6)
 
 
 def amp_currents(**change):
     law = dict(AMP, **change)
     x = np.linspace(-0.15, 0.15, 601)
-    args = (law["gm"], law["ia"], law["istep"], law["iup"], law["idn"], law["vos"])
-    return x, fit.amp_law(x, *args, 1.0), fit.amp_law(x, *args, -1.0)
+    return x, fit.amp_law(x, *fit.amp_side(law, "src")), fit.amp_law(x, *fit.amp_side(law, "snk"))
 
 
 def test_amp_law_recovered():
     x, i_src, i_snk = amp_currents()
     got = fit.fit_amp(x, i_src, i_snk)
-    for name in ("gm", "ia", "istep", "iup", "idn"):
-        assert got[name] == pytest.approx(AMP[name], rel=0.01), name
-    assert got["vos"] == pytest.approx(AMP["vos"], abs=20e-6)
+    for name in AMP:
+        if name == "vos":
+            assert got[name] == pytest.approx(AMP[name], abs=20e-6)
+        else:
+            assert got[name] == pytest.approx(AMP[name], rel=0.01), name
+    assert got["rms"] < 1e-9
+
+
+def test_amp_limits_are_the_sweeps_extremes():
+    """Without clipping in the sweep, each limit is the law's own current at the sweep's end."""
+    x, i_src, i_snk = amp_currents(iup_src=1.0, idn_src=1.0, iup_snk=1.0, idn_snk=1.0)
+    got = fit.fit_amp(x, i_src, i_snk)
+    assert got["iup_src"] == pytest.approx(i_src[0]) and got["idn_snk"] == pytest.approx(-i_snk[0])
+    assert got["ia_snk"] == pytest.approx(AMP["ia_snk"], rel=0.01)
 
 
 def test_amp_offset_sign():
-    x, i_src, i_snk = amp_currents(vos=-2e-3)
-    assert fit.fit_amp(x, i_src, i_snk)["vos"] == pytest.approx(-2e-3, abs=20e-6)
+    x, i_src, i_snk = amp_currents(vos=-4e-3)
+    assert fit.fit_amp(x, i_src, i_snk)["vos"] == pytest.approx(-4e-3, abs=20e-6)
 
 
 def test_amp_swapped_outputs_fail():
@@ -48,26 +59,20 @@ def test_amp_swapped_outputs_fail():
 
 
 def test_amp_overlapping_outputs_fail():
-    x, i_src, i_snk = amp_currents(istep=-0.74e-6)
+    x, i_src, i_snk = amp_currents(ic_src=12e-6, ic_snk=12e-6)
     with pytest.raises(fit.FitError, match="overlap"):
         fit.fit_amp(x, i_src, i_snk)
 
 
-def test_amp_unsaturated_sweep_fails():
+def test_amp_unsaturated_or_garbled_sweep_fails():
     x, i_src, i_snk = amp_currents()
     middle = np.abs(x) < 0.05
     with pytest.raises(fit.FitError, match="limit"):
         fit.fit_amp(x[middle], i_src[middle], i_snk[middle])
-
-
-def test_crossing_needs_exactly_one():
-    x = np.linspace(-1, 1, 21)
-    assert fit.crossing(x, x - 0.25) == pytest.approx(0.25)
-    assert fit.crossing(x, 0.25 - x) == pytest.approx(0.25)
     with pytest.raises(fit.FitError):
-        fit.crossing(x, x * x - 0.25)
+        fit.fit_amp(x, np.where(np.abs(x) < 0.01, np.nan, i_src), i_snk)
     with pytest.raises(fit.FitError):
-        fit.crossing(x, x + 5)
+        fit.fit_amp(x[::-1], i_src, i_snk)
 
 
 def test_ekv_recovered():
@@ -85,6 +90,42 @@ def test_ekv_needs_positive_current():
         fit.fit_ekv(np.linspace(0, 1, 10), np.linspace(-1e-6, 1e-3, 10))
 
 
+def test_ekv_rs_solves_its_law():
+    """The current returned satisfies i = is f((v - vth - rs i) / (2 n UT)) and falls with rs."""
+    v = np.linspace(0.6, 1.4, 9)
+    current = fit.ekv_rs(v, 1.4e-3, 0.81, 1.88, 12.0)
+    assert np.allclose(current, fit.ekv(v - 12.0 * current, 1.4e-3, 0.81, 1.88), rtol=1e-8)
+    assert np.all(current < fit.ekv(v, 1.4e-3, 0.81, 1.88))
+    assert np.allclose(fit.ekv_rs(v, 1.4e-3, 0.81, 1.88, 0.0), fit.ekv(v, 1.4e-3, 0.81, 1.88), rtol=1e-8)
+
+
+@pytest.mark.parametrize("rs", [12.0, 0.0])
+def test_ekv_rs_recovered(rs):
+    current = np.geomspace(10e-6, 12e-3, 200)
+    # the law inverted: the gate voltage for each current
+    v = 0.81 + rs * current + 2.0 * 1.88 * fit.UT * np.log(np.expm1(np.sqrt(current / 1.4e-3)))
+    got = fit.fit_ekv_rs(v, current)
+    assert got["is"] == pytest.approx(1.4e-3, rel=0.01)
+    assert got["vth"] == pytest.approx(0.81, abs=2e-3)
+    assert got["n"] == pytest.approx(1.88, rel=0.01)
+    assert got["rs"] == pytest.approx(rs, abs=0.1)
+    assert got["rms_log"] < 1e-3
+
+
+def test_ekv_rs_garbled_fails():
+    current = np.geomspace(10e-6, 12e-3, 50)
+    v = 0.81 + 2.0 * 1.88 * fit.UT * np.log(np.expm1(np.sqrt(current / 1.4e-3)))
+    with pytest.raises(fit.FitError):
+        fit.fit_ekv_rs(v, -current)
+    with pytest.raises(fit.FitError):
+        fit.fit_ekv_rs(v[:5], current[:5])
+    with pytest.raises(fit.FitError):
+        fit.fit_ekv_rs(np.where(current > 1e-3, np.nan, v), current)
+    # a gate that falls as the current rises has no law of positive slope
+    with pytest.raises(fit.FitError, match="no pass device law"):
+        fit.fit_ekv_rs(v[::-1], current)
+
+
 def test_clamp_recovered():
     vo = np.linspace(1.0, 1.3, 60)
     current = fit.ekv(1.33 - vo, 0.75e-6, 0.0, 0.7)
@@ -93,35 +134,79 @@ def test_clamp_recovered():
     assert got["is"] == pytest.approx(0.75e-6, rel=0.02)
 
 
+TRIODE = dict(kt=460.0, ik=1.1e-4, nt=0.86)
+
+
+def triode_sweep(**law):
+    """The triode's current against the pass current at the two zero-node levels of the sweep deck."""
+    current = np.geomspace(10e-6, 12e-3, 60)
+    vz = np.repeat([fit.ZERO_HIGH, fit.ZERO_LOW], len(current))
+    current = np.tile(current, 2)
+    return current, vz, fit.triode_law(vz, current, **law)
+
+
+def test_triode_law_limits():
+    """At vz = 0 the conductance is h(i, ik) / kt; a high zero node saturates; a low one conducts more."""
+    current = np.array([30e-6, 1e-3, 10e-3])
+    small = fit.triode_law(1e-6, current, **TRIODE) / 1e-6
+    assert small == pytest.approx(fit.diode(current, TRIODE["ik"]) / TRIODE["kt"], rel=1e-3)
+    ceiling = TRIODE["nt"] * fit.UT * current / (math.sqrt(TRIODE["ik"]) * TRIODE["kt"])
+    assert fit.triode_law(2.0, current, **TRIODE) == pytest.approx(ceiling, rel=1e-6)
+    assert np.all(-fit.triode_law(-0.1, current, **TRIODE) > fit.triode_law(0.1, current, **TRIODE))
+    # h is sqrt(i) far above the knee and i / sqrt(ik) far below it
+    assert fit.diode(1.0, 1e-6) == pytest.approx(1.0, rel=1e-6)
+    assert fit.diode(1e-12, 1e-4) == pytest.approx(1e-12 / math.sqrt(1e-4), rel=1e-3)
+
+
 def test_triode_recovered():
-    current = np.geomspace(10e-6, 12e-3, 50)
-    resistance = 740.0 / np.sqrt(current + 20e-6)
-    got = fit.fit_triode(current, resistance)
-    assert got["kt"] == pytest.approx(740.0, rel=0.01)
-    assert got["ion"] == pytest.approx(20e-6, rel=0.05)
+    current, vz, itriode = triode_sweep(**TRIODE)
+    got = fit.fit_triode(current, vz, itriode)
+    assert got["kt"] == pytest.approx(TRIODE["kt"], rel=0.02)
+    assert got["ik"] == pytest.approx(TRIODE["ik"], rel=0.05)
+    assert got["nt"] == pytest.approx(TRIODE["nt"], abs=0.01)
+    assert got["rms_log"] < 0.01
+    law = dict(TRIODE, nt=1.6, ik=3e-5)
+    got = fit.fit_triode(*triode_sweep(**law))
+    assert got["nt"] == pytest.approx(1.6, abs=0.02) and got["ik"] == pytest.approx(3e-5, rel=0.05)
 
 
-def test_triode_rising_resistance_fails():
-    current = np.geomspace(10e-6, 12e-3, 50)
-    with pytest.raises(fit.FitError, match="does not fall"):
-        fit.fit_triode(current, 1.0 + 1e3 * current)
+def test_triode_garbled_fails():
+    current, vz, itriode = triode_sweep(**TRIODE)
+    high = vz > 0
+    with pytest.raises(fit.FitError, match="two levels"):
+        fit.fit_triode(current[high], vz[high], itriode[high])
+    with pytest.raises(fit.FitError, match="wrong sign"):
+        fit.fit_triode(current, vz, np.abs(itriode))
+    with pytest.raises(fit.FitError):
+        fit.fit_triode(current, vz, np.where(current > 1e-3, np.nan, itriode))
+    with pytest.raises(fit.FitError):
+        fit.fit_triode(current[:5], vz[:5], itriode[:5])
+
+
+def sense_run(ks, kt=460.0, ik=1.1e-4, nt=0.86):
+    """The sense deck's fall from 10 mA to 6 uA at 0.5 us and the rise back at 2.5 us, 2 ns samples,
+    with the model's own lag and triode at 10 mV."""
+    time = np.arange(0.0, 3e-6, 2e-9)
+    ipass = np.where((time >= 0.5e-6) & (time < 2.5e-6), 6e-6, 10e-3)
+    ipf = fit.follow(time, ipass, lambda level: fit.diode(level, ik) / ks, 10e-3)
+    return time, ipass, fit.triode_law(10e-3, ipf, kt, ik, nt)
 
 
 def test_sense_delay_recovered():
-    """After a fall to nothing, the model's sense current gives r = kt t / (2 ks)."""
-    kt, ks = 740.0, 2.5e-10
-    time = np.linspace(0, 2e-6, 2001)
-    ipass = np.where(time < 0.5e-6, 10e-3, 0.0)
-    # the solution of dipf/dt = -ipf^1.5 / ks from 10 mA: 1/sqrt(ipf) = 1/sqrt(10 mA) + t / (2 ks)
-    resistance = kt / math.sqrt(10e-3) + kt * np.maximum(time - 0.5e-6, 0.0) / (2.0 * ks)
-    got = fit.fit_sense(time, ipass, resistance, kt, top=kt / math.sqrt(10e-6) / 2)
-    assert got == pytest.approx(ks, rel=0.03)
+    for ks in (8e-11, 3e-10):
+        time, ipass, itriode = sense_run(ks)
+        got = fit.fit_sense(time, ipass, itriode, 10e-3, 460.0, 1.1e-4, 0.86)
+        assert got["ks"] == pytest.approx(ks, rel=0.03)
+        assert got["rms_log"] < 0.02
 
 
-def test_sense_without_fall_fails():
+def test_sense_without_fall_or_current_fails():
     time = np.linspace(0, 1e-6, 100)
     with pytest.raises(fit.FitError, match="does not fall"):
-        fit.fit_sense(time, np.full(100, 1e-3), np.full(100, 1e4), 740.0, 1e6)
+        fit.fit_sense(time, np.full(100, 1e-3), np.full(100, 1e-7), 10e-3, 460.0, 1.1e-4, 0.86)
+    time, ipass, itriode = sense_run(8e-11)
+    with pytest.raises(fit.FitError, match="no current"):
+        fit.fit_sense(time, ipass, -itriode, 10e-3, 460.0, 1.1e-4, 0.86)
 
 
 def test_follower_recovered():
@@ -372,8 +457,8 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 50 and len(set(fit.NAMES)) == 50
-    assert fit.NAMES[:3] == ("gm", "ia", "istep") and fit.NAMES[-1] == "esr"
+    assert len(fit.NAMES) == 58 and len(set(fit.NAMES)) == 58
+    assert fit.NAMES[:3] == ("va", "vos", "ia_src") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]
     assert sorted(given) == sorted(fit.NAMES)

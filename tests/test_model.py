@@ -64,31 +64,50 @@ def test_output_capacitor_step(tmp_path):
     assert figures["esr_step_mv"] == pytest.approx(0.4, rel=0.01)
 
 
+def logit(p):
+    return math.log(p / (1.0 - p))
+
+
+def amp_current(values, side, error):
+    """The model's amplifier into one output at the error e = vddq/2 + vos - vttsns."""
+    sign = 1.0 if side == "src" else -1.0
+    current = values[f"ia_{side}"] / (1.0 + math.exp(-sign * error / values["va"])) - values[f"ic_{side}"]
+    return min(max(current, -values[f"idn_{side}"]), values[f"iup_{side}"])
+
+
 def test_dead_band_crossed_by_a_ramp(tmp_path):
-    """Band of +-(ia/gm) atanh(istep/ia), 4.6 mV, around vddq/2 + vos, vos = +1 mV."""
+    """The sink output turns on at vos + va logit(ic_snk / ia_snk) above vddq/2 and the source output
+    at vos - va logit(ic_src / ia_src): 9.5 mV and 3.8 mV below vddq/2 here, a band of 5.7 mV."""
     values = base_params()
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_band.sv", tmp_path / "p.params")
-    half = values["ia"] / values["gm"] * math.atanh(values["istep"] / values["ia"]) * 1e3
-    offset = values["vos"] * 1e3
-    assert figures["snk_edge_mv"] == pytest.approx(offset + half, abs=0.01)
-    assert figures["src_edge_mv"] == pytest.approx(offset - half, abs=0.01)
+    snk = values["vos"] + values["va"] * logit(values["ic_snk"] / values["ia_snk"])
+    src = values["vos"] - values["va"] * logit(values["ic_src"] / values["ia_src"])
+    assert snk - src > 5e-3, "the test's law should have a dead band"
+    assert figures["snk_edge_mv"] == pytest.approx(snk * 1e3, abs=0.01)
+    assert figures["src_edge_mv"] == pytest.approx(src * 1e3, abs=0.01)
 
 
-def ekv_slope(is_, n, current):
-    """dI/dvov of the law is ln(1 + e^u)^2, u = vov / (2 n ut), at the given current."""
+def ekv_slope(is_, n, rs, current):
+    """dI/dv of the law is ln(1 + e^u)^2, u = (v - rs I) / (2 n ut), at the given current."""
     root = math.sqrt(current / is_)
     u = math.log(math.exp(root) - 1.0)
-    return is_ * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
+    slope = is_ * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
+    return slope / (1.0 + slope * rs)
+
+
+def diode(current, ik):
+    return math.sqrt(current) * (1.0 - math.exp(-math.sqrt(current / ik)))
 
 
 def source_loop_gain(values, current, freq):
     """The model's source loop, linearised at the source device's current, at freq (Hz)."""
     s = 2j * math.pi * freq
-    # the amplifier rests where ia tanh(gm e / ia) = istep
-    gm = values["gm"] * (1.0 - (values["istep"] / values["ia"]) ** 2)
-    gp = ekv_slope(values["is_src"], values["n_src"], current)
-    r = 1.0 / (1.0 / values["rc_src"] + math.sqrt(current + values["ion_src"]) / values["kt_src"])
+    # the source output's current is zero at rest, where its share is ic_src / ia_src
+    share = values["ic_src"] / values["ia_src"]
+    gm = values["ia_src"] * share * (1.0 - share) / values["va"]
+    gp = ekv_slope(values["is_src"], values["n_src"], values["rs_src"], current)
+    r = 1.0 / (1.0 / values["rc_src"] + diode(current, values["ik_src"]) / values["kt_src"])
     series = r + 1.0 / (s * values["cc_src"])
     node = series / (1.0 + s * values["cp_src"] * series)
     out = 1.0 / (s * values["cout"]) + values["esr"]
@@ -128,20 +147,22 @@ def test_source_loop_phase_margin(tmp_path):
 
 
 def test_clamp_and_boost(tmp_path):
-    """The source output rests where its clamp supplies idn; the sink output rises with the boost and
-    the drive's cap."""
+    """The source output rests where its clamp supplies idn_src; the sink output rises with iup_snk,
+    the boost and the drive's cap."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_clamp.sv", tmp_path / "p.params")
-    assert figures["src_clamp_ua"] == pytest.approx(values["idn"] * 1e6, rel=1e-3)
+    assert amp_current(values, "src", values["vos"] - 0.2) == -values["idn_src"]
+    assert amp_current(values, "snk", values["vos"] - 0.2) == values["iup_snk"]
+    assert figures["src_clamp_ua"] == pytest.approx(values["idn_src"] * 1e6, rel=1e-3)
     n = values["cl_n_src"]
-    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(values["idn"] / values["cl_is_src"])) - 1)
+    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(values["idn_src"] / values["cl_is_src"])) - 1)
     assert figures["src_level"] == pytest.approx(level, abs=1e-4)
-    boost = values["kb"] * (values["idn"] - values["ibth"])
+    boost = values["kb"] * (values["idn_src"] - values["ibth"])
     # 200 mV holds the drive at its cap
-    assert values["kd"] * (values["iup"] - values["idth"]) > 1.2 * values["idmax"]
-    slope = (values["iup"] + boost + values["idmax"]) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
+    assert values["kd"] * (values["iup_snk"] - values["idth"]) > 1.2 * values["idmax"]
+    slope = (values["iup_snk"] + boost + values["idmax"]) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
     assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
 
 
@@ -165,27 +186,26 @@ def test_drive_follows_its_law_and_lag(tmp_path):
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.03)
-    error = -0.03 + values["vos"]
-    current = values["ia"] * math.tanh(values["gm"] * error / values["ia"]) * -1.0 - values["istep"]
+    current = amp_current(values, "snk", values["vos"] - 0.03)
     assert figures["amp_snk_ua"] == pytest.approx(current * 1e6, rel=1e-6)
     level = drive_level(values, current)
     assert 0.1 * values["idmax"] < level < 0.9 * values["idmax"], "the test should sit on the law's line"
     assert figures["drive_ua"] == pytest.approx(level * 1e6, rel=1e-4)
-    start = drive_level(values, -values["istep"])
+    start = drive_level(values, amp_current(values, "snk", values["vos"]))
     assert figures["drive_start_ua"] == pytest.approx(start * 1e6, abs=1e-3)
     for name, time in (("drive_10ns_ua", 10e-9), ("drive_20ns_ua", 20e-9), ("drive_40ns_ua", 40e-9)):
         assert figures[name] == pytest.approx(drive_rise(values, level, start, time) * 1e6, rel=0.03), name
 
 
 def test_drive_cap_and_threshold(tmp_path):
-    """200 mV: the drive stops at idmax; 5 mV, under the threshold: nearly nothing flows."""
+    """200 mV: the drive stops at idmax; at vddq/2, under the threshold: nearly nothing flows."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.2)
     assert figures["drive_ua"] == pytest.approx(values["idmax"] * 1e6, rel=1e-4)
-    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.005)
-    current = values["ia"] * math.tanh(values["gm"] * (values["vos"] - 0.005) / values["ia"]) * -1.0 - values["istep"]
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.0)
+    current = amp_current(values, "snk", values["vos"])
     assert current < values["idth"] - 2.0 * values["idw"]
     assert figures["drive_ua"] == pytest.approx(drive_level(values, current) * 1e6, rel=1e-3)
     assert figures["drive_ua"] < 0.02 * values["kd"] * values["idw"] * 1e6
@@ -197,16 +217,21 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("gm = ", "gmx = "), "no parameter named gmx"),
+    (lambda text: text.replace("va = ", "vax = "), "no parameter named vax"),
     (lambda text: re.sub(r"^cout = .*$", "cout = 1 nF", text, flags=re.M), "unreadable line"),
     (lambda text: re.sub(r"^esr = .*$", "esr = x", text, flags=re.M), "unreadable line"),
     (lambda text: re.sub(r"^esr = .*$", "", text, flags=re.M), "no value for esr"),
-    (lambda text: text + "gm = 1e-4\n", "gm given twice"),
+    (lambda text: text + "va = 0.05\n", "va given twice"),
     (lambda text: text.replace("cc_src = ", "cc_src = -"), "cc_src is negative"),
     (lambda text: text.replace("kd = ", "kd = -"), "kd is negative"),
     (lambda text: re.sub(r"^idon = .*$", "", text, flags=re.M), "no value for idon"),
     (lambda text: re.sub(r"^ksd = .*$", "ksd = 1e-14", text, flags=re.M), "lag at the cap under two steps"),
     (lambda text: re.sub(r"^idw = .*$", "idw = 0", text, flags=re.M), "knee is zero"),
+    (lambda text: re.sub(r"^ik_src = .*$", "ik_src = 0", text, flags=re.M), "knee or slope is zero"),
+    (lambda text: re.sub(r"^nt_snk = .*$", "nt_snk = 0", text, flags=re.M), "knee or slope is zero"),
+    (lambda text: re.sub(r"^ic_snk = .*$", "ic_snk = 10e-6", text, flags=re.M), "no dead band"),
+    (lambda text: re.sub(r"^vos = .*$", "vos = 0.2", text, flags=re.M), "does not pull down at rest"),
+    (lambda text: re.sub(r"^rs_src = .*$", "", text, flags=re.M), "no value for rs_src"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):
     write_params(tmp_path / "good.params", base_params())

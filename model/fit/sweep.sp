@@ -1,6 +1,8 @@
 KoltermReg model fit: pass devices, followers and triodes against one swept amplifier output
 * Harness a sweeps outsrc and leaves outsnk free at rest; harness b the reverse. vtt is held at
 * VDDQ/2, each zero node at 10 mV, so the triode's current gives its resistance (Rc is not attached).
+* Harnesses e and f repeat a and b with the zero node at -100 mV, where the triode conducts far
+* more, as it does while Cc pulls the zero node down on a fast edge.
 * Harnesses c and d pull 10 uA per volt of the sweep (3 to 30 uA) out of outsrc and outsnk, which
 * their rest clamps supply.
 vvcc vcc 0 {vdd}
@@ -26,6 +28,22 @@ vzkb zsnkb 0 10m
 vpb pvssb 0 0
 xb vcc vddq vddqpb vtt vrefb outsrcb outsnkb gsrcb gsnkb zsrcb zsnkb pvssb kreg_fit
 
+* source side, zero node low
+vdpe vddqpe 0 {vddq}
+vose outsrce sw 0
+vzse zsrce 0 -100m
+vzke zsnke 0 0
+vpe pvsse 0 0
+xe vcc vddq vddqpe vtt vrefe outsrce outsnke gsrce gsnke zsrce zsnke pvsse kreg_fit
+
+* sink side, zero node low
+vdpf vddqpf 0 {vddq}
+vokf outsnkf sw 0
+vzsf zsrcf 0 0
+vzkf zsnkf 0 -100m
+vpf pvssf 0 0
+xf vcc vddq vddqpf vtt vreff outsrcf outsnkf gsrcf gsnkf zsrcf zsnkf pvssf kreg_fit
+
 * source clamp
 vdpc vddqpc 0 {vddq}
 gpc outsrcc 0 sw 0 10u
@@ -48,6 +66,10 @@ let ipsrc = -i(vdpa)
 let ipsnk = i(vpb)
 let itsrc = -i(vzsa)
 let itsnk = -i(vzkb)
-wrdata sweep.dat v(sw) v(gsrca) ipsrc itsrc v(gsnkb) ipsnk itsnk v(outsrcc) v(outsnkd)
+let ipsrce = -i(vdpe)
+let itsrce = -i(vzse)
+let ipsnkf = i(vpf)
+let itsnkf = -i(vzkf)
+wrdata sweep.dat v(sw) v(gsrca) ipsrc itsrc v(gsnkb) ipsnk itsnk v(outsrcc) v(outsnkd) ipsrce itsrce ipsnkf itsnkf
 .endc
 .end
