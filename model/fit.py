@@ -9,7 +9,8 @@ command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that s
     idle.sp   vtt on vref: the rest level of each output
     sense.sp  the pass current stepped down and up: the triodes' delay
     amp.sp    vtt swept across VDDQ/2 with held and free outputs: each output's share of the pair,
-              offset, output current limits, the slew boosts and the handover drive's law
+              offset, output current limits, the slew boosts, the handover drive's law and the
+              source device's threshold against its source
     drive.sp  vtt stepped above VDDQ/2 and back: the handover drive's rest current and lag
     ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
               output capacitor and its series resistance
@@ -378,6 +379,22 @@ def fit_ekv_rs(v, current):
     return {"is": i_s, "vth": vth, "n": n, "rs": rs, "rms_v": error, "rms_log": rms}
 
 
+def fit_body(offset, vgs, current, i_s, vth, n, rs):
+    """Rise of the source device's threshold with its source, body = dvth/dvtt, from its current at a
+    fixed gate while vtt moves offset from VDDQ/2: the gate voltage that the law fitted at VDDQ/2
+    needs for each current, less the one measured, against offset, least squares."""
+    offset, vgs, current = (np.asarray(a, float) for a in (offset, vgs, current))
+    if not (len(offset) == len(vgs) == len(current)) or not np.all(np.isfinite(offset + vgs + current)):
+        raise FitError("the body fit needs one finite offset, gate voltage and current a point")
+    keep = (current >= FIT_LOW) & (current <= FIT_HIGH)
+    if keep.sum() < 10 or np.ptp(offset[keep]) < 0.02:
+        raise FitError(f"{keep.sum()} points of the source device in the fit window over too short a sweep")
+    law = vth + rs * current[keep] + 2.0 * n * UT * np.log(np.expm1(np.sqrt(current[keep] / i_s)))
+    body, shift = np.polyfit(offset[keep], vgs[keep] - law, 1)
+    rms = float(np.sqrt(np.mean((vgs[keep] - law - body * offset[keep] - shift) ** 2)))
+    return {"body": float(body), "rms_v": rms}
+
+
 def fit_clamp(current, level):
     """Rest clamp: the current it supplies as the output falls, in the pass devices' law,
     icl = is f((v - vo) / (2 n UT)); returns is, v and n."""
@@ -689,13 +706,18 @@ def fit_blocks(folder, header, netlist, vddq):
 
     # amplifier and boosts
     levels = {"vh_src": held["src"], "vh_snk": held["snk"]}
-    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 8)
+    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 10)
     x, i_src, i_snk, i_snk_b, i_src_c = rows.T[1:6]
-    i_drive = rows[:, 8]
+    i_drive, ip_held, gate_held = rows.T[8:]
     # the held sink output's current less the drive is the amplifier's own
     amplifier = fit_amp(x, i_src, i_snk - i_drive)
     notes["amp_rms_ua"] = amplifier.pop("rms") * 1e6
     params.update(amplifier)
+    # the source device under its held gate as vtt moves
+    body = fit_body(x, gate_held - vddq / 2.0 - x, ip_held,
+                    *(params[f"{name}_src"] for name in ("is", "vth", "n", "rs")))
+    params["body_src"] = body["body"]
+    notes["body_rms_mv"] = body["rms_v"] * 1e3
     # the drive against the model's own sink current, which is what it reads in the model
     drive = fit_drive(amp_law(x, *amp_side(params, "snk")), i_drive)
     params.update({name: drive[name] for name in ("kd", "idth", "idw", "idmax")})

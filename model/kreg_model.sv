@@ -35,10 +35,12 @@
 //   follower     tau_x dvg_x/dt = fa_x vo_x - vsh_x - fs_x (vo_x - vs_x) - vg_x
 //                ts_x dvs_x/dt = vo_x - vs_x
 //                (a line of gain fa_x at DC, whose gain is fa_x - fs_x for times under ts_x)
-//   pass devices ipass_src = is_src f((vg_src - vtt - vth_src - rs_src ipass_src) / (2 n_src ut))
+//   pass devices ipass_src = is_src f((vg_src - vtt - vth_src - body_src (vtt - vddq/2) - rs_src ipass_src)
+//                                    / (2 n_src ut))
 //                ipass_snk = is_snk f((vg_snk - vth_snk - rs_snk ipass_snk) / (2 n_snk ut))
 //                (rs is each device's series resistance, with its wiring and the sink's degeneration;
-//                one Newton step a time step, from the last step's current, solves the law)
+//                body_src is the rise of the source device's threshold with its source; one Newton
+//                step a time step, from the last step's current, solves the law)
 //   output       cout dvp/dt = ipass_src - ipass_snk - iload,   vtt = vp + esr (ipass_src - ipass_snk - iload)
 // Every state moves by forward Euler; with DT = 0.1 ns the stiffest, an output node on its triode
 // at 10 mA (cp near 0.06 pF, 0.2 to 0.3 mS), moves by under 0.6 of its time constant a step.
@@ -57,7 +59,7 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 58;
+    localparam int NPAR = 59;
     localparam real UT = 0.02585;
 
     // parameters, read by name from the file
@@ -68,7 +70,7 @@ module kreg_model #(
     real fa_src, vsh_src, fs_src, ts_src, tau_src;
     real cl_is_snk, cl_v_snk, cl_n_snk, cp_snk, cc_snk, rc_snk, kt_snk, ik_snk, nt_snk, ks_snk;
     real fa_snk, vsh_snk, fs_snk, ts_snk, tau_snk;
-    real is_src, vth_src, n_src, rs_src, is_snk, vth_snk, n_snk, rs_snk;
+    real is_src, vth_src, n_src, rs_src, body_src, is_snk, vth_snk, n_snk, rs_snk;
     real cout, esr;
     string names [0:NPAR-1] = '{
         "va", "vos", "ia_src", "ic_src", "iup_src", "idn_src", "ia_snk", "ic_snk", "iup_snk", "idn_snk",
@@ -78,7 +80,7 @@ module kreg_model #(
         "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
         "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ik_snk", "nt_snk", "ks_snk",
         "fa_snk", "vsh_snk", "fs_snk", "ts_snk", "tau_snk",
-        "is_src", "vth_src", "n_src", "rs_src", "is_snk", "vth_snk", "n_snk", "rs_snk",
+        "is_src", "vth_src", "n_src", "rs_src", "body_src", "is_snk", "vth_snk", "n_snk", "rs_snk",
         "cout", "esr"
     };
 
@@ -232,6 +234,7 @@ module kreg_model #(
             else if (name == "vth_src") vth_src = value;
             else if (name == "n_src") n_src = value;
             else if (name == "rs_src") rs_src = value;
+            else if (name == "body_src") body_src = value;
             else if (name == "is_snk") is_snk = value;
             else if (name == "vth_snk") vth_snk = value;
             else if (name == "n_snk") n_snk = value;
@@ -281,7 +284,8 @@ module kreg_model #(
 
         // pass devices and the error; the law moves so little in a step that one Newton step
         // from the last current solves it
-        ipass_src = ekv_step(is_src, vg_src - vtt - vth_src, n_src, rs_src, ipass_src);
+        ipass_src = ekv_step(is_src, vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0), n_src, rs_src,
+                             ipass_src);
         ipass_snk = ekv_step(is_snk, vg_snk - vth_snk, n_snk, rs_snk, ipass_snk);
         e = vddq / 2.0 + vos - vttsns;
 

@@ -126,6 +126,34 @@ def test_ekv_rs_garbled_fails():
         fit.fit_ekv_rs(v[::-1], current)
 
 
+def held_source(body, rs=13.0):
+    """The source device under a held gate of 1.95 V as vtt moves 150 mV either side of 0.9 V, from
+    the law with its threshold rising by body per volt of vtt."""
+    law = dict(i_s=0.36, vth=1.32, n=1.92, rs=rs)
+    offset = np.linspace(-0.15, 0.15, 301)
+    vgs = 1.95 - 0.9 - offset
+    current = fit.ekv_rs(vgs - body * offset, **law)
+    return offset, vgs, current, law
+
+
+def test_body_recovered():
+    for body in (0.21, 0.0):
+        offset, vgs, current, law = held_source(body)
+        got = fit.fit_body(offset, vgs, current, **law)
+        assert got["body"] == pytest.approx(body, abs=1e-3)
+        assert got["rms_v"] < 1e-5
+
+
+def test_body_garbled_fails():
+    offset, vgs, current, law = held_source(0.21)
+    with pytest.raises(fit.FitError):
+        fit.fit_body(offset, vgs, np.where(offset > 0, np.nan, current), **law)
+    with pytest.raises(fit.FitError, match="short"):
+        fit.fit_body(offset[:5], vgs[:5], current[:5], **law)
+    with pytest.raises(fit.FitError):
+        fit.fit_body(offset, vgs[:-1], current, **law)
+
+
 def test_clamp_recovered():
     vo = np.linspace(1.0, 1.3, 60)
     current = fit.ekv(1.33 - vo, 0.75e-6, 0.0, 0.7)
@@ -457,7 +485,7 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 58 and len(set(fit.NAMES)) == 58
+    assert len(fit.NAMES) == 59 and len(set(fit.NAMES)) == 59
     assert fit.NAMES[:3] == ("va", "vos", "ia_src") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]

@@ -113,7 +113,8 @@ def source_loop_gain(values, current, freq):
     out = 1.0 / (s * values["cout"]) + values["esr"]
     slow = s * values["ts_src"] / (1.0 + s * values["ts_src"])
     follower = (values["fa_src"] - values["fs_src"] * slow) / (1.0 + s * values["tau_src"])
-    return gm * node * follower * gp * out / (1.0 + gp * out)
+    # the source device follows its gate, its threshold rising with vtt by body_src
+    return gm * node * follower * gp * out / (1.0 + (1.0 + values["body_src"]) * gp * out)
 
 
 def unity_crossing(values, current):
@@ -232,6 +233,7 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: re.sub(r"^ic_snk = .*$", "ic_snk = 10e-6", text, flags=re.M), "no dead band"),
     (lambda text: re.sub(r"^vos = .*$", "vos = 0.2", text, flags=re.M), "does not pull down at rest"),
     (lambda text: re.sub(r"^rs_src = .*$", "", text, flags=re.M), "no value for rs_src"),
+    (lambda text: re.sub(r"^body_src = .*$", "body_src = -0.2", text, flags=re.M), "body_src is negative"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):
     write_params(tmp_path / "good.params", base_params())

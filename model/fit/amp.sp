@@ -1,7 +1,8 @@
 KoltermReg model fit: amplifier output currents and slew boosts against the error
 * vtt (the sense line) is swept 150 mV either side of VDDQ/2. Harness a holds both outputs,
 * harness b frees the source output so it falls onto its clamp, harness c frees the sink output.
-* The current into harness a's held sink output contains the handover drive, read apart.
+* The current into harness a's held sink output contains the handover drive, read apart. Harness a's
+* source device, its gate held, gives the rise of its threshold with its source (vtt).
 * The held levels vh_src and vh_snk come from the sweep deck (1 mA in each pass device).
 vvcc vcc 0 {vdd}
 vvddq vddq 0 {vddq}
@@ -45,6 +46,7 @@ let isnka = i(vhka)
 let isnkb = i(vhkb)
 let isrcc = i(vhsc)
 let idrva = i(vdra)
-wrdata amp.dat v(vtt,mid) isrca isnka isnkb isrcc v(outsrcb) v(outsnkc) idrva
+let ipsrca = -i(vdpa)
+wrdata amp.dat v(vtt,mid) isrca isnka isnkb isrcc v(outsrcb) v(outsnkc) idrva ipsrca v(gsrca)
 .endc
 .end
