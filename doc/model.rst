@@ -7,27 +7,39 @@ drawn from vtt. vcc and vddqp are ports only: the model has no supply dependence
 model leaves out"). It runs in Icarus Verilog (``iverilog -g2012``) at a fixed step of 0.1 ns,
 forward Euler. The equations are in the file's header, one line each:
 
-- amplifier: each output's current is ``ia tanh(gm e / ia) - istep``, limited to ``-idn`` and
-  ``iup``, with the error ``e`` taken from VDDQ/2 plus an offset; the 40:38 step ``istep`` gives the
-  dead band;
+- amplifier: each output's current is ``ia s(±e / va) - ic``, limited to ``-idn`` and ``iup``,
+  with its own ``ia``, ``ic`` and limits, the error ``e`` taken from VDDQ/2 plus an offset and
+  ``s(u) = 1 / (1 + e^-u)``. ``s`` is the share of the 50:40 pair's tail on its sense side, ``ia`` the
+  part of the tail that the output's own input device can take and ``ic`` its fold group's standing
+  current beyond its pull-up. Both outputs pull down in the dead band between their turn-on points;
 - rest clamps: each output's clamp supplies current as the output falls, in the law of the pass
-  devices; at rest it supplies the step;
+  devices; at rest it supplies what its amplifier pulls with VTT at VDDQ/2;
 - slew boost: the current of one output's clamp beyond a threshold lifts the other output;
 - handover drive: a current into the sink output of ``kd idw ln(1 + e^((i_snk - idth) / idw))``,
   limited to ``idmax``, where ``i_snk`` is the sink amplifier's own current. The drive follows that
   level through the square-law diode on its gate line drvg
   (``did/dt = (ids - id) sqrt(id + idon) / ksd``), so it starts from its rest current ``idon`` within
   tens of ns;
-- compensation: Cc in series with Rc, which the triode shunts. The triode follows the pass current
-  through its square-law sense diode (``dipf/dt = (ipass - ipf) sqrt(ipf + ion) / ks``), so after
-  the pass current falls the triode turns off over hundreds of ns;
+- compensation: Cc in series with Rc, which the triode shunts. The triode is a device of the pass
+  devices' law on the gate of its sense diode, with its drain on the zero node. Its current is
+  ``(nt ut sqrt(ik) / kt) (l^2 - ln(1 + e^(w - vz / (2 nt ut)))^2)``, where ``l = sqrt(ipf / ik)``,
+  ``w = ln(e^l - 1)``, ``ipf`` is the current of the sense diode and ``vz`` the zero node's voltage.
+  Near ``vz = 0`` its conductance is ``h(ipf) / kt`` with ``h(i) = sqrt(i) (1 - e^(-sqrt(i / ik)))``,
+  which runs from the square law's ``sqrt(i)`` at heavy currents to ``i / sqrt(ik)`` at light ones.
+  With the zero node below ground it conducts far more, and above it saturates. The sense diode
+  follows the pass current with ``dipf/dt = (ipass - ipf) h(ipf) / ks``, so after the pass current
+  falls the triode turns off over hundreds of ns;
 - followers: a DC line of gain ``fa`` with a part ``fs`` that settles over ``ts``, and a pole;
-- pass devices: ``is ln(1 + e^u)^2`` with ``u`` from their gate drive;
+- pass devices: ``is ln(1 + e^u)^2`` with ``u`` from their gate drive less ``rs`` times their own
+  current, which holds their slope at 10 mA. The source device's threshold also rises by
+  ``body_src`` times VTT's offset from VDDQ/2. The model takes one Newton step a time step from the
+  last step's current;
 - the 1 nF capacitor and its series resistance.
 
-Its 50 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
-unreadable, missing or negative value, a follower time constant under two steps, or a drive with no
-knee or with a lag under two steps at its cap stops it.
+Its 59 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
+unreadable, missing or negative value, a follower time constant under two steps, a triode knee or
+slope of zero, an amplifier law without a dead band or with an output that does not pull down at
+rest, or a drive with no knee or with a lag under two steps at its cap stops it.
 
 Fit from the blocks
 -------------------
@@ -45,19 +57,20 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
      - Parameters
    * - sweep.sp
      - each amplifier output swept by a slow ramp while the other rests, the zero node held at
-       10 mV; 3 to 30 uA pulled out of each output
-     - pass device law, follower DC line, triode law (kt, ion), clamp law
+       10 mV and, on two further harnesses, at -100 mV; 3 to 30 uA pulled out of each output
+     - pass device law with its series resistance, follower DC line, triode law (kt, ik, nt), clamp
+       law
    * - idle.sp
      - VTT on vref, outputs free, after a power-up transient
      - rest levels (the clamp law's rest point)
    * - sense.sp
      - each output stepped from its 10 mA level to rest and back
-     - the triode's delay ks
+     - the sense diode's delay ks, the triode law matched to the fall on a log scale
    * - amp.sp
      - VTT ramped 150 mV either side of VDDQ/2, outputs held at their 1 mA levels or free; the
-       drive's current into the held sink output read apart
-     - gm, ia, istep, iup, idn, offset; boost gain and threshold; the drive's law (kd, idth, idw,
-       idmax)
+       drive's current into the held sink output read apart; the held source device's current
+     - va and vos, and ia, ic, iup and idn of each output; boost gain and threshold; the drive's law
+       (kd, idth, idw, idmax); body_src
    * - drive.sp
      - VTT stepped from VDDQ/2 to 20, 30 and 50 mV above it and back, outputs held at their 1 mA
        levels
@@ -70,13 +83,35 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
 The drive is read through the net drvg, because the extracted core keeps its net names but not its
 device names. Each deck that needs it copies drvg with an E source onto the gate of a copy of the
 drive's output mirror (``pfet_g5v0d10v5`` w 1 l 1, m=12), whose drain is held at the sink output's
-level. The drive's law is fitted against the model's own sink current along the sweep, not the
-sink amplifier's measured current: one amplifier law serves both outputs of the 50:40 pair and gives
-the sink side about 15% too little current at 30 mV, and the drive reads the model's current. For
-the same reason the lag is fitted behind the steps of VTT, so ``ksd`` also holds the amplifier's
-own delay.
+level. The drive's law is fitted against the model's own sink current along the sweep, and the lag
+behind the steps of VTT, so ``ksd`` also holds the amplifier's own delay.
 
-The fit takes about 45 s at typical with kreg_core from its schematic. The DC sweeps are slow
+The pass device law is fitted on the gate voltage, which it gives in closed form for each ``is``.
+Where the data would take the threshold above the highest gate voltage of the fit, which a device
+that leaves the square law invites, the threshold is held there. The amplifier's ``va`` and ``vos``
+are common to both outputs, because both read one pair. The fits agree with their block runs as
+follows at typical:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Law
+     - Agreement
+   * - pass devices
+     - 0.6% (source) and 1.4% (sink) rms in current; slope at 10 mA 0.053 against 0.054 S and
+       0.057 against 0.056 S
+   * - triodes
+     - 7.4% and 7.7% rms in current over both levels of the zero node; 4.68 against 4.71 kOhm and
+       8.25 against 8.68 kOhm at 10 mA
+   * - amplifier
+     - 3.7 nA rms inside the output limits
+   * - body_src
+     - 0.215, 0.47 mV rms on the gate
+   * - drive
+     - 0.023 uA rms on the sweep, 5.5% rms on the steps
+
+The fit takes about 60 s at typical with kreg_core from its schematic. The DC sweeps are slow
 transient ramps because a DC sweep of these decks needed gmin stepping at every point under
 signoff's ngspice settings (doc/design_notes.rst, "Model against the transistors' load step").
 
@@ -102,52 +137,52 @@ handover drive yet.
      - Error
      - Run
    * - typical
-     - 37.9 mV
-     - 27.2 mV
-     - 39.3 %
+     - 29.9 mV
+     - 27.3 mV
+     - 9.7 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - slow_cold
-     - 29.8 mV
+     - 27.2 mV
      - 26.4 mV
-     - 12.9 %
+     - 3.2 %
      - the same bench at slow_cold
    * - fastn_slowp_hot
-     - 66.9 mV
-     - 39.5 mV
-     - 69.5 %
+     - 49.6 mV
+     - 39.6 mV
+     - 25.3 %
      - the same bench at fastn_slowp_hot
 
-With the handover drive the model misses the row at typical. The return edge is now set by the
-moment VTT reaches the drive's knee, near 15 mV, and the model's VTT runs 2 to 3 mV under the
-transistors' from the start of the edge. In the first 50 ns of the return edge VTT rises by 5.0 mV
-in the model against 7.0 mV, and 0.5 us into the edge it stands at 18.1 mV against 21.4 mV, where
-the drive carries 0.56 uA against 1.08 uA. A likely cause is the pass devices' law at high current.
-At 10 mA its slope is 0.070 S against the transistors' 0.053 S on the source device, and 0.075 S
-against 0.056 S on the sink device (sweep.sp at typical), so the model's pass devices answer the
-start of an edge too strongly. Before the drive, the return edge was set by the sink loop's slow
-start, and a few mV at the start of the edge did not show. The rise edge is 23.8 mV in the model
-against 25.2 mV on the transistors at typical.
+The peak is the larger of the two edges. At typical the model's return edge peaks at 29.9 mV
+against 27.3 mV and its rise edge at 28.2 mV against 25.4 mV; at slow_cold the rise edge is
+27.2 mV against 25.5 mV and at fastn_slowp_hot 38.4 mV against 35.4 mV. Until the handover the
+model's VTT follows the transistors' within about 1 mV on both edges at typical. On the return edge
+the transistors' sink loop then turns on with a ring of about 30 ns, which the model does not have,
+so their VTT dips by 4 mV 50 ns after the handover and peaks 3 mV lower. On the rise edge the
+model's source device lags the transistors' by about 10% in current from 0.4 us into the edge.
+At fastn_slowp_hot the drive turns on later in the model (1.5 uA against 4.1 uA at 61.5 us) and
+the source output falls faster once its device is off (the zero node reaches -119 mV against
+-82 mV at 61.55 us), so the return edge peaks 10 mV high there.
 
-Speed: in the typical run above the model took 18.3 s for the bench's 92 us and the transistors,
-with kreg_core from its schematic, 11.7 s (``model_s`` and ``tran_s`` in the bench's output). At a
-0.1 ns step the model is no faster than ngspice on this circuit, whose time steps grow while nothing
-moves.
+Speed: in the typical run above the model took 25.1 s for the bench's 92 us and the transistors,
+with kreg_core from its schematic, 12.1 s (``model_s`` and ``tran_s`` in the bench's output, with a
+second bench running beside it). At a 0.1 ns step the model is no faster than ngspice on this
+circuit, whose time steps grow while nothing moves.
 
 What the model leaves out
 -------------------------
 
-- Supplies: vcc and vddqp are ports only. The model has no VCC rejection, no headroom limit at
-  VCC 3.0 V and no pass-device drain dependence; its corner comes only from the fitted parameters.
+- Supplies: vcc and vddqp are ports only. The model has no VCC rejection and no headroom limit at
+  VCC 3.0 V; its corner comes only from the fitted parameters.
 - The rest replica loops: their replicas sit on the sense line, so in DC each clamp's level rises
   with VTT (amp.sp shows it on the free outputs); the model's clamps stand still, as the replica
   loops nearly do during an edge.
 - The slew boost's own delay (its PMOS mirror, threshold sink and diode).
-- The pair's asymmetry: the drive's ten fingers make the pair 50:40, so the sink output's gain is
-  about a quarter above the source output's, while one amplifier law serves both.
-- The pass devices' loss of transconductance at high current: their law is square at high
-  overdrive.
+- The triode above ground: its law is fitted with the zero node at 10 mV and -100 mV. Above ground
+  it saturates in the law's own way, within 0.18 rms in log current at +100 mV and 0.26 at
+  +300 mV in one check at typical.
+- The sink device's body effect and both devices' drain voltage.
 - The fold nodes' pole, the amplifier's output resistance and every mismatch: the fit runs
-  without samples.
+  without samples. The sink loop's ring at the handover may come from the first of these.
 - Start-up and the hold block: the model starts at rest with VTT at VDDQ/2.
 
 Load traffic
