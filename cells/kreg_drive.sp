@@ -1,23 +1,33 @@
 * kreg_drive
-.subckt kreg_drive vcc vss isrc vbp vcasn vcasp relb drvf drvg outsnk
-* replica fold group, 33 units
-xf1 drvf isrc f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=33 mult=33 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf2 f2 isrc f3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=33 mult=33 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf3 f3 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=33 mult=33 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfc drvg vcasn drvf vss sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
-* threshold pull-up, 17 units
-xu1 ux vbp u2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=17 mult=17 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu2 u2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=17 mult=17 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xuc drvg vcasp ux vcc sky130_fd_pr__pfet_g5v0d10v5 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
-* output mirror
+.subckt kreg_drive vcc vss isrc relb outsrc drvg outsnk
+
+* Rate coupling
+* 1 pF from the source output: while the source loop lets go of its load, outsrc falls at 0.7 to
+* 6 V/us and pulls about 1 to 6 uA out of the gate line through the diode
+xcd outsrc drvg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Output mirror
+* 1:24 into the sink output's pull-up, so the sink output moves with the source output's fall
 xpd drvg drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo outsnk drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clamp and its replica
+xpo outsnk drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Gate line clamp
+* A PMOS follower sinks whatever lifts drvg above its rest, so a rising source output or VCC
+* leaves the diode where it was. The follower, the diode and the replica stack form a translinear
+* loop: the diode rests at sqrt(1/200 x 0.5/16) of the replica's 45 nA, about 0.6 nA, so the
+* mirror carries a few per cent of the 40:38 step at every DC load and the diode starts from
+* conduction rather than from cut-off.
 xcl vss vb drvg vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2.0 ps=2.0
 xr1 r1 r1 vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 vb vb r1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xri1 vb isrc ri2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xri2 ri2 isrc ri3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xri3 ri3 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 vb vb r1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter-width NMOS unit with one more l 20 level on the isrc line, about 45 nA
+xri1 vb isrc ri2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=2.0 ps=2.0
+xri2 ri2 isrc ri3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=2.0 ps=2.0
+xri3 ri3 isrc ri4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=2.0 ps=2.0
+xri4 ri4 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=2.0 ps=2.0
+
+* Start-up hold
+* drvg stays at VCC until kreg_hold's relb rises after the soft start
 xoff drvg relb vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends kreg_drive

@@ -1,5 +1,5 @@
 * kreg_ota
-.subckt kreg_ota vcc vss vref vttsns isnk isrc vbp vbn2 vcasn vcasp outsrc outsnk drvf
+.subckt kreg_ota vcc vss vref vttsns isnk isrc vbp vbn2 vcasn vcasp outsrc outsnk
 
 * Matched units
 * Every standing current that meets at a fold or output node is a multiple of one of two units
@@ -52,16 +52,15 @@ xpd2 pd2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=96 mult=96 ad=0.5
 
 * Tail
 * 144 units (36 uA), 72 units a side
-xtail1 tailx vbp tail2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=162 mult=162 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 tail2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=162 mult=162 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtailc tail vcasp tailx vcc sky130_fd_pr__pfet_g5v0d10v5 w=81 l=1 ad=23.49 as=23.49 pd=162.58 ps=162.58
+xtail1 tailx vbp tail2 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=144 mult=144 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 tail2 vbp vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=17.5 m=144 mult=144 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtailc tail vcasp tailx vcc sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * Input pair
 * W/L 800 keeps the pair in weak inversion (gm/Id near 19 at 18 uA); 200 um2 a side puts its
 * offset near 1.2 mV and keeps the fold nodes light. Each device in its own n-well at the tail.
 xinsns foldsrc vttsns tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 mult=40 ad=1.45 as=1.45 pd=10.29 ps=10.29
 xinref foldsnk vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 mult=40 ad=1.45 as=1.45 pd=10.29 ps=10.29
-xsensns drvf vttsns tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=10 mult=10 ad=1.45 as=1.45 pd=10.29 ps=10.29
 
 * Fold groups
 * 132 units a side: 72 take the pair's standing current and 60 pull the output down against the
