@@ -161,7 +161,7 @@ def model_bench():
     vddq, vcc = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
 
     started = time.monotonic()
-    params, notes = fit.fit_blocks(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddq)
+    params, notes = fit.fit_blocks(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vddq, vcc)
     fitted = time.monotonic() - started
     path = os.path.join(folder, "kreg_params.txt")
     fit.write_params(path, params, env["SIGNOFF_CORNER"])

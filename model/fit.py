@@ -9,9 +9,10 @@ command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that s
     idle.sp   vtt on vref: the rest level of each output
     sense.sp  the pass current stepped down and up: the triodes' delay
     amp.sp    vtt swept across VDDQ/2 with held and free outputs: each output's share of the pair,
-              offset, output current limits, the slew boosts, the handover drive's law and the
-              source device's threshold against its source
-    drive.sp  vtt stepped above VDDQ/2 and back: the handover drive's rest current and lag
+              offset, output current limits, the slew boosts and the source device's threshold
+              against its source
+    drive.sp  the source output ramped up and down with drvg free and held: the handover drive's
+              coupling capacitor, gate line, diode, clamp and mirror
     ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
               output capacitor and its series resistance
 
@@ -169,53 +170,6 @@ def fit_boost(i_clamp, i_boost, floor=0.1e-6):
     return {"kb": float(kb), "ibth": float(ibth)}
 
 
-def drive_law(current, kd, idth, idw, idmax):
-    """The model's handover drive for the sink amplifier's own current:
-    min(kd idw ln(1 + e^((current - idth) / idw)), idmax)."""
-    z = (np.asarray(current, float) - idth) / idw
-    return np.minimum(kd * idw * np.logaddexp(0.0, z), idmax)
-
-
-def fit_drive(current, drive, flat=0.02):
-    """Handover drive law from the drive against the sink amplifier's current over a sweep of the
-    error that takes the drive to its cap.
-
-    The cap idmax is the drive where the sweep ends; kd, idth and idw are least squares on the points
-    under 90 % of the cap, with kd in closed form for each threshold and knee width.
-    """
-    current, drive = np.asarray(current, float), np.asarray(drive, float)
-    if len(current) < 20 or len(drive) != len(current) or not np.all(np.isfinite(current + drive)):
-        raise FitError("the drive fit needs at least 20 finite points of current and drive")
-    order = np.argsort(current)
-    current, drive = current[order], drive[order]
-    top = drive[-5:]
-    idmax = float(top.mean())
-    if idmax <= 0 or np.ptp(top) > flat * idmax:
-        raise FitError("the drive does not reach its cap in the sweep")
-    keep = drive < 0.9 * idmax
-    if np.sum(keep & (drive < 0.1 * idmax)) < 5 or np.sum(keep & (drive > 0.3 * idmax)) < 5:
-        raise FitError("the drive's sweep has too few points below its knee or along its line")
-    a, d = current[keep], drive[keep]
-    span = float(np.ptp(a))
-
-    def best(thresholds, widths):
-        th, w = np.meshgrid(thresholds, widths, indexing="ij")
-        shape = w[..., None] * np.logaddexp(0.0, (a - th[..., None]) / w[..., None])
-        kd = np.sum(shape * d, axis=-1) / np.sum(shape * shape, axis=-1)
-        error = np.sum((kd[..., None] * shape - d) ** 2, axis=-1)
-        k = np.unravel_index(np.argmin(error), error.shape)
-        return th[k], w[k], kd[k], error[k]
-
-    idth, idw, kd, _ = best(np.linspace(a.min(), a.max(), 201), np.geomspace(1e-4, 0.3, 61) * span)
-    for step in (0.02, 0.002):
-        idth, idw, kd, error = best(idth + np.linspace(-20, 20, 41) * step * span / 20,
-                                    idw * np.logspace(-10 * step, 10 * step, 41))
-    if kd <= 0:
-        raise FitError(f"the drive falls as the amplifier's current rises (gain {kd:g})")
-    rms = math.sqrt(error / len(a))
-    return {"kd": float(kd), "idth": float(idth), "idw": float(idw), "idmax": idmax, "rms": rms}
-
-
 def follow(time, target, rate, start, step=0.1e-9):
     """A level that follows target at d(level)/dt = (target - level) rate(level), by forward Euler in
     steps of at most step, target linear between the samples; rate may return an array, one run each."""
@@ -231,58 +185,6 @@ def follow(time, target, rate, start, step=0.1e-9):
             level = level + h * (goal - level) * rate(level)
         out[k] = level
     return out
-
-
-def drive_lag(time, target, ksd, idon, start, step=0.1e-9):
-    """The model's drive behind its static level target: did/dt = (target - id) sqrt(id + idon) / ksd.
-    ksd may be an array, which gives one run each."""
-    ksd = np.asarray(ksd, float)
-    return follow(time, target, lambda level: np.sqrt(np.maximum(level + idon, 0.0)) / ksd, start, step)
-
-
-def fit_drive_lag(time, offset, target, drive, idon, rise=5e-3, window=400e-9):
-    """Lag ksd of the handover drive behind steps of the error.
-
-    offset is the held error (vtt - VDDQ/2); each upward crossing of rise starts a step. target is the
-    drive's static law along the run. Each step's target is scaled to the drive measured at the end
-    of its window, so the fit sees the timing and not the law's error in level. Over each window the
-    model's lag, started from the measured drive, is matched to the measured drive, in parts of that
-    settled drive, least squares on a logarithmic grid of ksd.
-    """
-    time, offset, target, drive = (np.asarray(a, float) for a in (time, offset, target, drive))
-    if not (len(time) == len(offset) == len(target) == len(drive)) or not np.all(np.diff(time) > 0):
-        raise FitError("the drive's step run needs rising time and one sample of each signal a time")
-    if not np.all(np.isfinite(target + drive)):
-        raise FitError("the drive's step run has a sample that is not a number")
-    starts = np.nonzero((offset[:-1] < rise) & (offset[1:] >= rise))[0] + 1
-    if starts.size == 0:
-        raise FitError(f"the error never steps above {rise * 1e3:g} mV")
-    steps = []
-    for k in starts:
-        span = (time >= time[k] - 20e-9) & (time <= time[k] + window)
-        settled, goal = drive[span][-1], target[span]
-        if settled <= 10.0 * idon or not 0.5 < settled / max(goal[-1], 1e-30) < 2.0:
-            raise FitError(f"the drive does not settle near its law within {window * 1e9:g} ns of the step "
-                           f"at {time[k] * 1e6:.3f} us")
-        steps.append((time[span], goal * settled / goal[-1], drive[span], settled))
-
-    def error(grid):
-        total = 0.0
-        for t, goal, measured, settled in steps:
-            run = drive_lag(t, goal, grid, idon, measured[0])
-            total = total + np.mean((run - measured[:, None]) ** 2, axis=0) / settled ** 2
-        return total / len(steps)
-
-    grid = np.geomspace(1e-13, 1e-8, 51)
-    for factor in (1.26, 1.023):
-        found = error(grid)
-        k = int(np.argmin(found))
-        if k in (0, len(grid) - 1):
-            raise FitError("the drive's lag lies outside the fitted range")
-        grid = grid[k] * np.geomspace(1.0 / factor, factor, 21)
-    found = error(grid)
-    k = int(np.argmin(found))
-    return {"ksd": float(grid[k]), "rms": float(math.sqrt(found[k]))}
 
 
 def ekv(v, i_s, vth, n):
@@ -497,6 +399,160 @@ def fit_sense(time, ipass, itriode, vz, kt, ik, nt, settle=2.0):
     return {"ks": float(grid[k]), "rms_log": float(found[k])}
 
 
+# the handover drive's parameters, as the model names them
+DRIVE_NAMES = ("cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "km_drv", "is_dcl", "vth_dcl", "n_dcl")
+
+
+def drive_currents(vd, vcc, law):
+    """The currents of the drive's diode and clamp with drvg at vd: is_dio f((vcc - vd - vth_dio) /
+    (2 n_dio UT)) into drvg and is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl UT)) out of it."""
+    vd = np.asarray(vd, float)
+    return (ekv(vcc - vd, law["is_dio"], law["vth_dio"], law["n_dio"]),
+            ekv(vd - vcc, law["is_dcl"], -law["vth_dcl"], law["n_dcl"]))
+
+
+def drive_rest(vcc, law):
+    """drvg's rest level, where the diode's current equals the clamp's, by bisection."""
+    low, high = vcc - 3.0, vcc + 1.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        dio, dcl = drive_currents(middle, vcc, law)
+        if dio > dcl:
+            low = middle
+        else:
+            high = middle
+    dio, dcl = drive_currents(middle, vcc, law)
+    if not (dio > 0 and abs(dio - dcl) <= 1e-6 * dio):
+        raise FitError("the drive's diode and clamp have no common rest level")
+    return float(middle)
+
+
+def drive_node(time, vo, vcc, law, start, step=0.1e-9):
+    """drvg along a given source output, by the model's equations: the charge
+    q = cd_drv (vd - vo) + cg_drv vd moves at the diode's current less the clamp's, and
+    vd = (q + cd_drv vo) / (cd_drv + cg_drv); forward Euler in steps of at most step, vo linear
+    between the samples. Returns vd at the samples, from start at the first."""
+    time, vo = np.asarray(time, float), np.asarray(vo, float)
+    cd, cg = law["cd_drv"], law["cg_drv"]
+    dio = (law["is_dio"], law["vth_dio"], 2.0 * law["n_dio"] * UT)
+    dcl = (law["is_dcl"], law["vth_dcl"], 2.0 * law["n_dcl"] * UT)
+
+    def soft(u):
+        return u if u > 40.0 else math.log1p(math.exp(u))
+
+    vd = float(start)
+    charge = cd * (vd - vo[0]) + cg * vd
+    out = np.empty(len(time))
+    out[0] = vd
+    for k in range(1, len(time)):
+        count = max(1, int(math.ceil((time[k] - time[k - 1]) / step)))
+        h = (time[k] - time[k - 1]) / count
+        for j in range(count):
+            source = vo[k - 1] + (vo[k] - vo[k - 1]) * (j + 1) / count
+            lift = dio[0] * soft((vcc - vd - dio[1]) / dio[2]) ** 2
+            sink = dcl[0] * soft((vd - vcc + dcl[1]) / dcl[2]) ** 2
+            charge += h * (lift - sink)
+            vd = (charge + cd * source) / (cd + cg)
+        out[k] = vd
+    return out
+
+
+def binned(level, current, count=100):
+    """Medians of level and current in count bins of equal width in log current, so that every
+    decade of current weighs alike in a fit."""
+    level, current = np.asarray(level, float), np.asarray(current, float)
+    logs = np.log(current)
+    edges = np.linspace(logs.min(), logs.max(), count + 1)
+    index = np.clip(np.digitize(logs, edges) - 1, 0, count - 1)
+    kept = [k for k in range(count) if np.any(index == k)]
+    return (np.array([np.median(level[index == k]) for k in kept]),
+            np.array([np.median(current[index == k]) for k in kept]))
+
+
+def fit_coupling(time, vo, icd):
+    """The coupling capacitor cd_drv from the current that it drives into a held drvg while the
+    source output moves: icd = cd_drv dvo/dt plus a standing current, least squares."""
+    time, vo, icd = (np.asarray(a, float) for a in (time, vo, icd))
+    if not (len(time) == len(vo) == len(icd)) or len(time) < 100 or not np.all(np.diff(time) > 0):
+        raise FitError("the coupling fit needs at least 100 samples of rising time, one of each signal")
+    if not np.all(np.isfinite(vo + icd)):
+        raise FitError("the coupling run has a sample that is not a number")
+    if np.ptp(vo) < 0.1:
+        raise FitError("the source output does not move in the coupling run")
+    rate = np.gradient(vo, time)
+    (cd, standing), *_ = np.linalg.lstsq(np.column_stack([rate, np.ones_like(rate)]), icd, rcond=None)
+    if cd <= 0:
+        raise FitError(f"the held gate line takes current against the source output's motion ({cd:g} F)")
+    moving = np.abs(rate) > 0.5 * np.abs(rate).max()
+    rms = float(np.sqrt(np.mean((cd * rate[moving] + standing - icd[moving]) ** 2)) / np.mean(np.abs(icd[moving])))
+    return {"cd_drv": float(cd), "rms": rms}
+
+
+def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
+    """The handover drive's gate line from a run that ramps the source output down and up from rest,
+    with drvg free and the drive read through a copy of its output mirror.
+
+    The mirror's law (km_drv is_dio, vth_dio, n_dio) is fitted on the drive against drvg below its
+    rest level, after the copy's own gate-drain capacitance, fitted where the diode is off, is taken
+    out. Where drvg is more than margin below its rest level the clamp is off, and the charge balance
+    cd (dvo/dt - dvd/dt) = cg_drv dvd/dt - drive / km_drv gives cg_drv and km_drv, least squares. More
+    than margin above it the diode is off, and the same balance gives the clamp's current, whose law
+    is fitted where it exceeds floor and a quarter of the capacitor's current. The laws are least squares on log current, each decade of
+    current weighed alike. The run starts at rest.
+    """
+    time, vo, vd, drive = (np.asarray(a, float) for a in (time, vo, vd, drive))
+    if not (len(time) == len(vo) == len(vd) == len(drive)) or len(time) < 200:
+        raise FitError("the drive fit needs at least 200 samples, one of each signal")
+    if not np.all(np.diff(time) > 0) or not np.all(np.isfinite(vo + vd + drive)):
+        raise FitError("the drive run needs rising time and finite samples")
+    rest = vd[0]
+    below, above = vd < rest - margin, vd > rest + margin
+    if below.sum() < 50 or above.sum() < 50:
+        raise FitError(f"drvg does not move {margin * 1e3:g} mV either side of its rest level long enough")
+    rate_o, rate_d = np.gradient(vo, time), np.gradient(vd, time)
+
+    # the copy's displacement current where the diode is off
+    off = vd > rest + 2.0 * margin
+    copy_cgd = float(np.sum(drive[off] * rate_d[off]) / np.sum(rate_d[off] ** 2)) if off.sum() >= 20 else 0.0
+    drive = drive - copy_cgd * rate_d
+
+    # the mirror's law
+    on = (vd <= rest) & (drive > floor)
+    if on.sum() < 50:
+        raise FitError("the drive carries no current below drvg's rest level")
+    mirror = fit_ekv(*binned(vcc - vd[on], drive[on]))
+
+    # the gate line's capacitance and the mirror's gain, with the clamp off
+    matrix = np.column_stack([rate_d[below], -drive[below]])
+    (cg, inverse), *_ = np.linalg.lstsq(matrix, cd * (rate_o[below] - rate_d[below]), rcond=None)
+    if cg <= 0 or inverse <= 0:
+        raise FitError(f"the gate line's charge balance gives a capacitance of {cg:g} F and a gain of {1.0 / inverse:g}")
+    km = 1.0 / inverse
+
+    # The clamp, with the diode off. Where it carries little of the capacitor's current, as while the
+    # source output falls or starts to rise, its current is a small difference of two large ones, so
+    # those points do not count.
+    sink = cd * (rate_o - rate_d) - cg * rate_d + drive / km
+    clamped = above & (sink > floor) & (sink > 0.25 * cd * np.abs(rate_o))
+    if clamped.sum() < 50:
+        raise FitError("the clamp sinks no current above drvg's rest level")
+    clamp = fit_ekv(*binned(vd[clamped] - vcc, sink[clamped]))
+
+    law = {"cd_drv": float(cd), "cg_drv": float(cg), "is_dio": mirror["is"] / km, "vth_dio": mirror["vth"],
+           "n_dio": mirror["n"], "km_drv": float(km), "is_dcl": clamp["is"], "vth_dcl": -clamp["vth"],
+           "n_dcl": clamp["n"]}
+
+    # the model's own gate line along the run
+    run = drive_node(time, vo, vcc, law, rest)
+    modelled = km * drive_currents(run, vcc, law)[0]
+    strong = drive > 0.1e-6
+    notes = {"copy_cgd": copy_cgd, "mirror_rms_log": mirror["rms_log"], "clamp_rms_log": clamp["rms_log"],
+             "run_rms_mv": float(np.sqrt(np.mean((run - vd) ** 2)) * 1e3),
+             "run_drive_rms_log": float(np.sqrt(np.mean(np.log(np.maximum(modelled[strong], 1e-30) / drive[strong]) ** 2)))
+             if strong.any() else math.nan}
+    return law, notes
+
+
 def at_frequency(freq, values, f0):
     """values at f0, interpolated on a log frequency axis."""
     freq = np.asarray(freq, float)
@@ -658,7 +714,7 @@ def wire_load(node, top=os.path.join(ROOT, "cells", "kreg_top.sp")):
     raise FitError(f"kreg_top.sp has no wire load on {node}")
 
 
-def fit_blocks(folder, header, netlist, vddq):
+def fit_blocks(folder, header, netlist, vddq, vcc):
     """Run the six fit decks and return the model's parameters and notes on the fit."""
     notes = {}
 
@@ -706,9 +762,9 @@ def fit_blocks(folder, header, netlist, vddq):
 
     # amplifier and boosts
     levels = {"vh_src": held["src"], "vh_snk": held["snk"]}
-    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 10)
+    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 11)
     x, i_src, i_snk, i_snk_b, i_src_c = rows.T[1:6]
-    i_drive, ip_held, gate_held = rows.T[8:]
+    i_drive, ip_held, gate_held, i_drive_b = rows.T[8:]
     # the held sink output's current less the drive is the amplifier's own
     amplifier = fit_amp(x, i_src, i_snk - i_drive)
     notes["amp_rms_ua"] = amplifier.pop("rms") * 1e6
@@ -718,48 +774,46 @@ def fit_blocks(folder, header, netlist, vddq):
                     *(params[f"{name}_src"] for name in ("is", "vth", "n", "rs")))
     params["body_src"] = body["body"]
     notes["body_rms_mv"] = body["rms_v"] * 1e3
-    # the drive against the model's own sink current, which is what it reads in the model
-    drive = fit_drive(amp_law(x, *amp_side(params, "snk")), i_drive)
-    params.update({name: drive[name] for name in ("kd", "idth", "idw", "idmax")})
-    notes["drive_rms_ua"] = drive["rms"] * 1e6
+
+    # the handover drive's gate line under ramps of the source output
+    ramps = {"vl_src": rest["src"], "vh_src": full["src"], "vh_snk": held["snk"]}
+    rows = read(run_deck("drive.sp", folder, header, netlist, ramps), "time", 4)
+    time, source, gate, mirror, coupled = rows.T
+    coupling = fit_coupling(time, source, coupled)
+    law, found = fit_drive(time, source, gate, mirror, vcc, coupling["cd_drv"])
+    params.update(law)
+    notes["coupling_rms"] = coupling["rms"]
+    notes.update({f"drive_{name}": value for name, value in found.items()})
+    rest_drive = params["km_drv"] * float(drive_currents(drive_rest(vcc, law), vcc, law)[0])
+    notes["drive_rest_ua"] = rest_drive * 1e6
 
     # rest clamps: the pulled currents of the sweep (10 uA per volt) and the rest point, where
-    # each clamp supplies what its amplifier pulls with vtt on vref
+    # each clamp supplies what its amplifier pulls with vtt on vref, less the drive on the sink side
     for side, clamp in (("src", cl_src), ("snk", cl_snk)):
-        pulled = -float(amp_law(0.0, *amp_side(params, side)))
+        pulled = -float(amp_law(0.0, *amp_side(params, side))) - (rest_drive if side == "snk" else 0.0)
         if pulled <= 0:
             raise FitError(f"the {side} output does not pull down at rest")
         law = fit_clamp(np.append(pulled, 1e-5 * level), np.append(rest[side], clamp))
         params.update({f"cl_is_{side}": law["is"], f"cl_v_{side}": law["v"], f"cl_n_{side}": law["n"]})
         notes[f"clamp_rms_log_{side}"] = law["rms_log"]
-    # the free output's clamp supplies what its amplifier pulls; the held other output gets the boost
-    boost_snk = fit_boost(-i_src, i_snk_b - i_snk)
+    # The free output's clamp supplies what its amplifier pulls; the held other output gets the boost.
+    # The sink output also gets the drive, which the falling source output sets off.
+    boost_snk = fit_boost(-i_src, (i_snk_b - i_drive_b) - (i_snk - i_drive))
     boost_src = fit_boost(-i_snk, i_src_c - i_src)
     params["kb"] = 0.5 * (boost_snk["kb"] + boost_src["kb"])
     params["ibth"] = 0.5 * (boost_snk["ibth"] + boost_src["ibth"])
     notes["boost_snk"], notes["boost_src"] = boost_snk, boost_src
 
-    # the drive's rest current, from before the first step, and its lag
-    rows = read(run_deck("drive.sp", folder, header, netlist, levels), "time", 2)
-    time, offset, i_drive = rows.T
-    stepped = np.nonzero(offset >= 1e-3)[0]
-    if stepped.size == 0:
-        raise FitError("drive.sp: vtt never steps")
-    quiet = (time > 1e-6) & (time < time[stepped[0]])
-    if quiet.sum() < 10 or np.any(i_drive[quiet] <= 0):
-        raise FitError("the drive carries no current at rest before the first step")
-    params["idon"] = float(np.mean(i_drive[quiet]))
-    law = [params[name] for name in ("kd", "idth", "idw", "idmax")]
-    target = drive_law(amp_law(offset, *amp_side(params, "snk")), *law)
-    lag = fit_drive_lag(time, offset, target, i_drive, params["idon"])
-    params["ksd"] = lag["ksd"]
-    notes["drive_lag_rms"] = lag["rms"]
-
     # admittances
     rows = read(run_deck("ac.sp", folder, header, netlist, levels), "frequency", 14)
     freq = rows[:, 0]
     ysre, ysim, ykre, ykim, gsre, gsim, gkre, gkim, csre, csim, ckre, ckim, core, coim = rows.T[1:]
-    params["cp_src"] = capacitance(freq, ysim, 1e6) + wire_load("outsrc")
+    # The source output's admittance holds the coupling capacitor in series with drvg's own
+    # capacitance, which the model adds on its own.
+    series = params["cd_drv"] * params["cg_drv"] / (params["cd_drv"] + params["cg_drv"])
+    params["cp_src"] = capacitance(freq, ysim, 1e6) + wire_load("outsrc") - series
+    if params["cp_src"] <= 0:
+        raise FitError("the source output's capacitance is less than the drive's coupling in series")
     params["cp_snk"] = capacitance(freq, ykim, 1e6) + wire_load("outsnk")
     for side, re, im in (("src", gsre, gsim), ("snk", gkre, gkim)):
         follower = fit_follower(freq, re, im)

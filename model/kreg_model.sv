@@ -7,20 +7,20 @@
 // A missing file, an unknown or repeated name, an unreadable line, a missing parameter or a
 // negative one (other than vos, fs and vsh of either side), a follower time constant under two
 // steps, a triode knee or slope of zero, an amplifier law without a dead band or with an output
-// that does not pull down at rest, or a drive whose lag at its cap is under two steps, stops the
-// simulation.
+// that does not pull down at rest, or a drive whose gate line has no capacitance or no rest level,
+// stops the simulation.
 //
 // Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns,
 // f(u) = ln(1 + e^u)^2, the law of every device in the model, and s(u) = 1 / (1 + e^-u):
 //   amplifier    i_src = clamp(ia_src s(e / va) - ic_src, -idn_src, iup_src)
 //                i_snk = clamp(ia_snk s(-e / va) - ic_snk, -idn_snk, iup_snk)
-//                (s is the 50:40 pair's share of its tail on the sense side; each output gets the
-//                part that its own input device takes, less its fold group's standing current
-//                beyond its pull-up, so both outputs pull down inside the dead band, which exists
-//                while ic_src / ia_src + ic_snk / ia_snk > 1)
+//                (s is the pair's share of its tail on the sense side; each output gets the part
+//                that its own input device takes, less its fold group's standing current beyond its
+//                pull-up, so both outputs pull down inside the dead band, which exists while
+//                ic_src / ia_src + ic_snk / ia_snk > 1)
 //   rest clamp   icl_x = cl_is_x f((cl_v_x - vo_x) / (2 cl_n_x ut)), which at rest supplies what
-//                its amplifier pulls at e = vos
-//   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - vz_x / rc_x - it_x   (+ id on the sink output)
+//                its amplifier pulls at e = vos (on the sink output, less the drive's rest current)
+//   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - vz_x / rc_x - it_x   (+ the drive's terms below)
 //                cc_x dvc_x/dt = vz_x / rc_x + it_x,   vz_x = vo_x - vc_x (the zero node)
 //   triode       it_x = (nt_x ut sqrt(ik_x) / kt_x) (l_x^2 - ln(1 + e^(w_x - vz_x / (2 nt_x ut)))^2)
 //                with l_x = sqrt(ipf_x / ik_x) and w_x = ln(e^l_x - 1): a device of law f on the
@@ -29,9 +29,15 @@
 //                h(i, ik) = sqrt(i) (1 - e^(-sqrt(i / ik)))
 //   sense diode  dipf_x/dt = (ipass_x - ipf_x) h(ipf_x, ik_x) / ks_x
 //   slew boost   ib_x = kb max(0, icl_y - ibth)
-//   drive        ids = min(kd idw ln(1 + e^((i_snk - idth) / idw)), idmax)   (the replica fold group,
-//                its threshold pull-up and the 1:12 mirror from drvg into the sink output)
-//                did/dt = (ids - id) sqrt(id + idon) / ksd   (the square-law diode on drvg)
+//   drive        drvg holds the charge qd = cd_drv (vd - vo_src) + cg_drv vd, so
+//                dqd/dt = idio - idcl,   vd = (qd + cd_drv vo_src) / (cd_drv + cg_drv)
+//                idio = is_dio f((vcc - vd - vth_dio) / (2 n_dio ut))   (the PMOS diode from vcc)
+//                idcl = is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl ut))   (the PMOS follower clamp)
+//                idrv = km_drv idio into the sink output   (the 1:24 mirror)
+//                The source output sees the coupling capacitor in series with cg_drv and the
+//                diode's and clamp's current through it: its node equation gains
+//                cd_drv cg_drv / (cd_drv + cg_drv) on cp_src and cd_drv / (cd_drv + cg_drv) (idio - idcl)
+//                on its current.
 //   follower     tau_x dvg_x/dt = fa_x vo_x - vsh_x - fs_x (vo_x - vs_x) - vg_x
 //                ts_x dvs_x/dt = vo_x - vs_x
 //                (a line of gain fa_x at DC, whose gain is fa_x - fs_x for times under ts_x)
@@ -43,7 +49,8 @@
 //                step a time step, from the last step's current, solves the law)
 //   output       cout dvp/dt = ipass_src - ipass_snk - iload,   vtt = vp + esr (ipass_src - ipass_snk - iload)
 // Every state moves by forward Euler; with DT = 0.1 ns the stiffest, an output node on its triode
-// at 10 mA (cp near 0.06 pF, 0.2 to 0.3 mS), moves by under 0.6 of its time constant a step.
+// at 10 mA (cp near 0.06 pF, 0.2 to 0.3 mS), moves by under 0.6 of its time constant a step; drvg,
+// near 1 pF on at most 0.1 mS of its clamp, by under 0.01.
 
 `timescale 1ns / 1ps
 
@@ -59,13 +66,13 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 59;
+    localparam int NPAR = 62;
     localparam real UT = 0.02585;
 
     // parameters, read by name from the file
     real va, vos, ia_src, ic_src, iup_src, idn_src, ia_snk, ic_snk, iup_snk, idn_snk;
     real kb, ibth;
-    real kd, idth, idw, idmax, ksd, idon;
+    real cd_drv, cg_drv, is_dio, vth_dio, n_dio, is_dcl, vth_dcl, n_dcl, km_drv;
     real cl_is_src, cl_v_src, cl_n_src, cp_src, cc_src, rc_src, kt_src, ik_src, nt_src, ks_src;
     real fa_src, vsh_src, fs_src, ts_src, tau_src;
     real cl_is_snk, cl_v_snk, cl_n_snk, cp_snk, cc_snk, rc_snk, kt_snk, ik_snk, nt_snk, ks_snk;
@@ -75,7 +82,7 @@ module kreg_model #(
     string names [0:NPAR-1] = '{
         "va", "vos", "ia_src", "ic_src", "iup_src", "idn_src", "ia_snk", "ic_snk", "iup_snk", "idn_snk",
         "kb", "ibth",
-        "kd", "idth", "idw", "idmax", "ksd", "idon",
+        "cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv",
         "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ik_src", "nt_src", "ks_src",
         "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
         "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ik_snk", "nt_snk", "ks_snk",
@@ -85,8 +92,9 @@ module kreg_model #(
     };
 
     // state
-    real vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, idrv, vp;
-    real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, it_src, it_snk, idrv_static, e;
+    real vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, qd, vd, vp;
+    real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, it_src, it_snk, idio, idcl, idrv, e;
+    real cs_drv, share_drv;
     bit ready = 0;
 
     function automatic int index(input string name);
@@ -151,12 +159,19 @@ module kreg_model #(
         return x > 0.0 ? x : 0.0;
     endfunction
 
-    // the drive's level for the sink amplifier's own current
-    function automatic real drive(input real current);
-        real z, level;
-        z = (current - idth) / idw;
-        level = z > 40.0 ? kd * (current - idth) : kd * idw * $ln(1.0 + $exp(z));
-        return level < idmax ? level : idmax;
+    // drvg's rest level, where the diode supplies what the clamp sinks, by bisection
+    function automatic real drive_rest();
+        real low, high, middle;
+        low = vcc - 3.0;
+        high = vcc + 1.0;
+        for (int k = 0; k < 100; k++) begin
+            middle = 0.5 * (low + high);
+            if (ekv(is_dio, vcc - middle - vth_dio, n_dio) > ekv(is_dcl, middle - vcc + vth_dcl, n_dcl))
+                low = middle;
+            else
+                high = middle;
+        end
+        return middle;
     endfunction
 
 
@@ -194,12 +209,15 @@ module kreg_model #(
             else if (name == "idn_snk") idn_snk = value;
             else if (name == "kb") kb = value;
             else if (name == "ibth") ibth = value;
-            else if (name == "kd") kd = value;
-            else if (name == "idth") idth = value;
-            else if (name == "idw") idw = value;
-            else if (name == "idmax") idmax = value;
-            else if (name == "ksd") ksd = value;
-            else if (name == "idon") idon = value;
+            else if (name == "cd_drv") cd_drv = value;
+            else if (name == "cg_drv") cg_drv = value;
+            else if (name == "is_dio") is_dio = value;
+            else if (name == "vth_dio") vth_dio = value;
+            else if (name == "n_dio") n_dio = value;
+            else if (name == "is_dcl") is_dcl = value;
+            else if (name == "vth_dcl") vth_dcl = value;
+            else if (name == "n_dcl") n_dcl = value;
+            else if (name == "km_drv") km_drv = value;
             else if (name == "cl_is_src") cl_is_src = value;
             else if (name == "cl_v_src") cl_v_src = value;
             else if (name == "cl_n_src") cl_n_src = value;
@@ -252,28 +270,37 @@ module kreg_model #(
             $fatal(1, "kreg_model: %s: a triode's knee or slope is zero", file);
         if (va <= 0.0 || ia_src <= 0.0 || ia_snk <= 0.0 || ic_src / ia_src + ic_snk / ia_snk <= 1.0)
             $fatal(1, "kreg_model: %s: the amplifier's outputs have no dead band", file);
-        if (idw <= 0.0 || ksd < 2.0 * DT * $sqrt(idmax + idon))
-            $fatal(1, "kreg_model: %s: the drive's knee is zero or its lag at the cap under two steps of %g s",
-                   file, DT);
+        if (cd_drv <= 0.0 || cg_drv <= 0.0 || n_dio <= 0.0 || n_dcl <= 0.0)
+            $fatal(1, "kreg_model: %s: the drive's gate line has a capacitance or a slope of zero", file);
     endtask
 
     initial begin
         load();
+        // the testbench sets the supplies at time 0, so the rest is taken a picosecond later
+        #0.001;
         // start at rest: each output where its clamp supplies what its amplifier pulls, the pass
         // gates at their rest levels and vtt at vddq/2
         i_src = clamp(ia_src * share(vos / va) - ic_src, -idn_src, iup_src);
         i_snk = clamp(ia_snk * share(-vos / va) - ic_snk, -idn_snk, iup_snk);
-        if (i_src >= 0.0 || i_snk >= 0.0)
-            $fatal(1, "kreg_model: an output does not pull down at rest (%g and %g A)", i_src, i_snk);
+        vd = drive_rest();
+        idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
+        idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
+        if (!(idio > 0.0) || idio - idcl > 1e-6 * idio || idcl - idio > 1e-6 * idio)
+            $fatal(1, "kreg_model: the drive's diode and clamp have no common rest level");
+        idrv = km_drv * idio;
+        if (i_src >= 0.0 || i_snk + idrv >= 0.0)
+            $fatal(1, "kreg_model: an output does not pull down at rest (%g and %g A)", i_src, i_snk + idrv);
         vo_src = rest_level(cl_is_src, cl_v_src, cl_n_src, -i_src);
-        vo_snk = rest_level(cl_is_snk, cl_v_snk, cl_n_snk, -i_snk);
+        vo_snk = rest_level(cl_is_snk, cl_v_snk, cl_n_snk, -i_snk - idrv);
+        qd = cd_drv * (vd - vo_src) + cg_drv * vd;
+        cs_drv = cd_drv * cg_drv / (cd_drv + cg_drv);
+        share_drv = cd_drv / (cd_drv + cg_drv);
         vc_src = vo_src; vs_src = vo_src; vg_src = fa_src * vo_src - vsh_src;
         vc_snk = vo_snk; vs_snk = vo_snk; vg_snk = fa_snk * vo_snk - vsh_snk;
         ipf_src = ekv_rs(is_src, vg_src - vddq / 2.0 - vth_src, n_src, rs_src);
         ipf_snk = ekv_rs(is_snk, vg_snk - vth_snk, n_snk, rs_snk);
         ipass_src = ipf_src; ipass_snk = ipf_snk;
-        icl_src = -i_src; icl_snk = -i_snk;
-        idrv = drive(i_snk);
+        icl_src = -i_src; icl_snk = -i_snk - idrv;
         vp = vddq / 2.0;
         vtt = vp;
         ready = 1;
@@ -321,18 +348,22 @@ module kreg_model #(
         vc_src = vc_src + DT * ir_src / cc_src;
         vc_snk = vc_snk + DT * ir_snk / cc_snk;
 
-        // handover drive behind its gate line
-        idrv_static = drive(i_snk);
-        idrv = idrv + DT * (idrv_static - idrv) * $sqrt(idrv + idon) / ksd;
+        // handover drive: the diode and the clamp on drvg charge it
+        idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
+        idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
+        idrv = km_drv * idio;
+        qd = qd + DT * (idio - idcl);
 
-        // output nodes: amplifier, the boost from the other side's clamp current of the last step,
-        // the drive on the sink output, the compensation branch and their own clamp
-        in_src = i_src + kb * max0(icl_snk - ibth) - ir_src;
+        // Output nodes: amplifier, the boost from the other side's clamp current of the last step,
+        // the compensation branch and their own clamp; the source output also carries the
+        // coupling capacitor and the sink output the drive.
+        in_src = i_src + kb * max0(icl_snk - ibth) - ir_src + share_drv * (idio - idcl);
         in_snk = i_snk + kb * max0(icl_src - ibth) + idrv - ir_snk;
         icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
         icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
-        vo_src = vo_src + DT * (in_src + icl_src) / cp_src;
+        vo_src = vo_src + DT * (in_src + icl_src) / (cp_src + cs_drv);
         vo_snk = vo_snk + DT * (in_snk + icl_snk) / cp_snk;
+        vd = (qd + cd_drv * vo_src) / (cd_drv + cg_drv);
 
         // followers
         vg_src = vg_src + DT * (fa_src * vo_src - vsh_src - fs_src * (vo_src - vs_src) - vg_src) / tau_src;

@@ -283,79 +283,107 @@ def test_boost_recovered():
         fit.fit_boost(-clamp, boost)
 
 
-DRIVE = dict(kd=3.37, idth=1.86e-6, idw=0.49e-6, idmax=25e-6)
+DRIVE = dict(cd_drv=0.98e-12, cg_drv=46e-15, is_dio=0.23e-6, vth_dio=0.95, n_dio=1.7, km_drv=25.3,
+             is_dcl=65e-9, vth_dcl=0.58, n_dcl=1.14)
+VCC = 3.3
 
 
-def test_drive_law_recovered():
-    current = np.linspace(-12e-6, 14e-6, 521)
-    drive = fit.drive_law(current, **DRIVE)
-    got = fit.fit_drive(current, drive)
-    assert got["kd"] == pytest.approx(DRIVE["kd"], rel=0.01)
-    assert got["idth"] == pytest.approx(DRIVE["idth"], abs=0.02e-6)
-    assert got["idw"] == pytest.approx(DRIVE["idw"], rel=0.05)
-    assert got["idmax"] == pytest.approx(DRIVE["idmax"], rel=1e-6)
-    # the sweep's order does not matter
-    assert fit.fit_drive(current[::-1], drive[::-1])["kd"] == pytest.approx(got["kd"])
+def drive_run(law=DRIVE, copy_cgd=6e-15, standing=-0.6e-9):
+    """The drive deck's run made from the model's own gate line: the source output rises from 1.3 to
+    1.93 V and falls back in 2 us, 0.6 us and 0.2 us, with pauses, 1 ns samples; the drive read
+    through a copy whose gate-drain capacitance is copy_cgd, and the held gate line's current."""
+    corners = [(0.0, 1.3), (1e-6, 1.3), (3e-6, 1.93), (5e-6, 1.93), (7e-6, 1.3), (11e-6, 1.3),
+               (11.6e-6, 1.93), (13.6e-6, 1.93), (14.2e-6, 1.3), (18e-6, 1.3), (18.2e-6, 1.93),
+               (20.2e-6, 1.93), (20.4e-6, 1.3), (24e-6, 1.3)]
+    time = np.arange(0.0, 24e-6 + 0.5e-9, 1e-9)
+    vo = np.interp(time, *zip(*corners))
+    vd = fit.drive_node(time, vo, VCC, law, fit.drive_rest(VCC, law))
+    drive = law["km_drv"] * fit.drive_currents(vd, VCC, law)[0] + copy_cgd * np.gradient(vd, time)
+    icd = law["cd_drv"] * np.gradient(vo, time) + standing
+    return time, vo, vd, drive, icd
 
 
-def test_drive_with_swapped_sign_or_short_sweep_fails():
-    current = np.linspace(-12e-6, 14e-6, 521)
-    drive = fit.drive_law(current, **DRIVE)
-    with pytest.raises(fit.FitError):
-        fit.fit_drive(-current, drive)
-    short = current < 8e-6
-    with pytest.raises(fit.FitError, match="cap"):
-        fit.fit_drive(current[short], drive[short])
-    with pytest.raises(fit.FitError):
-        fit.fit_drive(current, np.where(current > 5e-6, np.nan, drive))
-    with pytest.raises(fit.FitError):
-        fit.fit_drive(current[:10], drive[:10])
+def test_drive_node_known_levels():
+    """A long fall at 0.5 V/us settles the diode at cd_drv times the rate and a long rise the clamp;
+    after the fall the diode's current decays as i0 / (1 + i0 t / ((cd + cg) n UT)) in weak
+    inversion, here with a diode deep in it and the clamp weakened."""
+    time = np.arange(0.0, 8e-6, 1e-9)
+    vo = np.interp(time, [0.0, 1e-6, 4e-6, 6e-6], [2.0, 2.0, 0.5, 0.5])
+    vd = fit.drive_node(time, vo, VCC, DRIVE, fit.drive_rest(VCC, DRIVE))
+    dio, dcl = fit.drive_currents(vd, VCC, DRIVE)
+    end = np.searchsorted(time, 4e-6)
+    assert dio[end] - dcl[end] == pytest.approx(DRIVE["cd_drv"] * 0.5e6, rel=1e-3)
+    rising = np.interp(time, [0.0, 1e-6, 4e-6, 6e-6], [0.5, 0.5, 2.0, 2.0])
+    vd = fit.drive_node(time, rising, VCC, DRIVE, fit.drive_rest(VCC, DRIVE))
+    dio, dcl = fit.drive_currents(vd, VCC, DRIVE)
+    assert dcl[end] - dio[end] == pytest.approx(DRIVE["cd_drv"] * 0.5e6, rel=1e-3)
+
+    weak = dict(DRIVE, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12)
+    vd = fit.drive_node(time, vo, VCC, weak, fit.drive_rest(VCC, weak))
+    dio = fit.drive_currents(vd, VCC, weak)[0]
+    start = dio[end]
+    scale = (weak["cd_drv"] + weak["cg_drv"]) * weak["n_dio"] * fit.UT
+    later = time > 4.5e-6
+    assert dio[later] == pytest.approx(start / (1.0 + start * (time[later] - time[end]) / scale), rel=0.005)
 
 
-LAG = dict(ksd=3.0e-11, idon=8e-9)
+def test_drive_rest_level():
+    rest = fit.drive_rest(VCC, DRIVE)
+    dio, dcl = fit.drive_currents(rest, VCC, DRIVE)
+    assert dio == pytest.approx(dcl, rel=1e-6) and 0.1e-9 < dio < 10e-9
+    with pytest.raises(fit.FitError, match="no common rest"):
+        fit.drive_rest(VCC, dict(DRIVE, is_dcl=0.0))
 
 
-def drive_steps(ksd, idon):
-    """Steps of the error to 30 and 50 mV and back, 0.1 ns samples; the drive's levels 7.4 and 15.8 uA
-    along the closed-form rise of did/dt = (level - id) sqrt(id + idon) / ksd from idon:
-    sqrt(id + idon) = y tanh(y t / (2 ksd) + atanh(sqrt(2 idon) / y)), y = sqrt(level + idon)."""
-    time = np.arange(0.0, 2.4e-6, 0.1e-9)
-    offset = np.zeros_like(time)
-    target = np.full_like(time, idon)
-    drive = np.full_like(time, idon)
-    for start, stop, error, level in ((0.2e-6, 1.0e-6, 0.03, 7.4e-6), (1.4e-6, 2.2e-6, 0.05, 15.8e-6)):
-        on = (time >= start - 1e-15) & (time < stop)
-        offset[on], target[on] = error, level
-        end = math.sqrt(level + idon)
-        y = end * np.tanh(end * (time[on] - start) / (2.0 * ksd) + math.atanh(math.sqrt(2.0 * idon) / end))
-        drive[on] = y * y - idon
-    return time, offset, target, drive
-
-
-def test_drive_lag_recovered():
-    time, offset, target, drive = drive_steps(**LAG)
-    got = fit.fit_drive_lag(time, offset, target, drive, LAG["idon"])
-    assert got["ksd"] == pytest.approx(LAG["ksd"], rel=0.02)
-    assert got["rms"] < 0.01
-    # a law that misses the level by 20 % leaves the timing alone
-    got = fit.fit_drive_lag(time, offset, 1.2 * target, drive, LAG["idon"])
-    assert got["ksd"] == pytest.approx(LAG["ksd"], rel=0.02)
-    time, offset, target, drive = drive_steps(ksd=9e-11, idon=LAG["idon"])
-    assert fit.fit_drive_lag(time, offset, target, drive, LAG["idon"])["ksd"] == pytest.approx(9e-11, rel=0.02)
-
-
-def test_drive_lag_garbled_fails():
-    time, offset, target, drive = drive_steps(**LAG)
-    with pytest.raises(fit.FitError, match="never steps"):
-        fit.fit_drive_lag(time, np.zeros_like(offset), target, drive, LAG["idon"])
-    with pytest.raises(fit.FitError, match="settle"):
-        fit.fit_drive_lag(time, offset, target, np.full_like(drive, LAG["idon"]), LAG["idon"])
-    with pytest.raises(fit.FitError, match="settle"):
-        fit.fit_drive_lag(time, offset, 3.0 * target, drive, LAG["idon"])
+def test_coupling_recovered():
+    time, vo, _, _, icd = drive_run()
+    got = fit.fit_coupling(time, vo, icd)
+    assert got["cd_drv"] == pytest.approx(DRIVE["cd_drv"], rel=1e-3)
+    with pytest.raises(fit.FitError, match="against"):
+        fit.fit_coupling(time, vo, -icd)
+    with pytest.raises(fit.FitError, match="does not move"):
+        fit.fit_coupling(time, np.full_like(vo, 1.3), icd)
     with pytest.raises(fit.FitError, match="not a number"):
-        fit.fit_drive_lag(time, offset, target, np.where(time > 1e-6, np.nan, drive), LAG["idon"])
+        fit.fit_coupling(time, vo, np.where(time > 5e-6, np.nan, icd))
     with pytest.raises(fit.FitError):
-        fit.fit_drive_lag(time[::-1], offset, target, drive, LAG["idon"])
+        fit.fit_coupling(time[::-1], vo, icd)
+
+
+@pytest.mark.parametrize("change", [{}, {"km_drv": 12.0, "cg_drv": 80e-15, "n_dcl": 1.4, "vth_dio": 1.02}])
+def test_drive_recovered(change):
+    law = dict(DRIVE, **change)
+    time, vo, vd, drive, icd = drive_run(law)
+    cd = fit.fit_coupling(time, vo, icd)["cd_drv"]
+    got, notes = fit.fit_drive(time, vo, vd, drive, VCC, cd)
+    assert got["cd_drv"] == pytest.approx(law["cd_drv"], rel=1e-3)
+    assert got["cg_drv"] == pytest.approx(law["cg_drv"], rel=0.01)
+    assert got["km_drv"] == pytest.approx(law["km_drv"], rel=0.002)
+    for name in ("is_dio", "is_dcl"):
+        assert got[name] == pytest.approx(law[name], rel=0.01), name
+    for name in ("vth_dio", "vth_dcl"):
+        assert got[name] == pytest.approx(law[name], abs=0.5e-3), name
+    for name in ("n_dio", "n_dcl"):
+        assert got[name] == pytest.approx(law[name], rel=0.005), name
+    assert notes["copy_cgd"] == pytest.approx(6e-15, rel=0.01)
+    assert notes["run_rms_mv"] < 0.05 and notes["run_drive_rms_log"] < 0.002
+
+
+def test_drive_garbled_fails():
+    time, vo, vd, drive, _ = drive_run()
+    with pytest.raises(fit.FitError, match="no current"):
+        fit.fit_drive(time, vo, vd, -drive, VCC, DRIVE["cd_drv"])
+    with pytest.raises(fit.FitError, match="does not move"):
+        fit.fit_drive(time, vo, np.full_like(vd, vd[0]), drive, VCC, DRIVE["cd_drv"])
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.fit_drive(time, vo, np.where(time > 5e-6, np.nan, vd), drive, VCC, DRIVE["cd_drv"])
+    with pytest.raises(fit.FitError):
+        fit.fit_drive(time[::-1], vo, vd, drive, VCC, DRIVE["cd_drv"])
+    with pytest.raises(fit.FitError):
+        fit.fit_drive(time[:100], vo[:100], vd[:100], drive[:100], VCC, DRIVE["cd_drv"])
+    # a source output that only rises leaves the diode unexercised
+    rising = time < 5e-6
+    with pytest.raises(fit.FitError, match="does not move"):
+        fit.fit_drive(time[rising], vo[rising], vd[rising], drive[rising], VCC, DRIVE["cd_drv"])
 
 
 def test_level_at_and_window():
@@ -485,7 +513,7 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 59 and len(set(fit.NAMES)) == 59
+    assert len(fit.NAMES) == 62 and len(set(fit.NAMES)) == 62
     assert fit.NAMES[:3] == ("va", "vos", "ia_src") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]

@@ -100,6 +100,37 @@ def diode(current, ik):
     return math.sqrt(current) * (1.0 - math.exp(-math.sqrt(current / ik)))
 
 
+def drive_law(values, vd, vcc=3.3):
+    """The drive's diode and clamp currents with drvg at vd."""
+    def ekv(is_, vov, n):
+        u = vov / (2.0 * n * UT)
+        return is_ * (u if u > 40.0 else math.log1p(math.exp(u))) ** 2
+    return (ekv(values["is_dio"], vcc - vd - values["vth_dio"], values["n_dio"]),
+            ekv(values["is_dcl"], vd - vcc + values["vth_dcl"], values["n_dcl"]))
+
+
+def drive_share(values):
+    return values["cd_drv"] / (values["cd_drv"] + values["cg_drv"])
+
+
+def rest_of_drvg(values, vcc=3.3):
+    low, high = vcc - 3.0, vcc + 1.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        dio, dcl = drive_law(values, middle, vcc)
+        low, high = (middle, high) if dio > dcl else (low, middle)
+    return middle
+
+
+def drive_branch(values, s):
+    """The admittance that the source output sees through the coupling capacitor, with drvg at rest."""
+    rest, step = rest_of_drvg(values), 1e-6
+    high, low = drive_law(values, rest + step), drive_law(values, rest - step)
+    g = ((low[0] - high[0]) + (high[1] - low[1])) / (2.0 * step)
+    cd, cg = values["cd_drv"], values["cg_drv"]
+    return s * cd * (s * cg + g) / (s * (cd + cg) + g)
+
+
 def source_loop_gain(values, current, freq):
     """The model's source loop, linearised at the source device's current, at freq (Hz)."""
     s = 2j * math.pi * freq
@@ -109,7 +140,7 @@ def source_loop_gain(values, current, freq):
     gp = ekv_slope(values["is_src"], values["n_src"], values["rs_src"], current)
     r = 1.0 / (1.0 / values["rc_src"] + diode(current, values["ik_src"]) / values["kt_src"])
     series = r + 1.0 / (s * values["cc_src"])
-    node = series / (1.0 + s * values["cp_src"] * series)
+    node = 1.0 / (s * values["cp_src"] + 1.0 / series + drive_branch(values, s))
     out = 1.0 / (s * values["cout"]) + values["esr"]
     slow = s * values["ts_src"] / (1.0 + s * values["ts_src"])
     follower = (values["fa_src"] - values["fs_src"] * slow) / (1.0 + s * values["tau_src"])
@@ -148,68 +179,88 @@ def test_source_loop_phase_margin(tmp_path):
 
 
 def test_clamp_and_boost(tmp_path):
-    """The source output rests where its clamp supplies idn_src; the sink output rises with iup_snk,
-    the boost and the drive's cap."""
+    """The source output rests where its clamp supplies idn_src, less what the drive's diode still
+    passes into it; with the drive's mirror off the sink output rises with iup_snk and the boost."""
     values = base_params()
-    values.update(is_src=0.0, is_snk=0.0)
+    values.update(is_src=0.0, is_snk=0.0, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_clamp.sv", tmp_path / "p.params")
     assert amp_current(values, "src", values["vos"] - 0.2) == -values["idn_src"]
     assert amp_current(values, "snk", values["vos"] - 0.2) == values["iup_snk"]
-    assert figures["src_clamp_ua"] == pytest.approx(values["idn_src"] * 1e6, rel=1e-3)
+    coupled = drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
+    assert 0.0 < coupled < 0.01 * values["idn_src"], "the diode should still be recovering"
+    supplied = values["idn_src"] - coupled
+    assert figures["src_clamp_ua"] == pytest.approx(supplied * 1e6, rel=1e-4)
     n = values["cl_n_src"]
-    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(values["idn_src"] / values["cl_is_src"])) - 1)
-    assert figures["src_level"] == pytest.approx(level, abs=1e-4)
+    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1)
+    assert figures["src_level"] == pytest.approx(level, abs=1e-5)
     boost = values["kb"] * (values["idn_src"] - values["ibth"])
-    # 200 mV holds the drive at its cap
-    assert values["kd"] * (values["iup_snk"] - values["idth"]) > 1.2 * values["idmax"]
-    slope = (values["iup_snk"] + boost + values["idmax"]) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
+    slope = (values["iup_snk"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
     assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
 
 
-def drive_level(values, current):
-    """The drive's law, min(kd idw ln(1 + e^((current - idth) / idw)), idmax)."""
-    z = (current - values["idth"]) / values["idw"]
-    return min(values["kd"] * values["idw"] * math.log1p(math.exp(z)), values["idmax"])
-
-
-def drive_rise(values, level, start, time):
-    """did/dt = (level - id) sqrt(id + idon) / ksd from start: with y = sqrt(id + idon) and
-    y_end = sqrt(level + idon), y = y_end tanh(y_end t / (2 ksd) + atanh(y0 / y_end))."""
-    end = math.sqrt(level + values["idon"])
-    y = end * math.tanh(end * time / (2.0 * values["ksd"]) + math.atanh(math.sqrt(start + values["idon"]) / end))
-    return y * y - values["idon"]
-
-
-def test_drive_follows_its_law_and_lag(tmp_path):
-    """30 mV above vddq/2 from rest: the drive rises to its law's level along the closed-form lag."""
+def test_rising_source_output_carries_the_coupling_capacitor(tmp_path):
+    """With drvg held by its clamp, the source output rises at
+    (iup_src + kb (icl_snk - ibth)) / (cp_src + cd_drv + cc_src), and the clamp sinks cd_drv times
+    that rate."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.03)
-    current = amp_current(values, "snk", values["vos"] - 0.03)
-    assert figures["amp_snk_ua"] == pytest.approx(current * 1e6, rel=1e-6)
-    level = drive_level(values, current)
-    assert 0.1 * values["idmax"] < level < 0.9 * values["idmax"], "the test should sit on the law's line"
-    assert figures["drive_ua"] == pytest.approx(level * 1e6, rel=1e-4)
-    start = drive_level(values, amp_current(values, "snk", values["vos"]))
-    assert figures["drive_start_ua"] == pytest.approx(start * 1e6, abs=1e-3)
-    for name, time in (("drive_10ns_ua", 10e-9), ("drive_20ns_ua", 20e-9), ("drive_40ns_ua", 40e-9)):
-        assert figures[name] == pytest.approx(drive_rise(values, level, start, time) * 1e6, rel=0.03), name
+    figures = run(tmp_path, "model_rise.sv", tmp_path / "p.params")
+    assert amp_current(values, "src", values["vos"] + 0.2) == values["iup_src"]
+    boost = values["kb"] * (figures["snk_clamp_ua"] * 1e-6 - values["ibth"])
+    slope = (values["iup_src"] + boost) / (values["cp_src"] + values["cd_drv"] + values["cc_src"])
+    assert figures["src_slope_v_per_us"] == pytest.approx(slope * 1e-6, rel=0.01)
+    assert figures["dcl_ua"] == pytest.approx(values["cd_drv"] * slope * 1e6, rel=0.01)
+    # the series capacitance alone would give a far steeper rise
+    series = values["cd_drv"] * values["cg_drv"] / (values["cd_drv"] + values["cg_drv"])
+    assert (values["iup_src"] + boost) / (values["cp_src"] + series + values["cc_src"]) > 1.2 * slope
 
 
-def test_drive_cap_and_threshold(tmp_path):
-    """200 mV: the drive stops at idmax; at vddq/2, under the threshold: nearly nothing flows."""
+def test_drive_rest_fall_and_rise(tmp_path):
+    """drvg rests where its diode supplies what its clamp sinks. On a long fall of the source output
+    at rate r the diode carries cd_drv r and the sink output gets km_drv times that; on a long rise
+    the clamp sinks cd_drv r. Each level is where the law gives that current."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.2)
-    assert figures["drive_ua"] == pytest.approx(values["idmax"] * 1e6, rel=1e-4)
-    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", OFFSET=0.0)
-    current = amp_current(values, "snk", values["vos"])
-    assert current < values["idth"] - 2.0 * values["idw"]
-    assert figures["drive_ua"] == pytest.approx(drive_level(values, current) * 1e6, rel=1e-3)
-    assert figures["drive_ua"] < 0.02 * values["kd"] * values["idw"] * 1e6
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.5)
+    rest = rest_of_drvg(values)
+    dio, dcl = drive_law(values, rest)
+    assert figures["rest_vd"] == pytest.approx(rest, abs=1e-6)
+    assert figures["rest_idio_na"] == pytest.approx(dio * 1e9, rel=1e-4)
+    assert figures["rest_idcl_na"] == pytest.approx(dcl * 1e9, rel=1e-4)
+    assert figures["rest_drive_ua"] == pytest.approx(values["km_drv"] * dio * 1e6, rel=1e-4)
+
+    current = values["cd_drv"] * 0.5e6
+    assert figures["fall_idio_ua"] == pytest.approx(current * 1e6, rel=1e-3)
+    assert figures["fall_drive_ua"] == pytest.approx(values["km_drv"] * current * 1e6, rel=1e-3)
+    n = values["n_dio"]
+    level = 3.3 - values["vth_dio"] - 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dio"])))
+    assert figures["fall_vd"] == pytest.approx(level, abs=0.2e-3)
+
+    n = values["n_dcl"]
+    level = 3.3 - values["vth_dcl"] + 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dcl"])))
+    assert figures["rise_idcl_ua"] == pytest.approx(current * 1e6, rel=1e-3)
+    assert figures["rise_vd"] == pytest.approx(level, abs=0.2e-3)
+    assert figures["rise_idio_na"] < 1e-3 * current * 1e9
+
+
+def test_drive_recovers_on_its_own_current(tmp_path):
+    """After a fall, drvg recovers on the diode's current alone; deep in weak inversion that is
+    i0 / (1 + i0 t / ((cd_drv + cg_drv) n_dio ut)), the drive's 1/t tail. The clamp is weakened
+    here, so it stays out of the recovery."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
+    start = figures["fall_idio_ua"] * 1e-6
+    assert start == pytest.approx(values["cd_drv"] * 0.5e6, rel=1e-3)
+    scale = (values["cd_drv"] + values["cg_drv"]) * values["n_dio"] * UT
+    for name, time in (("after_500ns_idio_ua", 500e-9), ("after_pause_idio_ua", 2000e-9)):
+        expected = start / (1.0 + start * time / scale)
+        assert figures[name] == pytest.approx(expected * 1e6, rel=0.005), name
+    assert figures["after_pause_idio_ua"] * 1e-6 < 0.1 * start, "the test should reach the 1/t tail"
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -224,10 +275,11 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: re.sub(r"^esr = .*$", "", text, flags=re.M), "no value for esr"),
     (lambda text: text + "va = 0.05\n", "va given twice"),
     (lambda text: text.replace("cc_src = ", "cc_src = -"), "cc_src is negative"),
-    (lambda text: text.replace("kd = ", "kd = -"), "kd is negative"),
-    (lambda text: re.sub(r"^idon = .*$", "", text, flags=re.M), "no value for idon"),
-    (lambda text: re.sub(r"^ksd = .*$", "ksd = 1e-14", text, flags=re.M), "lag at the cap under two steps"),
-    (lambda text: re.sub(r"^idw = .*$", "idw = 0", text, flags=re.M), "knee is zero"),
+    (lambda text: text.replace("km_drv = ", "km_drv = -"), "km_drv is negative"),
+    (lambda text: re.sub(r"^is_dcl = .*$", "", text, flags=re.M), "no value for is_dcl"),
+    (lambda text: re.sub(r"^cg_drv = .*$", "cg_drv = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^n_dio = .*$", "n_dio = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^is_dcl = .*$", "is_dcl = 0", text, flags=re.M), "no common rest level"),
     (lambda text: re.sub(r"^ik_src = .*$", "ik_src = 0", text, flags=re.M), "knee or slope is zero"),
     (lambda text: re.sub(r"^nt_snk = .*$", "nt_snk = 0", text, flags=re.M), "knee or slope is zero"),
     (lambda text: re.sub(r"^ic_snk = .*$", "ic_snk = 10e-6", text, flags=re.M), "no dead band"),

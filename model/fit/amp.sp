@@ -1,8 +1,9 @@
 KoltermReg model fit: amplifier output currents and slew boosts against the error
 * vtt (the sense line) is swept 150 mV either side of VDDQ/2. Harness a holds both outputs,
 * harness b frees the source output so it falls onto its clamp, harness c frees the sink output.
-* The current into harness a's held sink output contains the handover drive, read apart. Harness a's
-* source device, its gate held, gives the rise of its threshold with its source (vtt).
+* The current into harness a's held sink output contains the handover drive's rest current, and
+* harness b's the drive that its falling source output sets off; both are read apart. Harness a's
+* source device, its gate held, gives the rise of its threshold with its source.
 * The held levels vh_src and vh_snk come from the sweep deck (1 mA in each pass device).
 vvcc vcc 0 {vdd}
 vvddq vddq 0 {vddq}
@@ -20,13 +21,16 @@ xca outsrca zsrca outsnka zsnka 0 kreg_comp
 * of its gate line, because the extracted core keeps the net drvg but not the device names
 edga drvga 0 xa.xcore.drvg 0 1
 vdra drva 0 {vh_snk}
-xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * source output free, sink output held
 vhkb outsnkb 0 {vh_snk}
 vdpb vddqpb 0 {vddq}
 xb vcc vddq vddqpb vtt vrefb outsrcb outsnkb gsrcb gsnkb zsrcb zsnkb 0 kreg_fit
 xcb outsrcb zsrcb outsnkb zsnkb 0 kreg_comp
+edgb drvgb 0 xb.xcore.drvg 0 1
+vdrb drvb 0 {vh_snk}
+xdrb drvb drvgb vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink output free, source output held
 vhsc outsrcc 0 {vh_src}
@@ -46,7 +50,8 @@ let isnka = i(vhka)
 let isnkb = i(vhkb)
 let isrcc = i(vhsc)
 let idrva = i(vdra)
+let idrvb = i(vdrb)
 let ipsrca = -i(vdpa)
-wrdata amp.dat v(vtt,mid) isrca isnka isnkb isrcc v(outsrcb) v(outsnkc) idrva ipsrca v(gsrca)
+wrdata amp.dat v(vtt,mid) isrca isnka isnkb isrcc v(outsrcb) v(outsnkc) idrva ipsrca v(gsrca) idrvb
 .endc
 .end

@@ -1,31 +1,45 @@
-KoltermReg model fit: the handover drive's lag behind steps of the error
-* Both outputs are held at their 1 mA levels (vh_src, vh_snk, from the sweep deck) and vtt steps
-* from VDDQ/2 to 20, 30 and 50 mV above it and back, with 1 ns edges, 2 us apart. The drive's
-* current into outsnk is read as in amp.sp.
+KoltermReg model fit: the handover drive's gate line under ramps of the source output
+* Both outputs are held, outsnk at its 1 mA level (vh_snk). outsrc rises from its rest level
+* (vl_src) to its 10 mA level (vh_src) and falls back, in 2 us, 0.6 us and 0.2 us, with a 3 us
+* pause after each rise and 5 us after each fall. Harness a leaves drvg free. Harness b holds
+* drvg, so the current of its source is the coupling capacitor's.
 vvcc vcc 0 {vdd}
 vvddq vddq 0 {vddq}
-vmid mid 0 {vddq/2}
-vx vtt mid pwl(0 0 2u 0 2.001u 20m 4u 20m 4.001u 0 6u 0 6.001u 30m 8u 30m 8.001u 0
-+ 10u 0 10.001u 50m 12u 50m 12.001u 0)
+vvtt vtt 0 {vddq/2}
+vramp ramp 0 pwl(0 {vl_src} 2u {vl_src} 4u {vh_src} 7u {vh_src} 9u {vl_src} 14u {vl_src}
++ 14.6u {vh_src} 17.6u {vh_src} 18.2u {vl_src} 23.2u {vl_src} 23.4u {vh_src} 26.4u {vh_src}
++ 26.6u {vl_src})
 
-vhs outsrc 0 {vh_src}
-vhk outsnk 0 {vh_snk}
-vdp vddqp 0 {vddq}
-xh vcc vddq vddqp vtt vref outsrc outsnk gsrc gsnk zsrc zsnk 0 kreg_fit
-xc outsrc zsrc outsnk zsnk 0 kreg_comp
+* drvg free
+vsa outsrca ramp 0
+vka outsnka 0 {vh_snk}
+vdpa vddqpa 0 {vddq}
+xa vcc vddq vddqpa vtt vrefa outsrca outsnka gsrca gsnka zsrca zsnka 0 kreg_fit
+xca outsrca zsrca outsnka zsnka 0 kreg_comp
 
-* copy of the drive's output mirror on a copy of its gate line
-edg drvg 0 xh.xcore.drvg 0 1
-vdr drv 0 {vh_snk}
-xdr drv drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Drive current
+* The extracted core keeps net names but not device names, so the drive's output group is copied
+* here on a copy of drvg, with its drain at the held sink output's level.
+edga drvga 0 xa.xcore.drvg 0 1
+vdra drva 0 {vh_snk}
+xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* drvg held near its rest level
+vsb outsrcb ramp 0
+vkb outsnkb 0 {vh_snk}
+vdpb vddqpb 0 {vddq}
+xb vcc vddq vddqpb vtt vrefb outsrcb outsnkb gsrcb gsnkb zsrcb zsnkb 0 kreg_fit
+xcb outsrcb zsrcb outsnkb zsnkb 0 kreg_comp
+vdgb xb.xcore.drvg 0 {vdd - 0.7}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * vtt is held, so both loops are open and the operating point converges by gmin stepping
-tran 1n 14u 0 1n
-let idrv = i(vdr)
-wrdata drive.dat v(vtt,mid) idrv
+tran 1n 32u 0 1n
+let idrv = i(vdra)
+let icd = i(vdgb)
+wrdata drive.dat v(outsrca) v(drvga) idrv icd
 .endc
 .end

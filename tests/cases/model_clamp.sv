@@ -1,5 +1,6 @@
 // Rest clamp and slew boost: the sense input 200 mV above vddq/2, open loop, pass devices off.
-// The source amplifier pulls idn, which its clamp supplies; the sink output rises at
+// The source amplifier pulls idn, which its clamp supplies less what the drive's diode still passes
+// through the coupling capacitor; with the drive's mirror off the sink output rises at
 // (iup + kb (idn - ibth)) / (cp_snk + cc_snk) once its Rc has charged.
 `timescale 1ns / 1ps
 module tb;
@@ -12,6 +13,8 @@ module tb;
         $display("src_level = %.9f", dut.vo_src);
         $display("src_clamp_ua = %.6f", dut.icl_src * 1e6);
         $display("snk_slope_v_per_us = %.6f", v2 - v1);
+        $display("idio_na = %.6f", dut.idio * 1e9);
+        $display("idcl_na = %.6f", dut.idcl * 1e9);
         $finish;
     end
 endmodule
