@@ -24,7 +24,7 @@ iload vtt 0 pwl(0 0 45u 0 45.2u -10u 75u -10u 75.2u -10m)
 * outsnk; the copy draws a mismatch sample of its own.
 ecopy drvg 0 xreg.xcore.drvg 0 1
 vcopy vccc 0 {vdd}
-xcopy vout drvg vccc vccc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy vout drvg vccc vccc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vout vout 0 {vdd - 1.6}
 
 * Matched unit

@@ -7,9 +7,11 @@
 xcd outsrc drvg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Output mirror
-* 1:24 into the sink output's pull-up, so the sink output moves with the source output's fall
-xpd drvg drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo outsnk drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:24 into the sink output's pull-up, so the sink output moves with the source output's fall; a
+* half-width diode and twelve output fingers keep drvg light, because drvg in series with the
+* coupling capacitor loads outsrc
+xpd drvg drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2.0 ps=2.0
+xpo outsnk drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate line clamp
 * A PMOS follower sinks whatever lifts drvg above its rest, so a rising source output or VCC
@@ -18,7 +20,7 @@ xpo outsnk drvg vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.2
 * mirror carries a few per cent of the 40:38 step at every DC load and the diode starts from
 * conduction rather than from cut-off.
 xcl vss vb drvg vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=2.0 ps=2.0
-xr1 r1 r1 vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1 r1 r1 vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 m=200 mult=200 ad=0.15 as=0.15 pd=2.0 ps=2.0
 xr2 vb vb r1 vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a quarter-width NMOS unit with one more l 20 level on the isrc line, about 45 nA
 xri1 vb isrc ri2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=2.0 ps=2.0

@@ -24,8 +24,8 @@ array set polycont {nmos 0.275 pmos 0.32 nvt 0.275}
 # Groups: transistors with total W and finger count, capacitors with plate sizes and unit count.
 # Nets are those of the flattened core; only the ports carry labels. Each level of a stacked
 # unit is a group of its own, and its inner nets are ordinary nets. Where a group is drawn as
-# devices of two fingers, its drain and source may be written the other way round, so that the
-# signal node takes the shared middle column.
+# devices of an even number of fingers, its drain and source may be written the other way round,
+# so that the signal node takes the inner columns.
 set groups {
     # OTA bias lines
     pb2      pmos  isnk      isnk      vcc       vcc       8      2     1
@@ -142,6 +142,8 @@ set groups {
     cdsrc    mim   restdsrc  vss       30     60    2
     cdsnk    mim   restdsnk  vss       30     30    1
     cr       mim   rel       vss       30     67.5  3
+    crb      mim   relb      vss       30     30    1
+    cd       mim   outsrc    drvg      22     22    1
 
     # start-up hold
     dp       pmos  rdy       vbp       vcc       vcc       4      1     1
@@ -164,48 +166,70 @@ set groups {
     hgsrc    nmos  gsrc      rel       vss       vss       100    0.5   10
     hgsnk    nmos  gsnk      rel       vss       vss       10     0.5   1
     href     nmos  vref      rel       vss       vss       60     0.5   6
+    rbu      pmos  relb      rel       vcc       vcc       0.42   20    1
+    rbd      nmos  relb      rel       vss       vss       4      1     1
+
+    # handover drive
+    pd       pmos  drvg      drvg      vcc       vcc       0.5    1     1
+    po       pmos  vcc       drvg      outsnk    vcc       12     1     12
+    cl       pmos  vss       vb        drvg      vcc       0.5    1     1
+    r1       pmos  r1        r1        vcc       vcc       100    1     200
+    r2       pmos  vb        vb        r1        vcc       16     1     8
+    ri1      nmos  vb        isrc      ri2       vss       0.5    2     1
+    ri2      nmos  ri2       isrc      ri3       vss       0.5    20    1
+    ri3      nmos  ri3       isrc      ri4       vss       0.5    20    1
+    ri4      nmos  ri4       isrc      vss       vss       0.5    20    1
+    off      pmos  drvg      relb      vcc       vcc       2      1     1
 }
 
-# Rows, bottom to top: kind, then segments of body net and tokens. A token is a group (one
-# finger), group*k (one device of k fingers on shared diffusion), {mix group n ...} (group
-# devices interdigitated, where a group may be written group*k), or dummy (a copy of its
-# neighbour finger with every terminal on the body). Each PMOS segment has a well of its own. A
-# block (kind, body, devices a row, tokens) cuts one interdigitated sequence into rows with a
-# dummy at each row end. The short top devices of the fold stacks stand in rows of one side
-# each, in the order src snk snk src, so each fold node runs along two rows, not four; the long
-# levels below them, which set the ratio, are interdigitated. The signal path (fold tops, pair,
-# cascodes, level shifts, followers and clamps) sits in the middle rows, between the long NMOS
-# groups below and the long PMOS groups above, so its nodes stay short. The rest chains' replicas,
-# the short top devices of their buffer sinks and their level-shift and follower sinks stand in
-# the row under the native buffers, so the replica loops' nodes stay short too. In the row of the
-# output cascodes the output nets come first, and in every channel each output's neighbour tracks
-# are its own fold node and level shift, not the other output.
+# Rows, bottom to top: kind, then segments of body net and tokens. A token is a group (one finger),
+# group*k (one device of k fingers on shared diffusion), group* (one device of all the group's
+# fingers), {mix group n ...} (group devices interdigitated, where a group may be written group*k,
+# and n written * for all its fingers), or dummy (a copy of its neighbour finger with every terminal
+# on the body). Each PMOS segment has a well of its own. A block (kind, body, devices a row, tokens)
+# cuts one interdigitated sequence into rows with a dummy at each row end. The short top devices of
+# the fold stacks stand in rows of one side each, in the order src snk snk src, so each fold node
+# runs along two rows, not four; the long levels below them, which set the ratio, are
+# interdigitated. The signal path (fold tops, pair, cascodes, level shifts, followers and clamps)
+# sits in the middle rows, between the long NMOS groups below and the long PMOS groups above, so its
+# nodes stay short. The rest chains' replicas, the short top devices of their buffer sinks and their
+# level-shift and follower sinks stand in the row under the native buffers, so the replica loops'
+# nodes stay short too. In the row of the output cascodes the output nets come first, and in every
+# channel each output's neighbour tracks are its own fold node and level shift, not the other
+# output. The bias and hold devices share the rows of the setter and reference tops, left of them,
+# so their own tracks stay short.
+#
+# The handover drive's output mirror, clamp and replica stack have a short row under the output
+# cascodes: in their 15 um tall row the mirror's twelve gate stubs ran beside its outsnk stubs and
+# put 20 fF between drvg and outsnk. Its coupling capacitor stands in a MIM row of its own just
+# under the mirror, because in the MIM row at the top the route put 190 fF on outsrc.
 set rows {
     {block nmos vss 36 {{mix fsrc2 132 fsnk2 132 fsrc3 132 fsnk3 132 set2 96 set3 96
                               nref2 48 nref3 48 bisrc2 3 bisrc3 3 bisnk2 3 bisnk3 3}}}
-    {block nmos vss 75 {{mix set1 96 nref1 48}}}
-    {nmos {vss {nrefc*4 setc*8 nb2 ncp ncd1*4 ncd2*4 ncd3*4}}}
-    {nmos {vss {dn1 dn2 dn3 dn4 hd rsf rsfd rsd kn kd hgsrc*10 hgsnk href*6}}}
+    {nmos {vss {nrefc*4 setc*8 nb2 ncp ncd1*4 ncd2*4 ncd3*4}} {vss {dummy {mix set1 48 nref1 24} dummy}}}
+    {nmos {vss {dn1 dn2 dn3 dn4 hd rsf rsfd rsd rbd* kn kd hgsrc*10 hgsnk href*6}} {vss {dummy {mix set1 48 nref1 24} dummy}}}
     {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsnk1*2 33} dummy}}}
     {nmos {vss {dummy {mix fsrc1*2 33} dummy}}}
     {pmos {tail {dummy insns*10 inref*10 inref*10 insns*10 dummy}}}
     {pmos {tail {dummy inref*10 insns*10 insns*10 inref*10 dummy}}}
-    {nmos {vss {cassrc*2 cassnk*2 bisrc bisnk hsrc hsnk nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk}}}
+    {nmos {vss {cassrc*2 cassnk*2 bisrc bisnk hsrc hsnk nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk ri1* ri2* ri3* ri4*}}}
     {nvt  {vss {nssrc*2 clsrc nssnk*2 clsnk sfn*8}}}
+    {mim  {- {cd}}}
+    {pmos {vcc {po* pd* off* cl* r2* {mix r1*50 *}}}}
     {pmos {vcc {ucsrc*2 ucsnk*2 isfp*16}} {gsrc {sfp*8}}}
     {nmos {vss {rpsrc*6 bisrc1*3 nisrc*2 rpsnk*8 bisnk1*3 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
     {nvt  {vss {rcsrc bsrc nsrc rcsnk bsnk nsnk frsnk}}}
     {pmos {vcc {tailc*8 pdc*8 pb2 pn2 pcn pcasd mdsrc mosrc mdsnk mosnk bdsrc bdsnk
-                cdrsrc cdrsnk bmsrc bmsnk fisrc*2 dp hu rsu kp*5 ks}} {restgsrc {frsrc}}}
+                cdrsrc cdrsnk bmsrc bmsnk fisrc*2 dp hu rsu rbu* kp*5 ks}} {restgsrc {frsrc}}}
     {block pmos vcc 40 {{mix tail1 144 tail2 144 pd1 96 pd2 96 usrc1 57 usrc2 57 usnk1 57 usnk2 57
                               irsrc1 1 irsrc2 1 irsnk1 1 irsnk2 1}}}
-    {mim  {- {cdn cdp cdsrc cdsnk cr}}}
+    {mim  {- {cdn cdp cdsrc cdsnk cr crb}}}
 }
 
 # Nets whose straps sit next to the rows, so their tracks stay short
-set near {foldsrc outsrc lssrc gsrc foldsnk outsnk lssnk gsnk}
+set near {foldsrc outsrc lssrc gsrc foldsnk outsnk lssnk gsnk drvg}
 
 set ports {vcc vss vref vttsns vtt snks isrc isnk outsrc outsnk gsrc gsnk zsrc zsnk}
 
@@ -272,6 +296,7 @@ foreach line [split $groups \n] {
 
 # Spread single fingers of several groups evenly along a row
 proc mix {spec} {
+    set spec [whole $spec]
     set total 0
     foreach {name count} $spec {
         set placed($name) 0
@@ -293,6 +318,30 @@ proc mix {spec} {
     return $order
 }
 
+# Turn counts written as * into the group's fingers, in devices of k fingers and one of the rest
+proc whole {spec} {
+    set resolved {}
+    foreach {name count} $spec {
+        if {$count ne "*"} {
+            lappend resolved $name $count
+            continue
+        }
+        if {![regexp {^(\w+)\*(\d+)$} $name -> base k]} {
+            set base $name
+            set k 1
+        }
+        set fingers [lindex $::group($base) 7]
+        lappend resolved $name [expr {$fingers / $k}]
+        set rest [expr {$fingers % $k}]
+        if {$rest == 1} {
+            lappend resolved $base 1
+        } elseif {$rest > 1} {
+            lappend resolved $base*$rest 1
+        }
+    }
+    return $resolved
+}
+
 # Expand a segment's tokens into devices: {group fingers}
 proc expand {tokens} {
     set devices {}
@@ -307,6 +356,8 @@ proc expand {tokens} {
             }
         } elseif {[regexp {^(\w+)\*(\d+)$} $token -> name k]} {
             lappend devices [list $name $k]
+        } elseif {[regexp {^(\w+)\*$} $token -> name]} {
+            lappend devices [list $name [lindex $::group($name) 7]]
         } else {
             lappend devices [list $token 1]
         }
@@ -597,7 +648,13 @@ foreach port $ports {
 file mkdir $out
 select top cell
 cd $out
-writeall force {*}[cellname list children kreg_core] kreg_core
+
+# Magic refuses a command over 2048 characters, so the device cells are written twenty at a time.
+set children [cellname list children kreg_core]
+for {set i 0} {$i < [llength $children]} {incr i 20} {
+    writeall force {*}[lrange $children $i [expr {$i + 19}]]
+}
+writeall force kreg_core
 gds write kreg_core.gds
 puts "kreg_core: [llength [cellname list children kreg_core]] device cells written to $out"
 quit -noprompt
