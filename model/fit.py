@@ -400,7 +400,8 @@ def fit_sense(time, ipass, itriode, vz, kt, ik, nt, settle=2.0):
 
 
 # the handover drive's parameters, as the model names them
-DRIVE_NAMES = ("cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "km_drv", "is_dcl", "vth_dcl", "n_dcl")
+DRIVE_NAMES = ("cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv",
+               "vth_mir", "n_mir")
 
 
 def drive_currents(vd, vcc, law):
@@ -409,6 +410,12 @@ def drive_currents(vd, vcc, law):
     vd = np.asarray(vd, float)
     return (ekv(vcc - vd, law["is_dio"], law["vth_dio"], law["n_dio"]),
             ekv(vd - vcc, law["is_dcl"], -law["vth_dcl"], law["n_dcl"]))
+
+
+def mirror_current(vd, vcc, law):
+    """The mirror's current into the sink output with drvg at vd, km_drv is_dio f((vcc - vd - vth_mir) /
+    (2 n_mir UT)): a law of its own, because the diode and the mirror's fingers differ in width."""
+    return ekv(vcc - np.asarray(vd, float), law["km_drv"] * law["is_dio"], law["vth_mir"], law["n_mir"])
 
 
 def drive_rest(vcc, law):
@@ -488,17 +495,60 @@ def fit_coupling(time, vo, icd):
     return {"cd_drv": float(cd), "rms": rms}
 
 
+def fit_diode(vsg, rate, balance, floor=1e-9, points=4000):
+    """The diode's law and drvg's capacitance cg_drv where the clamp is off, from the charge balance
+    balance = cd_drv (dvo/dt - dvd/dt) = cg_drv dvd/dt - is_dio f((vsg - vth_dio) / (2 n_dio UT)),
+    with rate = dvd/dt. For each threshold and slope of a grid, cg_drv and is_dio are least squares in
+    closed form, each point weighed by the inverse of its capacitor current (plus floor), so every
+    decade of current counts alike; at most points samples, evenly spread, are used."""
+    vsg, rate, balance = (np.asarray(a, float) for a in (vsg, rate, balance))
+    if len(vsg) > points:
+        keep = np.linspace(0, len(vsg) - 1, points).round().astype(int)
+        vsg, rate, balance = vsg[keep], rate[keep], balance[keep]
+    weight = 1.0 / (np.abs(balance) + floor) ** 2
+    srr, srb = np.sum(weight * rate * rate), np.sum(weight * rate * balance)
+
+    def best(thresholds, slopes):
+        found = (math.inf, 0.0, 0.0, 0.0, 0.0)
+        for n in slopes:
+            shape = np.logaddexp(0.0, (vsg[None, :] - thresholds[:, None]) / (2.0 * n * UT)) ** 2
+            srs = np.sum(weight * rate * shape, axis=1)
+            sss = np.sum(weight * shape * shape, axis=1)
+            ssb = np.sum(weight * shape * balance, axis=1)
+            det = srr * sss - srs * srs
+            with np.errstate(divide="ignore", invalid="ignore"):
+                cg = (srb * sss - srs * ssb) / det
+                i_s = (srb * srs - srr * ssb) / det
+                error = np.sum(weight * (cg[:, None] * rate - i_s[:, None] * shape - balance) ** 2, axis=1)
+            error = np.where((cg > 0) & (i_s > 0) & np.isfinite(error), error, np.inf)
+            k = int(np.argmin(error))
+            if error[k] < found[0]:
+                found = (error[k], thresholds[k], n, cg[k], i_s[k])
+        return found
+
+    _, vth, n, cg, i_s = best(np.linspace(vsg.min() - 0.5, vsg.max(), 121), np.linspace(1.0, 3.0, 41))
+    for step_v, step_n in ((0.005, 0.025), (0.0005, 0.0025), (0.00005, 0.00025)):
+        error, vth, n, cg, i_s = best(np.linspace(vth - 20 * step_v, vth + 20 * step_v, 41),
+                                      np.linspace(max(0.5, n - 20 * step_n), n + 20 * step_n, 41))
+    if not math.isfinite(error):
+        raise FitError("no diode law with a positive capacitance fits the gate line's charge balance")
+    current = cg * rate - balance
+    on = current > floor
+    rms = float(np.sqrt(np.mean(np.log(ekv(vsg[on], i_s, vth, n) / current[on]) ** 2)))
+    return {"cg": float(cg), "is": float(i_s), "vth": float(vth), "n": float(n), "rms_log": rms}
+
+
 def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
     """The handover drive's gate line from a run that ramps the source output down and up from rest,
-    with drvg free and the drive read through a copy of its output mirror.
+    with drvg free and the drive read through a copy of its output mirror. The run starts at rest.
 
-    The mirror's law (km_drv is_dio, vth_dio, n_dio) is fitted on the drive against drvg below its
-    rest level, after the copy's own gate-drain capacitance, fitted where the diode is off, is taken
-    out. Where drvg is more than margin below its rest level the clamp is off, and the charge balance
-    cd (dvo/dt - dvd/dt) = cg_drv dvd/dt - drive / km_drv gives cg_drv and km_drv, least squares. More
-    than margin above it the diode is off, and the same balance gives the clamp's current, whose law
-    is fitted where it exceeds floor and a quarter of the capacitor's current. The laws are least squares on log current, each decade of
-    current weighed alike. The run starts at rest.
+    The copy's own gate-drain capacitance, fitted where the diode is off, is taken out of the drive,
+    and the mirror's law is fitted on the drive against drvg below its rest level. Where drvg is more
+    than margin below its rest level the clamp is off, and the charge balance gives the diode's law
+    and drvg's capacitance (fit_diode). More than margin above it the diode is off, and the same
+    balance gives the clamp's current, whose law is fitted where it exceeds floor and a quarter of
+    the capacitor's current. The mirror's and the clamp's laws are least squares on log current,
+    each decade of current weighed alike.
     """
     time, vo, vd, drive = (np.asarray(a, float) for a in (time, vo, vd, drive))
     if not (len(time) == len(vo) == len(vd) == len(drive)) or len(time) < 200:
@@ -522,32 +572,30 @@ def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
         raise FitError("the drive carries no current below drvg's rest level")
     mirror = fit_ekv(*binned(vcc - vd[on], drive[on]))
 
-    # the gate line's capacitance and the mirror's gain, with the clamp off
-    matrix = np.column_stack([rate_d[below], -drive[below]])
-    (cg, inverse), *_ = np.linalg.lstsq(matrix, cd * (rate_o[below] - rate_d[below]), rcond=None)
-    if cg <= 0 or inverse <= 0:
-        raise FitError(f"the gate line's charge balance gives a capacitance of {cg:g} F and a gain of {1.0 / inverse:g}")
-    km = 1.0 / inverse
+    # the diode and drvg's capacitance, with the clamp off
+    balance = cd * (rate_o - rate_d)
+    diode = fit_diode(vcc - vd[below], rate_d[below], balance[below])
+    cg = diode["cg"]
 
     # The clamp, with the diode off. Where it carries little of the capacitor's current, as while the
     # source output falls or starts to rise, its current is a small difference of two large ones, so
     # those points do not count.
-    sink = cd * (rate_o - rate_d) - cg * rate_d + drive / km
+    sink = balance - cg * rate_d + ekv(vcc - vd, diode["is"], diode["vth"], diode["n"])
     clamped = above & (sink > floor) & (sink > 0.25 * cd * np.abs(rate_o))
     if clamped.sum() < 50:
         raise FitError("the clamp sinks no current above drvg's rest level")
     clamp = fit_ekv(*binned(vd[clamped] - vcc, sink[clamped]))
 
-    law = {"cd_drv": float(cd), "cg_drv": float(cg), "is_dio": mirror["is"] / km, "vth_dio": mirror["vth"],
-           "n_dio": mirror["n"], "km_drv": float(km), "is_dcl": clamp["is"], "vth_dcl": -clamp["vth"],
-           "n_dcl": clamp["n"]}
+    law = {"cd_drv": float(cd), "cg_drv": cg, "is_dio": diode["is"], "vth_dio": diode["vth"],
+           "n_dio": diode["n"], "is_dcl": clamp["is"], "vth_dcl": -clamp["vth"], "n_dcl": clamp["n"],
+           "km_drv": mirror["is"] / diode["is"], "vth_mir": mirror["vth"], "n_mir": mirror["n"]}
 
     # the model's own gate line along the run
     run = drive_node(time, vo, vcc, law, rest)
-    modelled = km * drive_currents(run, vcc, law)[0]
+    modelled = mirror_current(run, vcc, law)
     strong = drive > 0.1e-6
-    notes = {"copy_cgd": copy_cgd, "mirror_rms_log": mirror["rms_log"], "clamp_rms_log": clamp["rms_log"],
-             "run_rms_mv": float(np.sqrt(np.mean((run - vd) ** 2)) * 1e3),
+    notes = {"copy_cgd": copy_cgd, "mirror_rms_log": mirror["rms_log"], "diode_rms_log": diode["rms_log"],
+             "clamp_rms_log": clamp["rms_log"], "run_rms_mv": float(np.sqrt(np.mean((run - vd) ** 2)) * 1e3),
              "run_drive_rms_log": float(np.sqrt(np.mean(np.log(np.maximum(modelled[strong], 1e-30) / drive[strong]) ** 2)))
              if strong.any() else math.nan}
     return law, notes
@@ -714,6 +762,20 @@ def wire_load(node, top=os.path.join(ROOT, "cells", "kreg_top.sp")):
     raise FitError(f"kreg_top.sp has no wire load on {node}")
 
 
+def mirror_size(cell=os.path.join(ROOT, "cells", "kreg_drive.sp")):
+    """The width, length and finger count of the drive's output group xpo, which the decks copy."""
+    with open(cell, encoding="ascii") as handle:
+        for line in handle:
+            if line.lower().startswith("xpo "):
+                values = dict(re.findall(r"(\w+)=([0-9.]+)", line))
+                try:
+                    return {"mirror_w": float(values["w"]), "mirror_l": float(values["l"]),
+                            "mirror_m": int(values.get("m", 1))}
+                except (KeyError, ValueError):
+                    raise FitError(f"{cell}: unreadable output group: {line.strip()}") from None
+    raise FitError(f"{cell} has no output group xpo")
+
+
 def fit_blocks(folder, header, netlist, vddq, vcc):
     """Run the six fit decks and return the model's parameters and notes on the fit."""
     notes = {}
@@ -762,7 +824,8 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
 
     # amplifier and boosts
     levels = {"vh_src": held["src"], "vh_snk": held["snk"]}
-    rows = read(run_deck("amp.sp", folder, header, netlist, levels), "time", 11)
+    mirror = mirror_size()
+    rows = read(run_deck("amp.sp", folder, header, netlist, dict(levels, **mirror)), "time", 11)
     x, i_src, i_snk, i_snk_b, i_src_c = rows.T[1:6]
     i_drive, ip_held, gate_held, i_drive_b = rows.T[8:]
     # the held sink output's current less the drive is the amplifier's own
@@ -776,7 +839,7 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
     notes["body_rms_mv"] = body["rms_v"] * 1e3
 
     # the handover drive's gate line under ramps of the source output
-    ramps = {"vl_src": rest["src"], "vh_src": full["src"], "vh_snk": held["snk"]}
+    ramps = dict(mirror, vl_src=rest["src"], vh_src=full["src"], vh_snk=held["snk"])
     rows = read(run_deck("drive.sp", folder, header, netlist, ramps), "time", 4)
     time, source, gate, mirror, coupled = rows.T
     coupling = fit_coupling(time, source, coupled)
@@ -784,7 +847,7 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
     params.update(law)
     notes["coupling_rms"] = coupling["rms"]
     notes.update({f"drive_{name}": value for name, value in found.items()})
-    rest_drive = params["km_drv"] * float(drive_currents(drive_rest(vcc, law), vcc, law)[0])
+    rest_drive = float(mirror_current(drive_rest(vcc, law), vcc, law))
     notes["drive_rest_ua"] = rest_drive * 1e6
 
     # rest clamps: the pulled currents of the sweep (10 uA per volt) and the rest point, where

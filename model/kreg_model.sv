@@ -33,7 +33,9 @@
 //                dqd/dt = idio - idcl,   vd = (qd + cd_drv vo_src) / (cd_drv + cg_drv)
 //                idio = is_dio f((vcc - vd - vth_dio) / (2 n_dio ut))   (the PMOS diode from vcc)
 //                idcl = is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl ut))   (the PMOS follower clamp)
-//                idrv = km_drv idio into the sink output   (the 1:24 mirror)
+//                idrv = km_drv is_dio f((vcc - vd - vth_mir) / (2 n_mir ut))   (the 1:24 mirror into
+//                the sink output, with a threshold and slope of its own, because its fingers are
+//                twice the diode's width)
 //                The source output sees the coupling capacitor in series with cg_drv and the
 //                diode's and clamp's current through it: its node equation gains
 //                cd_drv cg_drv / (cd_drv + cg_drv) on cp_src and cd_drv / (cd_drv + cg_drv) (idio - idcl)
@@ -66,13 +68,13 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 62;
+    localparam int NPAR = 64;
     localparam real UT = 0.02585;
 
     // parameters, read by name from the file
     real va, vos, ia_src, ic_src, iup_src, idn_src, ia_snk, ic_snk, iup_snk, idn_snk;
     real kb, ibth;
-    real cd_drv, cg_drv, is_dio, vth_dio, n_dio, is_dcl, vth_dcl, n_dcl, km_drv;
+    real cd_drv, cg_drv, is_dio, vth_dio, n_dio, is_dcl, vth_dcl, n_dcl, km_drv, vth_mir, n_mir;
     real cl_is_src, cl_v_src, cl_n_src, cp_src, cc_src, rc_src, kt_src, ik_src, nt_src, ks_src;
     real fa_src, vsh_src, fs_src, ts_src, tau_src;
     real cl_is_snk, cl_v_snk, cl_n_snk, cp_snk, cc_snk, rc_snk, kt_snk, ik_snk, nt_snk, ks_snk;
@@ -82,7 +84,8 @@ module kreg_model #(
     string names [0:NPAR-1] = '{
         "va", "vos", "ia_src", "ic_src", "iup_src", "idn_src", "ia_snk", "ic_snk", "iup_snk", "idn_snk",
         "kb", "ibth",
-        "cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv",
+        "cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv", "vth_mir",
+        "n_mir",
         "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ik_src", "nt_src", "ks_src",
         "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
         "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ik_snk", "nt_snk", "ks_snk",
@@ -218,6 +221,8 @@ module kreg_model #(
             else if (name == "vth_dcl") vth_dcl = value;
             else if (name == "n_dcl") n_dcl = value;
             else if (name == "km_drv") km_drv = value;
+            else if (name == "vth_mir") vth_mir = value;
+            else if (name == "n_mir") n_mir = value;
             else if (name == "cl_is_src") cl_is_src = value;
             else if (name == "cl_v_src") cl_v_src = value;
             else if (name == "cl_n_src") cl_n_src = value;
@@ -270,7 +275,7 @@ module kreg_model #(
             $fatal(1, "kreg_model: %s: a triode's knee or slope is zero", file);
         if (va <= 0.0 || ia_src <= 0.0 || ia_snk <= 0.0 || ic_src / ia_src + ic_snk / ia_snk <= 1.0)
             $fatal(1, "kreg_model: %s: the amplifier's outputs have no dead band", file);
-        if (cd_drv <= 0.0 || cg_drv <= 0.0 || n_dio <= 0.0 || n_dcl <= 0.0)
+        if (cd_drv <= 0.0 || cg_drv <= 0.0 || n_dio <= 0.0 || n_dcl <= 0.0 || n_mir <= 0.0)
             $fatal(1, "kreg_model: %s: the drive's gate line has a capacitance or a slope of zero", file);
     endtask
 
@@ -287,7 +292,7 @@ module kreg_model #(
         idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
         if (!(idio > 0.0) || idio - idcl > 1e-6 * idio || idcl - idio > 1e-6 * idio)
             $fatal(1, "kreg_model: the drive's diode and clamp have no common rest level");
-        idrv = km_drv * idio;
+        idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
         if (i_src >= 0.0 || i_snk + idrv >= 0.0)
             $fatal(1, "kreg_model: an output does not pull down at rest (%g and %g A)", i_src, i_snk + idrv);
         vo_src = rest_level(cl_is_src, cl_v_src, cl_n_src, -i_src);
@@ -351,7 +356,7 @@ module kreg_model #(
         // handover drive: the diode and the clamp on drvg charge it
         idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
         idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
-        idrv = km_drv * idio;
+        idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
         qd = qd + DT * (idio - idcl);
 
         // Output nodes: amplifier, the boost from the other side's clamp current of the last step,

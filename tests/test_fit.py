@@ -283,8 +283,8 @@ def test_boost_recovered():
         fit.fit_boost(-clamp, boost)
 
 
-DRIVE = dict(cd_drv=0.98e-12, cg_drv=46e-15, is_dio=0.23e-6, vth_dio=0.95, n_dio=1.7, km_drv=25.3,
-             is_dcl=65e-9, vth_dcl=0.58, n_dcl=1.14)
+DRIVE = dict(cd_drv=0.98e-12, cg_drv=24e-15, is_dio=0.11e-6, vth_dio=0.93, n_dio=1.66, is_dcl=65e-9,
+             vth_dcl=0.58, n_dcl=1.14, km_drv=26.7, vth_mir=0.95, n_mir=1.69)
 VCC = 3.3
 
 
@@ -298,7 +298,7 @@ def drive_run(law=DRIVE, copy_cgd=6e-15, standing=-0.6e-9):
     time = np.arange(0.0, 24e-6 + 0.5e-9, 1e-9)
     vo = np.interp(time, *zip(*corners))
     vd = fit.drive_node(time, vo, VCC, law, fit.drive_rest(VCC, law))
-    drive = law["km_drv"] * fit.drive_currents(vd, VCC, law)[0] + copy_cgd * np.gradient(vd, time)
+    drive = fit.mirror_current(vd, VCC, law) + copy_cgd * np.gradient(vd, time)
     icd = law["cd_drv"] * np.gradient(vo, time) + standing
     return time, vo, vd, drive, icd
 
@@ -349,7 +349,8 @@ def test_coupling_recovered():
         fit.fit_coupling(time[::-1], vo, icd)
 
 
-@pytest.mark.parametrize("change", [{}, {"km_drv": 12.0, "cg_drv": 80e-15, "n_dcl": 1.4, "vth_dio": 1.02}])
+@pytest.mark.parametrize("change", [{}, {"km_drv": 12.0, "cg_drv": 80e-15, "n_dcl": 1.4, "vth_dio": 1.02,
+                                         "vth_mir": 0.9, "n_mir": 1.5}])
 def test_drive_recovered(change):
     law = dict(DRIVE, **change)
     time, vo, vd, drive, icd = drive_run(law)
@@ -357,12 +358,12 @@ def test_drive_recovered(change):
     got, notes = fit.fit_drive(time, vo, vd, drive, VCC, cd)
     assert got["cd_drv"] == pytest.approx(law["cd_drv"], rel=1e-3)
     assert got["cg_drv"] == pytest.approx(law["cg_drv"], rel=0.01)
-    assert got["km_drv"] == pytest.approx(law["km_drv"], rel=0.002)
+    assert got["km_drv"] == pytest.approx(law["km_drv"], rel=0.01)
     for name in ("is_dio", "is_dcl"):
         assert got[name] == pytest.approx(law[name], rel=0.01), name
-    for name in ("vth_dio", "vth_dcl"):
+    for name in ("vth_dio", "vth_dcl", "vth_mir"):
         assert got[name] == pytest.approx(law[name], abs=0.5e-3), name
-    for name in ("n_dio", "n_dcl"):
+    for name in ("n_dio", "n_dcl", "n_mir"):
         assert got[name] == pytest.approx(law[name], rel=0.005), name
     assert notes["copy_cgd"] == pytest.approx(6e-15, rel=0.01)
     assert notes["run_rms_mv"] < 0.05 and notes["run_drive_rms_log"] < 0.002
@@ -384,6 +385,20 @@ def test_drive_garbled_fails():
     rising = time < 5e-6
     with pytest.raises(fit.FitError, match="does not move"):
         fit.fit_drive(time[rising], vo[rising], vd[rising], drive[rising], VCC, DRIVE["cd_drv"])
+
+
+def test_mirror_size_read_from_the_cell(tmp_path):
+    size = fit.mirror_size()
+    assert size["mirror_m"] >= 1 and size["mirror_w"] > 0 and size["mirror_l"] > 0
+    cell = tmp_path / "kreg_drive.sp"
+    cell.write_text("xpo outsnk drvg vcc vcc pfet w=2 l=0.5 m=6 mult=6\n", encoding="ascii")
+    assert fit.mirror_size(str(cell)) == {"mirror_w": 2.0, "mirror_l": 0.5, "mirror_m": 6}
+    cell.write_text("xpd drvg drvg vcc vcc pfet w=1 l=1\n", encoding="ascii")
+    with pytest.raises(fit.FitError, match="no output group"):
+        fit.mirror_size(str(cell))
+    cell.write_text("xpo outsnk drvg vcc vcc pfet l=1 m=6\n", encoding="ascii")
+    with pytest.raises(fit.FitError, match="unreadable"):
+        fit.mirror_size(str(cell))
 
 
 def test_level_at_and_window():
@@ -513,7 +528,7 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 62 and len(set(fit.NAMES)) == 62
+    assert len(fit.NAMES) == 64 and len(set(fit.NAMES)) == 64
     assert fit.NAMES[:3] == ("va", "vos", "ia_src") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]

@@ -109,6 +109,12 @@ def drive_law(values, vd, vcc=3.3):
             ekv(values["is_dcl"], vd - vcc + values["vth_dcl"], values["n_dcl"]))
 
 
+def mirror_law(values, vd, vcc=3.3):
+    """The mirror's current into the sink output with drvg at vd."""
+    u = (vcc - vd - values["vth_mir"]) / (2.0 * values["n_mir"] * UT)
+    return values["km_drv"] * values["is_dio"] * math.log1p(math.exp(u)) ** 2
+
+
 def drive_share(values):
     return values["cd_drv"] / (values["cd_drv"] + values["cg_drv"])
 
@@ -219,8 +225,8 @@ def test_rising_source_output_carries_the_coupling_capacitor(tmp_path):
 
 def test_drive_rest_fall_and_rise(tmp_path):
     """drvg rests where its diode supplies what its clamp sinks. On a long fall of the source output
-    at rate r the diode carries cd_drv r and the sink output gets km_drv times that; on a long rise
-    the clamp sinks cd_drv r. Each level is where the law gives that current."""
+    at rate r the diode carries cd_drv r and the sink output gets the mirror's current at that level;
+    on a long rise the clamp sinks cd_drv r. Each level is where the law gives that current."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
@@ -230,14 +236,15 @@ def test_drive_rest_fall_and_rise(tmp_path):
     assert figures["rest_vd"] == pytest.approx(rest, abs=1e-6)
     assert figures["rest_idio_na"] == pytest.approx(dio * 1e9, rel=1e-4)
     assert figures["rest_idcl_na"] == pytest.approx(dcl * 1e9, rel=1e-4)
-    assert figures["rest_drive_ua"] == pytest.approx(values["km_drv"] * dio * 1e6, rel=1e-4)
+    assert figures["rest_drive_ua"] == pytest.approx(mirror_law(values, rest) * 1e6, rel=1e-4)
 
     current = values["cd_drv"] * 0.5e6
     assert figures["fall_idio_ua"] == pytest.approx(current * 1e6, rel=1e-3)
-    assert figures["fall_drive_ua"] == pytest.approx(values["km_drv"] * current * 1e6, rel=1e-3)
     n = values["n_dio"]
     level = 3.3 - values["vth_dio"] - 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dio"])))
     assert figures["fall_vd"] == pytest.approx(level, abs=0.2e-3)
+    assert figures["fall_drive_ua"] == pytest.approx(mirror_law(values, level) * 1e6, rel=0.01)
+    assert 15.0 < figures["fall_drive_ua"] / figures["fall_idio_ua"] < 35.0, "the test's mirror should be near 1:24"
 
     n = values["n_dcl"]
     level = 3.3 - values["vth_dcl"] + 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dcl"])))
@@ -249,9 +256,9 @@ def test_drive_rest_fall_and_rise(tmp_path):
 def test_drive_recovers_on_its_own_current(tmp_path):
     """After a fall, drvg recovers on the diode's current alone; deep in weak inversion that is
     i0 / (1 + i0 t / ((cd_drv + cg_drv) n_dio ut)), the drive's 1/t tail. The clamp is weakened
-    here, so it stays out of the recovery."""
+    here, so it stays out of the recovery, and the mirror is off."""
     values = base_params()
-    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12)
+    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
     start = figures["fall_idio_ua"] * 1e-6
@@ -279,6 +286,8 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: re.sub(r"^is_dcl = .*$", "", text, flags=re.M), "no value for is_dcl"),
     (lambda text: re.sub(r"^cg_drv = .*$", "cg_drv = 0", text, flags=re.M), "capacitance or a slope of zero"),
     (lambda text: re.sub(r"^n_dio = .*$", "n_dio = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^n_mir = .*$", "n_mir = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^vth_mir = .*$", "", text, flags=re.M), "no value for vth_mir"),
     (lambda text: re.sub(r"^is_dcl = .*$", "is_dcl = 0", text, flags=re.M), "no common rest level"),
     (lambda text: re.sub(r"^ik_src = .*$", "ik_src = 0", text, flags=re.M), "knee or slope is zero"),
     (lambda text: re.sub(r"^nt_snk = .*$", "nt_snk = 0", text, flags=re.M), "knee or slope is zero"),

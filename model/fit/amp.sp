@@ -17,11 +17,13 @@ vhka outsnka 0 {vh_snk}
 vdpa vddqpa 0 {vddq}
 xa vcc vddq vddqpa vtt vrefa outsrca outsnka gsrca gsnka zsrca zsnka 0 kreg_fit
 xca outsrca zsrca outsnka zsnka 0 kreg_comp
-* the handover drive's current into outsnka, read through a copy of its output mirror on a copy
-* of its gate line, because the extracted core keeps the net drvg but not the device names
+* the handover drive's current into outsnka, read through a copy of its output mirror (sized as in
+* drive.sp) on a copy of its gate line, because the extracted core keeps the net drvg but not the
+* device names
 edga drvga 0 xa.xcore.drvg 0 1
 vdra drva 0 {vh_snk}
-xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w={mirror_w} l={mirror_l} m={mirror_m} mult={mirror_m}
++ ad={0.29*mirror_w} as={0.29*mirror_w} pd={2*mirror_w+0.58} ps={2*mirror_w+0.58}
 
 * source output free, sink output held
 vhkb outsnkb 0 {vh_snk}
@@ -30,7 +32,8 @@ xb vcc vddq vddqpb vtt vrefb outsrcb outsnkb gsrcb gsnkb zsrcb zsnkb 0 kreg_fit
 xcb outsrcb zsrcb outsnkb zsnkb 0 kreg_comp
 edgb drvgb 0 xb.xcore.drvg 0 1
 vdrb drvb 0 {vh_snk}
-xdrb drvb drvgb vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrb drvb drvgb vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w={mirror_w} l={mirror_l} m={mirror_m} mult={mirror_m}
++ ad={0.29*mirror_w} as={0.29*mirror_w} pd={2*mirror_w+0.58} ps={2*mirror_w+0.58}
 
 * sink output free, source output held
 vhsc outsrcc 0 {vh_src}

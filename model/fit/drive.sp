@@ -19,10 +19,12 @@ xca outsrca zsrca outsnka zsnka 0 kreg_comp
 
 * Drive current
 * The extracted core keeps net names but not device names, so the drive's output group is copied
-* here on a copy of drvg, with its drain at the held sink output's level.
+* here on a copy of drvg, with its drain at the held sink output's level. The fit gives the copy the
+* size of xpo in kreg_drive.sp (mirror_w, mirror_l, mirror_m).
 edga drvga 0 xa.xcore.drvg 0 1
 vdra drva 0 {vh_snk}
-xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdra drva drvga vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w={mirror_w} l={mirror_l} m={mirror_m} mult={mirror_m}
++ ad={0.29*mirror_w} as={0.29*mirror_w} pd={2*mirror_w+0.58} ps={2*mirror_w+0.58}
 
 * drvg held near its rest level
 vsb outsrcb ramp 0
