@@ -860,8 +860,11 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
         params.update({f"cl_is_{side}": law["is"], f"cl_v_{side}": law["v"], f"cl_n_{side}": law["n"]})
         notes[f"clamp_rms_log_{side}"] = law["rms_log"]
     # The free output's clamp supplies what its amplifier pulls; the held other output gets the boost.
-    # The sink output also gets the drive, which the falling source output sets off.
-    boost_snk = fit_boost(-i_src, (i_snk_b - i_drive_b) - (i_snk - i_drive))
+    # The sink output also gets the drive, which the falling source output sets off. The copy reads
+    # the drive within a few per cent, which would pass for a boost while the drive is strong, so
+    # only the points where it carries under 0.1 uA count.
+    quiet = i_drive_b < 0.1e-6
+    boost_snk = fit_boost(-i_src[quiet], ((i_snk_b - i_drive_b) - (i_snk - i_drive))[quiet])
     boost_src = fit_boost(-i_snk, i_src_c - i_src)
     params["kb"] = 0.5 * (boost_snk["kb"] + boost_src["kb"])
     params["ibth"] = 0.5 * (boost_snk["ibth"] + boost_src["ibth"])
