@@ -490,8 +490,11 @@ def fit_coupling(time, vo, icd):
     (cd, standing), *_ = np.linalg.lstsq(np.column_stack([rate, np.ones_like(rate)]), icd, rcond=None)
     if cd <= 0:
         raise FitError(f"the held gate line takes current against the source output's motion ({cd:g} F)")
-    moving = np.abs(rate) > 0.5 * np.abs(rate).max()
-    rms = float(np.sqrt(np.mean((cd * rate[moving] + standing - icd[moving]) ** 2)) / np.mean(np.abs(icd[moving])))
+    # agreement along the ramps, without the samples at their corners
+    steady = np.abs(rate) > 0.1 * np.abs(rate).max()
+    steady[1:-1] &= np.abs(rate[2:] - rate[:-2]) <= 0.01 * np.abs(rate[1:-1])
+    steady[[0, -1]] = False
+    rms = float(np.sqrt(np.mean((cd * rate[steady] + standing - icd[steady]) ** 2)) / np.mean(np.abs(icd[steady])))
     return {"cd_drv": float(cd), "rms": rms}
 
 

@@ -339,6 +339,7 @@ def test_coupling_recovered():
     time, vo, _, _, icd = drive_run()
     got = fit.fit_coupling(time, vo, icd)
     assert got["cd_drv"] == pytest.approx(DRIVE["cd_drv"], rel=1e-3)
+    assert got["rms"] < 1e-3
     with pytest.raises(fit.FitError, match="against"):
         fit.fit_coupling(time, vo, -icd)
     with pytest.raises(fit.FitError, match="does not move"):
