@@ -370,6 +370,24 @@ def test_drive_recovered(change):
     assert notes["run_rms_mv"] < 0.05 and notes["run_drive_rms_log"] < 0.002
 
 
+def test_diode_and_capacitance_from_the_charge_balance():
+    """Points of the gate line's balance with drvg falling, resting and rising give the diode's law
+    and cg_drv back; a balance of the wrong sign has no law."""
+    rng = np.random.default_rng(3)
+    vsg = rng.uniform(0.75, 1.2, 3000)
+    rate = rng.uniform(-1e6, 1e6, 3000)
+    current = fit.ekv(vsg, 0.11e-6, 0.93, 1.66)
+    balance = 24e-15 * rate - current
+    got = fit.fit_diode(vsg, rate, balance)
+    assert got["cg"] == pytest.approx(24e-15, rel=1e-3)
+    assert got["is"] == pytest.approx(0.11e-6, rel=0.01)
+    assert got["vth"] == pytest.approx(0.93, abs=0.5e-3)
+    assert got["n"] == pytest.approx(1.66, rel=0.002)
+    assert got["rms_log"] < 1e-3
+    with pytest.raises(fit.FitError, match="no diode law"):
+        fit.fit_diode(vsg, rate, -24e-15 * rate + current)
+
+
 def test_drive_garbled_fails():
     time, vo, vd, drive, _ = drive_run()
     with pytest.raises(fit.FitError, match="no current"):
