@@ -64,37 +64,94 @@ def test_output_capacitor_step(tmp_path):
     assert figures["esr_step_mv"] == pytest.approx(0.4, rel=0.01)
 
 
+def logit(p):
+    return math.log(p / (1.0 - p))
+
+
+def amp_current(values, side, error):
+    """The model's amplifier into one output at the error e = vddq/2 + vos - vttsns."""
+    sign = 1.0 if side == "src" else -1.0
+    current = values[f"ia_{side}"] / (1.0 + math.exp(-sign * error / values["va"])) - values[f"ic_{side}"]
+    return min(max(current, -values[f"idn_{side}"]), values[f"iup_{side}"])
+
+
 def test_dead_band_crossed_by_a_ramp(tmp_path):
-    """Band of +-(ia/gm) atanh(istep/ia), 4.6 mV, around vddq/2 + vos, vos = +1 mV."""
+    """The sink output turns on at vos + va logit(ic_snk / ia_snk) above vddq/2 and the source output
+    at vos - va logit(ic_src / ia_src): 9.5 mV and 3.8 mV below vddq/2 here, a band of 5.7 mV."""
     values = base_params()
     write_params(tmp_path / "p.params", values)
     figures = run(tmp_path, "model_band.sv", tmp_path / "p.params")
-    half = values["ia"] / values["gm"] * math.atanh(values["istep"] / values["ia"]) * 1e3
-    offset = values["vos"] * 1e3
-    assert figures["snk_edge_mv"] == pytest.approx(offset + half, abs=0.01)
-    assert figures["src_edge_mv"] == pytest.approx(offset - half, abs=0.01)
+    snk = values["vos"] + values["va"] * logit(values["ic_snk"] / values["ia_snk"])
+    src = values["vos"] - values["va"] * logit(values["ic_src"] / values["ia_src"])
+    assert snk - src > 5e-3, "the test's law should have a dead band"
+    assert figures["snk_edge_mv"] == pytest.approx(snk * 1e3, abs=0.01)
+    assert figures["src_edge_mv"] == pytest.approx(src * 1e3, abs=0.01)
 
 
-def ekv_slope(is_, n, current):
-    """dI/dvov of the law is ln(1 + e^u)^2, u = vov / (2 n ut), at the given current."""
+def ekv_slope(is_, n, rs, current):
+    """dI/dv of the law is ln(1 + e^u)^2, u = (v - rs I) / (2 n ut), at the given current."""
     root = math.sqrt(current / is_)
     u = math.log(math.exp(root) - 1.0)
-    return is_ * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
+    slope = is_ * 2.0 * root * (1.0 / (1.0 + math.exp(-u))) / (2.0 * n * UT)
+    return slope / (1.0 + slope * rs)
+
+
+def diode(current, ik):
+    return math.sqrt(current) * (1.0 - math.exp(-math.sqrt(current / ik)))
+
+
+def drive_law(values, vd, vcc=3.3):
+    """The drive's diode and clamp currents with drvg at vd."""
+    def ekv(is_, vov, n):
+        u = vov / (2.0 * n * UT)
+        return is_ * (u if u > 40.0 else math.log1p(math.exp(u))) ** 2
+    return (ekv(values["is_dio"], vcc - vd - values["vth_dio"], values["n_dio"]),
+            ekv(values["is_dcl"], vd - vcc + values["vth_dcl"], values["n_dcl"]))
+
+
+def mirror_law(values, vd, vcc=3.3):
+    """The mirror's current into the sink output with drvg at vd."""
+    u = (vcc - vd - values["vth_mir"]) / (2.0 * values["n_mir"] * UT)
+    return values["km_drv"] * values["is_dio"] * math.log1p(math.exp(u)) ** 2
+
+
+def drive_share(values):
+    return values["cd_drv"] / (values["cd_drv"] + values["cg_drv"])
+
+
+def rest_of_drvg(values, vcc=3.3):
+    low, high = vcc - 3.0, vcc + 1.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        dio, dcl = drive_law(values, middle, vcc)
+        low, high = (middle, high) if dio > dcl else (low, middle)
+    return middle
+
+
+def drive_branch(values, s):
+    """The admittance that the source output sees through the coupling capacitor, with drvg at rest."""
+    rest, step = rest_of_drvg(values), 1e-6
+    high, low = drive_law(values, rest + step), drive_law(values, rest - step)
+    g = ((low[0] - high[0]) + (high[1] - low[1])) / (2.0 * step)
+    cd, cg = values["cd_drv"], values["cg_drv"]
+    return s * cd * (s * cg + g) / (s * (cd + cg) + g)
 
 
 def source_loop_gain(values, current, freq):
     """The model's source loop, linearised at the source device's current, at freq (Hz)."""
     s = 2j * math.pi * freq
-    # the amplifier rests where ia tanh(gm e / ia) = istep
-    gm = values["gm"] * (1.0 - (values["istep"] / values["ia"]) ** 2)
-    gp = ekv_slope(values["is_src"], values["n_src"], current)
-    r = 1.0 / (1.0 / values["rc_src"] + math.sqrt(current + values["ion_src"]) / values["kt_src"])
+    # the source output's current is zero at rest, where its share is ic_src / ia_src
+    share = values["ic_src"] / values["ia_src"]
+    gm = values["ia_src"] * share * (1.0 - share) / values["va"]
+    gp = ekv_slope(values["is_src"], values["n_src"], values["rs_src"], current)
+    r = 1.0 / (1.0 / values["rc_src"] + diode(current, values["ik_src"]) / values["kt_src"])
     series = r + 1.0 / (s * values["cc_src"])
-    node = series / (1.0 + s * values["cp_src"] * series)
+    node = 1.0 / (s * values["cp_src"] + 1.0 / series + drive_branch(values, s))
     out = 1.0 / (s * values["cout"]) + values["esr"]
     slow = s * values["ts_src"] / (1.0 + s * values["ts_src"])
     follower = (values["fa_src"] - values["fs_src"] * slow) / (1.0 + s * values["tau_src"])
-    return gm * node * follower * gp * out / (1.0 + gp * out)
+    # the source device follows its gate, its threshold rising with vtt by body_src
+    return gm * node * follower * gp * out / (1.0 + (1.0 + values["body_src"]) * gp * out)
 
 
 def unity_crossing(values, current):
@@ -128,18 +185,89 @@ def test_source_loop_phase_margin(tmp_path):
 
 
 def test_clamp_and_boost(tmp_path):
-    """The source output rests where its clamp supplies idn; the sink output rises with the boost."""
+    """The source output rests where its clamp supplies idn_src, less what the drive's diode still
+    passes into it; with the drive's mirror off the sink output rises with iup_snk and the boost."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0, km_drv=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_clamp.sv", tmp_path / "p.params")
+    assert amp_current(values, "src", values["vos"] - 0.2) == -values["idn_src"]
+    assert amp_current(values, "snk", values["vos"] - 0.2) == values["iup_snk"]
+    coupled = drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
+    assert 0.0 < coupled < 0.01 * values["idn_src"], "the diode should still be recovering"
+    supplied = values["idn_src"] - coupled
+    assert figures["src_clamp_ua"] == pytest.approx(supplied * 1e6, rel=1e-4)
+    n = values["cl_n_src"]
+    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1)
+    assert figures["src_level"] == pytest.approx(level, abs=1e-5)
+    boost = values["kb"] * (values["idn_src"] - values["ibth"])
+    slope = (values["iup_snk"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
+    assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
+
+
+def test_rising_source_output_carries_the_coupling_capacitor(tmp_path):
+    """With drvg held by its clamp, the source output rises at
+    (iup_src + kb (icl_snk - ibth)) / (cp_src + cd_drv + cc_src), and the clamp sinks cd_drv times
+    that rate."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_clamp.sv", tmp_path / "p.params")
-    assert figures["src_clamp_ua"] == pytest.approx(values["idn"] * 1e6, rel=1e-3)
-    n = values["cl_n_src"]
-    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(values["idn"] / values["cl_is_src"])) - 1)
-    assert figures["src_level"] == pytest.approx(level, abs=1e-4)
-    boost = values["kb"] * (values["idn"] - values["ibth"])
-    slope = (values["iup"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
-    assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
+    figures = run(tmp_path, "model_rise.sv", tmp_path / "p.params")
+    assert amp_current(values, "src", values["vos"] + 0.2) == values["iup_src"]
+    boost = values["kb"] * (figures["snk_clamp_ua"] * 1e-6 - values["ibth"])
+    slope = (values["iup_src"] + boost) / (values["cp_src"] + values["cd_drv"] + values["cc_src"])
+    assert figures["src_slope_v_per_us"] == pytest.approx(slope * 1e-6, rel=0.01)
+    assert figures["dcl_ua"] == pytest.approx(values["cd_drv"] * slope * 1e6, rel=0.01)
+    # the series capacitance alone would give a far steeper rise
+    series = values["cd_drv"] * values["cg_drv"] / (values["cd_drv"] + values["cg_drv"])
+    assert (values["iup_src"] + boost) / (values["cp_src"] + series + values["cc_src"]) > 1.2 * slope
+
+
+def test_drive_rest_fall_and_rise(tmp_path):
+    """drvg rests where its diode supplies what its clamp sinks. On a long fall of the source output
+    at rate r the diode carries cd_drv r and the sink output gets the mirror's current at that level;
+    on a long rise the clamp sinks cd_drv r. Each level is where the law gives that current."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.5)
+    rest = rest_of_drvg(values)
+    dio, dcl = drive_law(values, rest)
+    assert figures["rest_vd"] == pytest.approx(rest, abs=1e-6)
+    assert figures["rest_idio_na"] == pytest.approx(dio * 1e9, rel=1e-4)
+    assert figures["rest_idcl_na"] == pytest.approx(dcl * 1e9, rel=1e-4)
+    assert figures["rest_drive_ua"] == pytest.approx(mirror_law(values, rest) * 1e6, rel=1e-4)
+
+    current = values["cd_drv"] * 0.5e6
+    assert figures["fall_idio_ua"] == pytest.approx(current * 1e6, rel=1e-3)
+    n = values["n_dio"]
+    level = 3.3 - values["vth_dio"] - 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dio"])))
+    assert figures["fall_vd"] == pytest.approx(level, abs=0.2e-3)
+    assert figures["fall_drive_ua"] == pytest.approx(mirror_law(values, level) * 1e6, rel=0.01)
+    assert 15.0 < figures["fall_drive_ua"] / figures["fall_idio_ua"] < 35.0, "the test's mirror should be near 1:24"
+
+    n = values["n_dcl"]
+    level = 3.3 - values["vth_dcl"] + 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dcl"])))
+    assert figures["rise_idcl_ua"] == pytest.approx(current * 1e6, rel=1e-3)
+    assert figures["rise_vd"] == pytest.approx(level, abs=0.2e-3)
+    assert figures["rise_idio_na"] < 1e-3 * current * 1e9
+
+
+def test_drive_recovers_on_its_own_current(tmp_path):
+    """After a fall, drvg recovers on the diode's current alone; deep in weak inversion that is
+    i0 / (1 + i0 t / ((cd_drv + cg_drv) n_dio ut)), the drive's 1/t tail. The clamp is weakened
+    here, so it stays out of the recovery, and the mirror is off."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12, km_drv=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
+    start = figures["fall_idio_ua"] * 1e-6
+    assert start == pytest.approx(values["cd_drv"] * 0.5e6, rel=1e-3)
+    scale = (values["cd_drv"] + values["cg_drv"]) * values["n_dio"] * UT
+    for name, time in (("after_500ns_idio_ua", 500e-9), ("after_pause_idio_ua", 2000e-9)):
+        expected = start / (1.0 + start * time / scale)
+        assert figures[name] == pytest.approx(expected * 1e6, rel=0.005), name
+    assert figures["after_pause_idio_ua"] * 1e-6 < 0.1 * start, "the test should reach the 1/t tail"
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -148,12 +276,25 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("gm = ", "gmx = "), "no parameter named gmx"),
+    (lambda text: text.replace("va = ", "vax = "), "no parameter named vax"),
     (lambda text: re.sub(r"^cout = .*$", "cout = 1 nF", text, flags=re.M), "unreadable line"),
     (lambda text: re.sub(r"^esr = .*$", "esr = x", text, flags=re.M), "unreadable line"),
     (lambda text: re.sub(r"^esr = .*$", "", text, flags=re.M), "no value for esr"),
-    (lambda text: text + "gm = 1e-4\n", "gm given twice"),
+    (lambda text: text + "va = 0.05\n", "va given twice"),
     (lambda text: text.replace("cc_src = ", "cc_src = -"), "cc_src is negative"),
+    (lambda text: text.replace("km_drv = ", "km_drv = -"), "km_drv is negative"),
+    (lambda text: re.sub(r"^is_dcl = .*$", "", text, flags=re.M), "no value for is_dcl"),
+    (lambda text: re.sub(r"^cg_drv = .*$", "cg_drv = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^n_dio = .*$", "n_dio = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^n_mir = .*$", "n_mir = 0", text, flags=re.M), "capacitance or a slope of zero"),
+    (lambda text: re.sub(r"^vth_mir = .*$", "", text, flags=re.M), "no value for vth_mir"),
+    (lambda text: re.sub(r"^is_dcl = .*$", "is_dcl = 0", text, flags=re.M), "no common rest level"),
+    (lambda text: re.sub(r"^ik_src = .*$", "ik_src = 0", text, flags=re.M), "knee or slope is zero"),
+    (lambda text: re.sub(r"^nt_snk = .*$", "nt_snk = 0", text, flags=re.M), "knee or slope is zero"),
+    (lambda text: re.sub(r"^ic_snk = .*$", "ic_snk = 10e-6", text, flags=re.M), "no dead band"),
+    (lambda text: re.sub(r"^vos = .*$", "vos = 0.2", text, flags=re.M), "does not pull down at rest"),
+    (lambda text: re.sub(r"^rs_src = .*$", "", text, flags=re.M), "no value for rs_src"),
+    (lambda text: re.sub(r"^body_src = .*$", "body_src = -0.2", text, flags=re.M), "body_src is negative"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):
     write_params(tmp_path / "good.params", base_params())
