@@ -194,9 +194,9 @@ The model row is the fitted real-number model against the extracted core.
      - met
    * - Model against transistors, peak step, typical only (model)
      - 15 %
-     - 2.4 %
+     - 7.8 %
      - typical only
-     - 12.6 %
+     - 7.2 %
      - met
 
 Curves

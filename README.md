@@ -74,7 +74,7 @@ compares the real-number model, fitted from runs of the blocks at typical, with 
 | Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.040 | 0.047 (slown_fastp_cold) | 0.043 | met |
 | kreg_core DRC, LVS | clean | | clean, match | clean, match | met |
 | Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 16.0 (sink) | 10.1 (fastn_slowp_hot, sink) | 10.1 | met |
-| Model against transistors, peak step (typical only) | 15 % | MODELFIG | typical only | 2.4 % (without the drive) | MODELSTATUS |
+| Model against transistors, peak step (typical only) | 15 % | 7.8 % (22.5 against 20.9 mV) | typical only | 2.4 % (without the drive) | met |
 
 VCC rejection keeps 0.7 dB of margin on the extracted core, and the source and sink loops about
 1 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the filtered
