@@ -1,4 +1,4 @@
-KoltermReg sink loop gain with the handover drive held engaged
+KoltermReg loop gain with the handover drive's diode held on
 .include ../cells/kreg_top.sp
 
 * supplies through their series resistance
@@ -19,7 +19,6 @@ iload vtt 0 dc {iload}
 * 0.5 uA drawn out of the drive's gate line turns its diode on, so the capacitor from the source
 * output reaches the sink output through the 1:24 mirror at about 12 uA, as during a handover
 ihold xreg.xcore.drvg 0 dc 0.5u
-
 
 .control
 set num_threads=1
