@@ -3,23 +3,35 @@ Real-number model
 
 model/kreg_model.sv is a real-number SystemVerilog model of kreg_top for the chip's simulations. Its
 ports are kreg_top's as real voltages (vcc, vddq, vddqp, vttsns, vss, vtt) plus the load current
-drawn from vtt. vcc and vddqp are ports only: the model has no supply dependence (see "What the
-model leaves out"). It runs in Icarus Verilog (``iverilog -g2012``) at a fixed step of 0.1 ns,
-forward Euler. The equations are in the file's header, one line each:
+drawn from vtt. vddqp is a port only, and vcc serves only as the reference of the handover drive's
+diode, clamp and mirror (see "What the model leaves out"). It runs in Icarus Verilog (``iverilog -g2012``)
+at a fixed step of 0.1 ns, forward Euler. The equations are in the file's header, one line each:
 
 - amplifier: each output's current is ``ia s(±e / va) - ic``, limited to ``-idn`` and ``iup``,
   with its own ``ia``, ``ic`` and limits, the error ``e`` taken from VDDQ/2 plus an offset and
-  ``s(u) = 1 / (1 + e^-u)``. ``s`` is the share of the 50:40 pair's tail on its sense side, ``ia`` the
+  ``s(u) = 1 / (1 + e^-u)``. ``s`` is the share of the pair's tail on its sense side, ``ia`` the
   part of the tail that the output's own input device can take and ``ic`` its fold group's standing
-  current beyond its pull-up. Both outputs pull down in the dead band between their turn-on points;
+  current beyond its pull-up. Both outputs pull down in the dead band between their turn-on points.
+  With the 40:40 pair the fit finds both outputs alike (``ia`` and ``ic`` within 0.02% of each
+  other, ``vos`` 0.03 mV at typical);
 - rest clamps: each output's clamp supplies current as the output falls, in the law of the pass
-  devices; at rest it supplies what its amplifier pulls with VTT at VDDQ/2;
+  devices; at rest it supplies what its amplifier pulls with VTT at VDDQ/2, less the drive's rest
+  current on the sink output;
 - slew boost: the current of one output's clamp beyond a threshold lifts the other output;
-- handover drive: a current into the sink output of ``kd idw ln(1 + e^((i_snk - idth) / idw))``,
-  limited to ``idmax``, where ``i_snk`` is the sink amplifier's own current. The drive follows that
-  level through the square-law diode on its gate line drvg
-  (``did/dt = (ids - id) sqrt(id + idon) / ksd``), so it starts from its rest current ``idon`` within
-  tens of ns;
+- handover drive: the gate line drvg is a state of its own, the charge
+  ``cd_drv (vd - vo_src) + cg_drv vd`` of the coupling capacitor from the source output and of
+  drvg's own capacitance. The PMOS diode from VCC charges it with
+  ``is_dio f((vcc - vd - vth_dio) / (2 n_dio ut))`` and the PMOS follower clamp discharges it with
+  ``is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl ut))``, where ``f(u) = ln(1 + e^u)^2`` is the pass
+  devices' law, exponential in weak inversion. The mirror puts
+  ``km_drv is_dio f((vcc - vd - vth_mir) / (2 n_mir ut))`` into the sink output. Its fingers are
+  twice the diode's width, so it has a threshold and slope of its own and its ratio to the diode
+  runs from about 18 at light currents to 22 at 16 uA of drive. The source output carries the
+  coupling capacitor in series with ``cg_drv``, and the diode's and clamp's current reaches it
+  through the capacitor. When the source output falls, drvg follows it until the diode conducts, and the
+  diode then carries ``cd_drv`` times the rate. Once the fall stops, drvg recovers on the diode's
+  own falling current, so the drive decays as about the mirror's ratio times
+  ``(cd_drv + cg_drv) n_dio ut / t``;
 - compensation: Cc in series with Rc, which the triode shunts. The triode is a device of the pass
   devices' law on the gate of its sense diode, with its drain on the zero node. Its current is
   ``(nt ut sqrt(ik) / kt) (l^2 - ln(1 + e^(w - vz / (2 nt ut)))^2)``, where ``l = sqrt(ipf / ik)``,
@@ -36,10 +48,11 @@ forward Euler. The equations are in the file's header, one line each:
   last step's current;
 - the 1 nF capacitor and its series resistance.
 
-Its 59 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
+Its 64 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
 unreadable, missing or negative value, a follower time constant under two steps, a triode knee or
 slope of zero, an amplifier law without a dead band or with an output that does not pull down at
-rest, or a drive with no knee or with a lag under two steps at its cap stops it.
+rest, or a drive gate line with a capacitance or slope of zero or without a rest level stops it.
+The model takes its rest level a picosecond after time 0, once the testbench has set the supplies.
 
 Fit from the blocks
 -------------------
@@ -68,29 +81,43 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
      - the sense diode's delay ks, the triode law matched to the fall on a log scale
    * - amp.sp
      - VTT ramped 150 mV either side of VDDQ/2, outputs held at their 1 mA levels or free; the
-       drive's current into the held sink output read apart; the held source device's current
-     - va and vos, and ia, ic, iup and idn of each output; boost gain and threshold; the drive's law
-       (kd, idth, idw, idmax); body_src
+       drive's current into each held sink output read apart; the held source device's current
+     - va and vos, and ia, ic, iup and idn of each output; boost gain and threshold; body_src
    * - drive.sp
-     - VTT stepped from VDDQ/2 to 20, 30 and 50 mV above it and back, outputs held at their 1 mA
-       levels
-     - the drive's rest current idon and lag ksd
+     - the source output held and ramped from its rest level to its 10 mA level and back in 2,
+       0.6 and 0.2 us, with pauses of 3 and 5 us; the sink output held at its 1 mA level; drvg
+       free on one harness and held on the other
+     - the coupling capacitor (from the held harness); the mirror's law, the diode's law with
+       drvg's capacitance, and the clamp's law (from the free harness)
    * - ac.sp
      - admittances and transfers from 1 kHz to 1 GHz
-     - output node capacitances (plus kreg_top's wire loads), follower slow part and pole, Cc and
-       Rc, Cout and its series resistance
+     - output node capacitances (plus kreg_top's wire loads, and on the source output less the
+       coupling capacitor in series with drvg's capacitance, which the model adds itself),
+       follower slow part and pole, Cc and Rc, Cout and its series resistance
 
 The drive is read through the net drvg, because the extracted core keeps its net names but not its
 device names. Each deck that needs it copies drvg with an E source onto the gate of a copy of the
-drive's output mirror (``pfet_g5v0d10v5`` w 1 l 1, m=12), whose drain is held at the sink output's
-level. The drive's law is fitted against the model's own sink current along the sweep, and the lag
-behind the steps of VTT, so ``ksd`` also holds the amplifier's own delay.
+drive's output group, whose drain is held at the sink output's level. The fit reads the copy's size
+from xpo in cells/kreg_drive.sp, so the copy follows the design. The copy's own gate-drain
+capacitance (3 fF) is fitted where the diode is off and taken out of the drive.
+
+On the free harness of drive.sp, drvg's charge balance is
+``cd_drv (dvo/dt - dvd/dt) = cg_drv dvd/dt - idio + idcl``. Where drvg is more than 0.1 V below
+its rest level the clamp is off, and the balance gives the diode's law and ``cg_drv`` together, each
+point weighed by the inverse of its current so that every decade counts alike. Where drvg is more
+than 0.1 V above its rest level the diode is off, and the balance gives the clamp's current, fitted
+where the clamp carries at least a quarter of the capacitor's current. The mirror's law is fitted on
+the copy's current against drvg. The fit then runs the model's own drvg along the deck's source
+output and compares it with the run. In amp.sp the freed source output sets the drive off as it
+falls onto its clamp. Its drive is read apart and taken out of the sink boost, which is fitted only
+where the copy reads under 0.1 uA, because the copy's few per cent of error on a strong drive would
+pass for a boost.
 
 The pass device law is fitted on the gate voltage, which it gives in closed form for each ``is``.
 Where the data would take the threshold above the highest gate voltage of the fit, which a device
 that leaves the square law invites, the threshold is held there. The amplifier's ``va`` and ``vos``
 are common to both outputs, because both read one pair. The fits agree with their block runs as
-follows at typical:
+follows in the typical run on the extracted core of the next section:
 
 .. list-table::
    :header-rows: 1
@@ -100,20 +127,62 @@ follows at typical:
      - Agreement
    * - pass devices
      - 0.6% (source) and 1.4% (sink) rms in current; slope at 10 mA 0.053 against 0.054 S and
-       0.057 against 0.056 S
+       0.058 against 0.057 S
    * - triodes
-     - 7.4% and 7.7% rms in current over both levels of the zero node; 4.68 against 4.71 kOhm and
-       8.25 against 8.68 kOhm at 10 mA
+     - 7.2% and 7.6% rms in current over both levels of the zero node; 4.67 against 4.72 kOhm and
+       8.23 against 8.66 kOhm at 10 mA
    * - amplifier
-     - 3.7 nA rms inside the output limits
+     - 3.9 nA rms inside the output limits
    * - body_src
      - 0.215, 0.47 mV rms on the gate
-   * - drive
-     - 0.023 uA rms on the sweep, 5.5% rms on the steps
+   * - drive's coupling capacitor
+     - 1.024 pF (the MIM capacitor and 44 fF of wiring), 0.25% rms in current along the ramps
+   * - drive's diode and cg_drv
+     - 1.8% rms in current below drvg's rest level, ``cg_drv`` 62 fF
+   * - drive's clamp
+     - 1.1% rms in current
+   * - drive's mirror
+     - 4.7% rms in current from its rest current (14 nA) to 18 uA
+   * - drvg along the drive run
+     - 0.52 mV rms; the drive 2.1% rms where it exceeds 0.1 uA
 
-The fit takes about 60 s at typical with kreg_core from its schematic. The DC sweeps are slow
-transient ramps because a DC sweep of these decks needed gmin stepping at every point under
-signoff's ngspice settings (doc/design_notes.rst, "Model against the transistors' load step").
+The drive's parameters came out as follows at typical. The extracted core adds 44 fF of wiring
+between outsrc and drvg to the coupling capacitor, and about 40 fF from drvg to VCC, ground and
+outsnk to ``cg_drv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - Meaning
+     - Schematic core
+     - Extracted core
+   * - ``cd_drv``
+     - coupling capacitor
+     - 0.979 pF
+     - 1.024 pF
+   * - ``cg_drv``
+     - drvg to ground
+     - 21.4 fF
+     - 61.9 fF
+   * - ``is_dio``, ``vth_dio``, ``n_dio``
+     - diode
+     - 106 nA, 0.930 V, 1.66
+     - 106 nA, 0.930 V, 1.66
+   * - ``is_dcl``, ``vth_dcl``, ``n_dcl``
+     - clamp
+     - 64.7 nA, 0.584 V, 1.14
+     - 63.2 nA, 0.584 V, 1.14
+   * - ``km_drv``, ``vth_mir``, ``n_mir``
+     - mirror
+     - 26.6, 0.952 V, 1.69
+     - 28.0, 0.955 V, 1.70
+
+The fit takes about 110 s at typical with kreg_core from its schematic and 170 s with it extracted,
+of which drive.sp takes about half. The DC sweeps are slow transient ramps because a DC sweep of
+these decks needed gmin stepping at every point under signoff's ngspice settings
+(doc/design_notes.rst, "Model against the transistors' load step").
 
 Agreement with the transistors
 ------------------------------
@@ -124,55 +193,66 @@ the model under the load step of benches/step.sp (-10 to +10 mA and back, 1 us e
 bench's deck on the transistors, and prints ``step_err_pct``, the model's peak deviation against the
 transistors' in percent. The locked row model_agreement holds it within 15% at typical.
 
-The figures below are for kreg_core from its schematic, because the drawn core does not have the
-handover drive yet.
+The table gives the peak of each edge, first the rise edge (-10 to +10 mA at 30 us, VTT dips) and
+then the return edge (back to -10 mA at 61 us, VTT peaks). The error compares the larger edge of
+each. The extracted core is the one that CI simulates, after ``make extract``; the row is gated at
+typical only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 16 26
+   :widths: 22 17 17 10 34
 
-   * - Corner
-     - Model peak
-     - Transistors' peak
+   * - Core, corner
+     - Model, rise and return
+     - Transistors, rise and return
      - Error
      - Run
-   * - typical
-     - 29.9 mV
-     - 27.3 mV
-     - 9.7 %
+   * - schematic, typical
+     - 22.0 and 14.3 mV
+     - 20.6 and 15.2 mV
+     - 6.6 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
-   * - slow_cold
-     - 27.2 mV
-     - 26.4 mV
+   * - extracted, typical
+     - 22.5 and 15.9 mV
+     - 20.9 and 18.1 mV
+     - 7.8 %
+     - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0``
+   * - extracted, slow_cold
+     - 22.7 and 16.0 mV
+     - 22.0 and 18.5 mV
      - 3.2 %
      - the same bench at slow_cold
-   * - fastn_slowp_hot
-     - 49.6 mV
-     - 39.6 mV
-     - 25.3 %
+   * - extracted, fastn_slowp_hot
+     - 31.4 and 32.6 mV
+     - 29.7 and 36.1 mV
+     - 9.8 %
      - the same bench at fastn_slowp_hot
 
-The peak is the larger of the two edges. At typical the model's return edge peaks at 29.9 mV
-against 27.3 mV and its rise edge at 28.2 mV against 25.4 mV; at slow_cold the rise edge is
-27.2 mV against 25.5 mV and at fastn_slowp_hot 38.4 mV against 35.4 mV. Until the handover the
-model's VTT follows the transistors' within about 1 mV on both edges at typical. On the return edge
-the transistors' sink loop then turns on with a ring of about 30 ns, which the model does not have,
-so their VTT dips by 4 mV 50 ns after the handover and peaks 3 mV lower. On the rise edge the
-model's source device lags the transistors' by about 10% in current from 0.4 us into the edge.
-At fastn_slowp_hot the drive turns on later in the model (1.5 uA against 4.1 uA at 61.5 us) and
-the source output falls faster once its device is off (the zero node reaches -119 mV against
--82 mV at 61.55 us), so the return edge peaks 10 mV high there.
+On the rise edge the model's VTT follows the transistors' within about 1 mV at typical. It dips
+1.0 to 1.3 mV deeper 0.5 to 0.6 us into the edge, where its sink output lets go about 20 mV faster
+(1.517 against 1.537 V at 30.6 us on the extracted core), so the rise edge is 6 to 8% high at
+typical.
 
-Speed: in the typical run above the model took 25.1 s for the bench's 92 us and the transistors,
-with kreg_core from its schematic, 12.1 s (``model_s`` and ``tran_s`` in the bench's output, with a
-second bench running beside it). At a 0.1 ns step the model is no faster than ngspice on this
-circuit, whose time steps grow while nothing moves.
+On the return edge the model's drvg follows the transistors' within about 10 mV, and its drive
+within about 12% (12.7 against 11.3 uA at the drive's peak on the extracted core at typical). The
+transistors' sink loop then turns on with a ring of about 30 ns, which the model does not have. On
+the extracted core their VTT reaches 22.5 mV above VDDQ/2 0.52 us into the edge, against the
+model's 20.2 mV, so the model's return edge is 12% low there. On the schematic core, where the
+ring is smaller, it is 6% low. At fastn_slowp_hot the ring takes the transistors to 39.2 mV against
+the model's 36.4 mV, and the return edge becomes the larger of the two edges at both.
+
+Speed: in the typical run on the schematic core the model took 28.4 s for the bench's 92 us and
+the transistors 12.7 s, and on the extracted core 28.8 s against 21.4 s (``model_s`` and ``tran_s``
+in the bench's output, with other simulations running beside them). At a 0.1 ns step the model is
+no faster than ngspice on this circuit, whose time steps grow while nothing moves.
 
 What the model leaves out
 -------------------------
 
-- Supplies: vcc and vddqp are ports only. The model has no VCC rejection and no headroom limit at
-  VCC 3.0 V; its corner comes only from the fitted parameters.
+- Supplies: vddqp is a port only, and vcc serves only as the reference of the drive's diode, clamp
+  and mirror. drvg's capacitance is taken to ground, so a step of vcc would move the diode's gate
+  drive at once. The model has no VCC rejection and no headroom limit at VCC 3.0 V; its corner
+  comes only from the fitted parameters.
 - The rest replica loops: their replicas sit on the sense line, so in DC each clamp's level rises
   with VTT (amp.sp shows it on the free outputs); the model's clamps stand still, as the replica
   loops nearly do during an edge.
@@ -181,9 +261,16 @@ What the model leaves out
   it saturates in the law's own way, within 0.18 rms in log current at +100 mV and 0.26 at
   +300 mV in one check at typical.
 - The sink device's body effect and both devices' drain voltage.
+- The drive's drain voltage and the voltage dependence of its capacitances: the mirror's law is
+  fitted with its drain at the sink output's 1 mA level, and ``cg_drv`` is one value over drvg's
+  swing.
 - The fold nodes' pole, the amplifier's output resistance and every mismatch: the fit runs
   without samples. The sink loop's ring at the handover may come from the first of these.
-- Start-up and the hold block: the model starts at rest with VTT at VDDQ/2.
+- Start-up and the hold block: the model starts at rest with VTT at VDDQ/2 and drvg at its rest
+  level. Before the first edge its drvg sits 30 mV (typical) to 77 mV (fastn_slowp_hot) below the
+  transistors', whose drvg still recovers from the power-up, while the model's follows the source
+  output's settling from its rest level to its level at -10 mA. The rise edge lifts drvg onto its
+  clamp in both, so at the return edge they agree within 7 mV.
 
 Load traffic
 ------------
@@ -195,9 +282,9 @@ and the first seed also on the transistors (the step bench's circuit, with the p
 It records the peak deviation from VDDQ/2 and the time
 spent more than 15 and 45 mV away, from 20 us on.
 
-Results of ``make traffic`` at the commit that added this page (build/traffic/results.txt; the
-model's parameters from that run's fit at typical on the extracted core; wall times on an 8-core
-machine with nothing else running):
+Results of model/traffic.py on the parameter file of the typical run on the extracted core above,
+the run that ``make traffic`` makes (build/traffic/results.txt; wall times on an 8-core machine
+shared with other simulations):
 
 .. list-table::
    :header-rows: 1
@@ -212,35 +299,36 @@ machine with nothing else running):
      - Simulated us per s
    * - model
      - 1
-     - 110.6 mV
-     - 23.0 us
-     - 5.5 us
-     - 171 s
-     - 5.9
+     - 53.5 mV
+     - 18.8 us
+     - 0.59 us
+     - 339 s
+     - 3.0
    * - transistors
      - 1
-     - 104.4 mV
-     - 24.4 us
-     - 6.2 us
-     - 179 s
-     - 5.6
+     - 64.9 mV
+     - 19.3 us
+     - 0.89 us
+     - 225 s
+     - 4.5
    * - model
      - 2
-     - 109.2 mV
-     - 22.0 us
-     - 4.9 us
-     - 198 s
-     - 5.1
+     - 60.2 mV
+     - 18.9 us
+     - 2.08 us
+     - 361 s
+     - 2.8
    * - model
      - 3
-     - 100.5 mV
-     - 16.5 us
-     - 3.0 us
-     - 210 s
-     - 4.8
+     - 56.7 mV
+     - 14.6 us
+     - 0.54 us
+     - 361 s
+     - 2.8
 
-On the same 1 ms profile the model's peak is 6% above the transistors' and it spends 6% less time
-beyond 15 mV and 12% less beyond 45 mV. Every profile leaves the 45 mV band for 3 to 6 us of the
-millisecond, at the edges that swing the load far across zero: the step row's miss, seen in traffic.
-The model ran no faster than the transistors (171 against 179 s for the same millisecond), so its
-use is in simulations of the chip around the regulator, not in speed.
+On the same 1 ms profile the model spends 2% less time than the transistors beyond 15 mV and
+0.3 us less beyond 45 mV. Both peak on the same edge, at 973 us, where the load leaves an idle gap
+towards sinking and the sink loop starts from rest. The transistors' VTT rises faster there and
+peaks 11 mV higher, so the model's peak is 18% low. The model ran slower than the transistors (339
+against 225 s for the same millisecond), so its use is in simulations of the chip around the
+regulator, not in speed.
