@@ -48,7 +48,7 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
 Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
 samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
-alone, both in the CI run recorded below. The last column is the worst figure of the landing
+alone, both in the CI run recorded below (commit a3f2201). The last column is the worst figure of the landing
 before the handover drive (its CI run, also on the extracted core), for comparison. The model row
 compares the real-number model, fitted from runs of the blocks at typical, with the transistors
 (doc/model.rst).
@@ -115,7 +115,8 @@ behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matpl
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
-the core, and `signoff run` on both configurations) took 1297 s on an 8-core machine.
+the core, and `signoff run` on both configurations) took 1368 s on an 8-core machine, at commit
+a3f2201; both configurations ended in SIGNOFF PASS with nothing pending.
 
 ## Files
 
