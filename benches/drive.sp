@@ -13,7 +13,7 @@ xreg vcc vddq vddqp vtt vtt 0 kreg_top
 
 * Load: zero, 10 uA sunk and 10 mA sunk
 * After a step that pulls the source output down, the drive's diode recharges its 1 pF on its own
-* falling current, so the drive decays as about 24 C nVt / t (0.09 uA 8 us after the step): each
+* falling current, so the drive decays as about 24 C nVt / t (0.1 uA 8 us after the step): each
 * plateau lasts 30 us, and zero load is read 34 us after VCC's ramp.
 iload vtt 0 pwl(0 0 45u 0 45.2u -10u 75u -10u 75.2u -10m)
 
