@@ -1,14 +1,13 @@
 // KoltermReg real-number model
 //
 // The ports are kreg_top's, as real voltages, plus the load current drawn from vtt (positive when
-// the regulator sources). The state is integrated by forward Euler at a fixed step DT; every
-// parameter comes from a parameter file of "name = value" lines in SI units, named by PARAMS or
-// by the plusarg +kreg_params=FILE. model/fit.py writes that file from runs of the blocks.
-// A missing file, an unknown or repeated name, an unreadable line, a missing parameter or a
-// negative one (other than vos, fs and vsh of either side), a follower time constant under two
-// steps, a triode knee or slope of zero, an amplifier law without a dead band or with an output
+// the regulator sources). Every parameter comes from a parameter file of "name = value" lines in SI
+// units, named by PARAMS or by the plusarg +kreg_params=FILE. model/fit.py writes that file from
+// runs of the blocks. A missing file, an unknown or repeated name, an unreadable line, a missing
+// parameter or a negative one (other than vos, fs and vsh of either side), a follower time constant
+// of zero, a triode knee or slope of zero, an amplifier law without a dead band or with an output
 // that does not pull down at rest, or a drive whose gate line has no capacitance or no rest level,
-// stops the simulation.
+// stops the simulation. The model runs in Icarus Verilog and in Verilator (--binary --timing).
 //
 // Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns,
 // f(u) = ln(1 + e^u)^2, the law of every device in the model, and s(u) = 1 / (1 + e^-u):
@@ -47,18 +46,43 @@
 //                                    / (2 n_src ut))
 //                ipass_snk = is_snk f((vg_snk - vth_snk - rs_snk ipass_snk) / (2 n_snk ut))
 //                (rs is each device's series resistance, with its wiring and the sink's degeneration;
-//                body_src is the rise of the source device's threshold with its source; one Newton
-//                step a time step, from the last step's current, solves the law)
+//                body_src is the rise of the source device's threshold with its source)
 //   output       cout dvp/dt = ipass_src - ipass_snk - iload,   vtt = vp + esr (ipass_src - ipass_snk - iload)
-// Every state moves by forward Euler; with DT = 0.1 ns the stiffest, an output node on its triode
-// at 10 mA (cp near 0.06 pF, 0.2 to 0.3 mS), moves by under 0.6 of its time constant a step; drvg,
-// near 1 pF on at most 0.1 mS of its clamp, by under 0.01.
+//
+// Integration. A step of length h takes the inputs at its end and moves the states in the order of
+// the signal, each by the update that stays exact or stable at steps far above its time constant:
+//   vo_src, qd   backward Euler, solved together: the source output on its clamp, its triode and
+//                Rc (vc_src held) and drvg's diode and clamp is the stiffest pair (0.1 ns on the
+//                clamp, 5 ns on the diode), and its equation is monotone, so a Newton solve kept
+//                inside a bracket gives the one root, between the old level and the level where the
+//                currents balance: the node never steps past its clamp. drvg is solved inside it for
+//                each level of the output, from qd + h (idio - idcl) = its charge at that level.
+//   vo_snk       backward Euler in the same way, on its clamp, triode and Rc, with the drive's
+//                mirror current at the new drvg.
+//   vc_x         exponential over the step, at the conductance 1/rc_x + dit_x/dvz of the step's
+//                start: exact for Rc alone, and it never moves past the level that it tends to.
+//   ipf_x        exponential towards ipass_x at the rate h(ipf_x) / ks_x of the step's start.
+//   vs_x, vg_x   exponential towards their targets from the new vo_x: exact for a follower whose
+//                input holds over the step, at any step.
+//   vp, vtt      linearly implicit (backward Euler on the source device's slope at the step's
+//                start), then each pass current solved by Newton at the new vtt.
+// The amplifier reads vttsns and each boost the other clamp's current at the step's start. Each
+// step's length follows the largest move of the last step against a tolerance (VMOVE on the output
+// nodes, drvg and the gates, VTTMOVE on vtt and vttsns, IMOVE on the pass currents and the load):
+// it grows by at most 1.5 a step up to DT_MAX where nothing moves fast, and falls as low as DT_MIN
+// on an edge.
 
 `timescale 1ns / 1ps
 
 module kreg_model #(
     parameter string PARAMS = "kreg_params.txt",
-    parameter real DT = 0.1e-9
+    parameter real DT_MIN = 0.05e-9,
+    parameter real DT_MAX = 50e-9,
+    // the step's tolerances: a move of the output nodes, drvg and the pass gates (V), of vtt and
+    // vttsns (V), and of a pass current or the load beyond 2% of it (A)
+    parameter real VMOVE = 2e-3,
+    parameter real VTTMOVE = 0.02e-3,
+    parameter real IMOVE = 20e-6
 ) (
     input real vcc,
     input real vddq,
@@ -70,6 +94,10 @@ module kreg_model #(
 );
     localparam int NPAR = 64;
     localparam real UT = 0.02585;
+    localparam real GROW = 1.5;
+    localparam real REJECT = 2.0;
+    localparam int NEWTON = 60;
+    localparam real TOL = 1e-7;      // the Newton solves' resolution (V)
 
     // parameters, read by name from the file
     real va, vos, ia_src, ic_src, iup_src, idn_src, ia_snk, ic_snk, iup_snk, idn_snk;
@@ -97,7 +125,11 @@ module kreg_model #(
     // state
     real vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, qd, vd, vp;
     real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, it_src, it_snk, idio, idcl, idrv, e;
-    real cs_drv, share_drv;
+    real cs_drv, share_drv, rest_vd, rest_vcc, vd_last;
+    // the step: its length, the count of steps, and the last step's inputs
+    real dt, last_time, last_iload;
+    real kept [0:18];
+    longint steps = 0, rejected = 0, solves = 0;
     bit ready = 0;
 
     function automatic int index(input string name);
@@ -110,41 +142,64 @@ module kreg_model #(
         return x < low ? low : (x > high ? high : x);
     endfunction
 
-    function automatic real ekv(input real is, input real vov, input real n);
-        real u;
-        u = vov / (2.0 * n * UT);
-        if (u > 40.0) return is * u * u;
-        return is * $ln(1.0 + $exp(u)) ** 2;
+    function automatic real max0(input real x);
+        return x > 0.0 ? x : 0.0;
     endfunction
 
-    // one Newton step from current towards the current that the law gives behind a series
-    // resistance rs
-    function automatic real ekv_step(input real is, input real vov, input real n, input real rs,
-                                     input real current);
-        real u, level, slope, next;
-        u = (vov - rs * current) / (2.0 * n * UT);
+    function automatic real absr(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    // ln(1 + e^u), without overflow, and exact where e^u is below the double's resolution
+    function automatic real softplus(input real u);
+        real x;
+        if (u > 40.0) return u;
+        x = $exp(u);
+        return u < -30.0 ? x : $ln(1.0 + x);
+    endfunction
+
+    function automatic real share(input real u);
+        return 1.0 / (1.0 + $exp(-u));
+    endfunction
+
+    // the law is f(vov / (2 n ut))
+    function automatic real ekv(input real is, input real vov, input real n);
+        real level;
+        level = softplus(vov / (2.0 * n * UT));
+        return is * level * level;
+    endfunction
+
+    // the law and its slope against vov, from one exponential
+    task automatic law(input real is, input real vov, input real n, output real current, output real slope);
+        real u, x, level, part;
+        u = vov / (2.0 * n * UT);
         if (u > 40.0) begin
             level = u;
-            slope = 1.0;
+            part = 1.0;
         end else begin
-            slope = $exp(u);
-            level = $ln(1.0 + slope);
-            slope = slope / (1.0 + slope);
+            x = $exp(u);
+            level = u < -30.0 ? x : $ln(1.0 + x);
+            part = x / (1.0 + x);
         end
-        // The law less the current is convex and falling in the current, so a step from below
-        // the solution stays below it; a step past zero restarts from zero.
-        next = current + (is * level * level - current) / (1.0 + is * level * slope * rs / (n * UT));
-        return next > 0.0 ? next : 0.0;
-    endfunction
+        current = is * level * level;
+        slope = is * level * part / (n * UT);
+    endtask
 
-    // the law's current behind rs, solved from zero
-    function automatic real ekv_rs(input real is, input real vov, input real n, input real rs);
-        real current, last;
-        current = 0.0;
-        for (int k = 0; k < 200; k++) begin
-            last = current;
-            current = ekv_step(is, vov, n, rs, current);
-            if (current - last <= 1e-15 + 1e-12 * current) break;
+    // the law's current behind a series resistance rs, by Newton from current: the law less the
+    // current is convex and falling in the current, so steps from below the solution stay below it
+    // and a step past zero restarts from zero
+    function automatic real ekv_rs(input real is, input real vov, input real n, input real rs,
+                                   input real current);
+        real u, level, slope, next;
+        if (current < 0.0) current = 0.0;
+        for (int k = 0; k < NEWTON; k++) begin
+            u = (vov - rs * current) / (2.0 * n * UT);
+            level = softplus(u);
+            slope = share(u);
+            next = current + (is * level * level - current) / (1.0 + is * level * slope * rs / (n * UT));
+            if (next < 0.0) next = 0.0;
+            if (absr(next - current) <= 1e-15 + 1e-10 * current) return next;
+            current = next;
         end
         return current;
     endfunction
@@ -154,13 +209,34 @@ module kreg_model #(
         return v - 2.0 * n * UT * $ln($exp($sqrt(current / is)) - 1.0);
     endfunction
 
-    function automatic real share(input real u);
-        return 1.0 / (1.0 + $exp(-u));
+    // the triode's current at the zero node's voltage vz with its sense diode at ipf, and its slope
+    task automatic triode(input real ipf, input real ik, input real nt, input real kt, input real vz,
+                          output real current, output real slope);
+        real root, drain, u;
+        current = 0.0;
+        slope = 0.0;
+        if (ipf > 0.0) begin
+            root = $sqrt(ipf / ik);
+            // drain = ln(1 + (e^root - 1) e^(-vz / (2 nt ut))), as softplus of its exponent
+            u = $ln($exp(root) - 1.0) - vz / (2.0 * nt * UT);
+            drain = softplus(u);
+            slope = $sqrt(ik) / kt * drain * share(u);
+            current = nt * UT * $sqrt(ik) / kt * (root * root - drain * drain);
+        end
+    endtask
+
+    // the drive's net current into drvg, idio - idcl, at v, and its slope (negative)
+    function automatic real drive_net(input real v);
+        return ekv(is_dio, vcc - v - vth_dio, n_dio) - ekv(is_dcl, v - vcc + vth_dcl, n_dcl);
     endfunction
 
-    function automatic real max0(input real x);
-        return x > 0.0 ? x : 0.0;
-    endfunction
+    task automatic drive_law(input real v, output real net, output real slope);
+        real dio, dio_slope, dcl, dcl_slope;
+        law(is_dio, vcc - v - vth_dio, n_dio, dio, dio_slope);
+        law(is_dcl, v - vcc + vth_dcl, n_dcl, dcl, dcl_slope);
+        net = dio - dcl;
+        slope = -dio_slope - dcl_slope;
+    endtask
 
     // drvg's rest level, where the diode supplies what the clamp sinks, by bisection
     function automatic real drive_rest();
@@ -169,19 +245,155 @@ module kreg_model #(
         high = vcc + 1.0;
         for (int k = 0; k < 100; k++) begin
             middle = 0.5 * (low + high);
-            if (ekv(is_dio, vcc - middle - vth_dio, n_dio) > ekv(is_dcl, middle - vcc + vth_dcl, n_dcl))
-                low = middle;
-            else
-                high = middle;
+            if (drive_net(middle) > 0.0) low = middle;
+            else high = middle;
         end
         return middle;
     endfunction
 
+    // drvg at the end of a step h with the source output at v: the root x of
+    // (cd + cg) x - cd v - qd - h (idio - idcl)(x), which lies between the level that holds qd and
+    // the rest level, by Newton from the last root where that lies between them; net is drvg's
+    // current at x and dvdv the root's slope against v
+    task automatic drive_level(input real v, input real h, output real x, output real net,
+                               output real dvdv);
+        real low, high, residual, slope, next;
+        bit done;
+        x = (qd + cd_drv * v) / (cd_drv + cg_drv);
+        low = x < rest_vd ? x : rest_vd;
+        high = x < rest_vd ? rest_vd : x;
+        if (vd_last > low && vd_last < high) x = vd_last;
+        done = 0;
+        for (int k = 0; k < NEWTON && !done; k++) begin
+            drive_law(x, net, slope);
+            residual = (cd_drv + cg_drv) * x - cd_drv * v - qd - h * net;
+            if (residual > 0.0) high = x; else low = x;
+            next = x - residual / ((cd_drv + cg_drv) - h * slope);
+            if (!(next > low && next < high)) next = 0.5 * (low + high);
+            done = absr(next - x) < TOL || high - low < TOL;
+            x = next;
+        end
+        drive_law(x, net, slope);
+        dvdv = cd_drv / ((cd_drv + cg_drv) - h * slope);
+        vd_last = x;
+    endtask
+
+    // The residual of backward Euler on one output node at level v, and its slope: the node's
+    // capacitance cap moved from vold over h against the fixed current fixed, its clamp, and the
+    // compensation branch to vc through Rc and the triode; with drive set, the source output's
+    // share of drvg's current at drvg's own level for v.
+    task automatic node_residual(input real v, input real vold, input real h, input real cap,
+                                 input real fixed, input real cl_is, input real cl_v, input real cl_n,
+                                 input real vc, input real rc, input real ipf, input real ik,
+                                 input real nt, input real kt, input bit drive,
+                                 output real residual, output real slope);
+        real current, tslope, clamp_current, clamp_slope, x, net, dvdv;
+        triode(ipf, ik, nt, kt, v - vc, current, tslope);
+        law(cl_is, cl_v - v, cl_n, clamp_current, clamp_slope);
+        residual = cap * (v - vold) / h - fixed - clamp_current + (v - vc) / rc + current;
+        slope = cap / h + clamp_slope + 1.0 / rc + tslope;
+        if (drive) begin
+            drive_level(v, h, x, net, dvdv);
+            residual = residual - share_drv * net;
+            // h d(net)/dv = (cd + cg) dvdv - cd, from the root's own equation
+            slope = slope + share_drv * (cd_drv - (cd_drv + cg_drv) * dvdv) / h;
+        end
+    endtask
+
+    // Backward Euler on one output node: Newton kept inside the bracket that the residual's signs
+    // give, since the residual rises with v; a step leaves the bracket only for its midpoint, and
+    // no step moves more than 0.5 V while one side of the bracket is still open.
+    task automatic node_step(input real vold, input real h, input real cap, input real fixed,
+                             input real cl_is, input real cl_v, input real cl_n, input real vc,
+                             input real rc, input real ipf, input real ik, input real nt, input real kt,
+                             input bit drive, output real v);
+        real low, high, residual, slope, next;
+        bit has_low, has_high, done;
+        v = vold;
+        has_low = 0; has_high = 0; done = 0;
+        low = 0.0; high = 0.0;
+        for (int k = 0; k < NEWTON && !done; k++) begin
+            node_residual(v, vold, h, cap, fixed, cl_is, cl_v, cl_n, vc, rc, ipf, ik, nt, kt, drive,
+                          residual, slope);
+            if (residual > 0.0) begin high = v; has_high = 1; end
+            else begin low = v; has_low = 1; end
+            next = v - residual / slope;
+            if (has_low && has_high) begin
+                if (!(next > low && next < high)) next = 0.5 * (low + high);
+            end else if (absr(next - v) > 0.5) next = v + (next > v ? 0.5 : -0.5);
+            solves++;
+            done = absr(next - v) < TOL || (has_low && has_high && high - low < TOL);
+            v = next;
+        end
+        if (!done) $fatal(1, "kreg_model: an output node found no level at t = %g ns", $realtime);
+    endtask
+
+    // a state that tends to target with time constant tau, moved exactly over h
+    function automatic real toward(input real x, input real target, input real h, input real tau);
+        return target + (x - target) * $exp(-h / tau);
+    endfunction
+
+    // the largest of a step's moves, each against its tolerance
+    function automatic real moves(input real d_vo_src, input real d_vo_snk, input real d_vd, input real d_vg_src,
+                                  input real d_vg_snk, input real d_vtt, input real d_src, input real d_snk,
+                                  input real d_load, input real load);
+        real worst;
+        worst = absr(d_vo_src) / VMOVE;
+        if (absr(d_vo_snk) / VMOVE > worst) worst = absr(d_vo_snk) / VMOVE;
+        if (absr(d_vd) / VMOVE > worst) worst = absr(d_vd) / VMOVE;
+        if (absr(d_vg_src) / VMOVE > worst) worst = absr(d_vg_src) / VMOVE;
+        if (absr(d_vg_snk) / VMOVE > worst) worst = absr(d_vg_snk) / VMOVE;
+        if (absr(d_vtt) / VTTMOVE > worst) worst = absr(d_vtt) / VTTMOVE;
+        if (absr(d_src) / (IMOVE + 0.02 * ipass_src) > worst) worst = absr(d_src) / (IMOVE + 0.02 * ipass_src);
+        if (absr(d_snk) / (IMOVE + 0.02 * ipass_snk) > worst) worst = absr(d_snk) / (IMOVE + 0.02 * ipass_snk);
+        if (absr(d_load) / (IMOVE + 0.02 * absr(load)) > worst) worst = absr(d_load) / (IMOVE + 0.02 * absr(load));
+        return worst;
+    endfunction
+
+    // one parameter line: code 0 for a blank or comment line, 1 for "name = number", -1 otherwise
+    task automatic parse(input string line, output int code, output string name, output real value);
+        string words [0:3];
+        string number;
+        int count, at;
+        byte c;
+        bit digit;
+        count = 0;
+        at = -1;
+        for (int k = 0; k <= line.len(); k++) begin
+            c = k < line.len() ? line[k] : 8'd32;
+            if (c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13) begin
+                if (at >= 0) begin
+                    if (count < 4) words[count] = line.substr(at, k - 1);
+                    count++;
+                    at = -1;
+                end
+            end else if (at < 0) at = k;
+        end
+        name = "";
+        if (count > 0) name = words[0];
+        value = 0.0;
+        code = 1;
+        if (count == 0) code = 0;
+        else if (name[0] == 8'd35) code = 0;                   // "#"
+        else if (count != 3 || words[1] != "=") code = -1;
+        else begin
+            // (the word is copied first: Icarus takes len() of an array's element as the array's size)
+            number = words[2];
+            digit = 0;
+            for (int k = 0; k < number.len(); k++) begin
+                c = number[k];
+                // digits, then "+", "-", ".", "e" and "E"
+                if (c >= 8'd48 && c <= 8'd57) digit = 1;
+                else if (c != 8'd43 && c != 8'd45 && c != 8'd46 && c != 8'd101 && c != 8'd69) code = -1;
+            end
+            if (code == 1 && (!digit || $sscanf(number, "%f", value) != 1)) code = -1;
+        end
+    endtask
 
     // read the parameter file
     task automatic load();
         int fd, code, k;
-        string file, line, name, rest;
+        string file, line, name;
         real value;
         bit seen [0:NPAR-1];
         for (k = 0; k < NPAR; k++) seen[k] = 0;
@@ -192,9 +404,9 @@ module kreg_model #(
         while (!$feof(fd)) begin
             code = $fgets(line, fd);
             if (code == 0) break;
-            code = $sscanf(line, "%s = %f %s", name, value, rest);
-            if (code <= 0 || name.substr(0, 0) == "#") continue;
-            if (code != 2) $fatal(1, "kreg_model: %s: unreadable line: %s", file, line);
+            parse(line, code, name, value);
+            if (code == 0) continue;
+            if (code < 0) $fatal(1, "kreg_model: %s: unreadable line: %s", file, line);
             k = index(name);
             if (seen[k]) $fatal(1, "kreg_model: %s: %s given twice", file, name);
             if (name != "vos" && name != "vsh_src" && name != "vsh_snk" && name != "fs_src"
@@ -268,15 +480,144 @@ module kreg_model #(
         $fclose(fd);
         for (k = 0; k < NPAR; k++)
             if (!seen[k]) $fatal(1, "kreg_model: %s: no value for %s", file, names[k]);
-        // forward Euler holds only for time constants of two steps or more
-        if (tau_src < 2.0 * DT || tau_snk < 2.0 * DT || ts_src < 2.0 * DT || ts_snk < 2.0 * DT)
-            $fatal(1, "kreg_model: %s: a follower time constant is under two steps of %g s", file, DT);
+        // the exponential updates divide by each time constant
+        if (tau_src <= 0.0 || tau_snk <= 0.0 || ts_src <= 0.0 || ts_snk <= 0.0)
+            $fatal(1, "kreg_model: %s: a follower time constant is zero", file);
         if (ik_src <= 0.0 || ik_snk <= 0.0 || nt_src <= 0.0 || nt_snk <= 0.0)
             $fatal(1, "kreg_model: %s: a triode's knee or slope is zero", file);
         if (va <= 0.0 || ia_src <= 0.0 || ia_snk <= 0.0 || ic_src / ia_src + ic_snk / ia_snk <= 1.0)
             $fatal(1, "kreg_model: %s: the amplifier's outputs have no dead band", file);
         if (cd_drv <= 0.0 || cg_drv <= 0.0 || n_dio <= 0.0 || n_dcl <= 0.0 || n_mir <= 0.0)
             $fatal(1, "kreg_model: %s: the drive's gate line has a capacitance or a slope of zero", file);
+        if (cp_src <= 0.0 || cp_snk <= 0.0 || cc_src <= 0.0 || cc_snk <= 0.0 || rc_src <= 0.0
+            || rc_snk <= 0.0 || ks_src <= 0.0 || ks_snk <= 0.0 || cout <= 0.0 || kt_src <= 0.0 || kt_snk <= 0.0
+            || cl_n_src <= 0.0 || cl_n_snk <= 0.0 || n_src <= 0.0 || n_snk <= 0.0)
+            $fatal(1, "kreg_model: %s: a capacitance, resistance, delay or slope is zero", file);
+        if (!(DT_MIN > 0.0) || DT_MAX < DT_MIN)
+            $fatal(1, "kreg_model: the step's bounds %g and %g s do not hold a step", DT_MIN, DT_MAX);
+    endtask
+
+    // One step of length h, to the load and the sensed level at its end; worst is its largest move
+    // against the tolerances.
+    task automatic step(input real h, input real load, input real sensed, input real load_move,
+                        output real worst);
+        real old_vo_src, old_vo_snk, old_vd, old_vg_src, old_vg_snk, old_vtt, old_src, old_snk;
+        real sense, level, dvdv, slope, g, branch, gs, inet, vov;
+
+        old_vo_src = vo_src; old_vo_snk = vo_snk; old_vd = vd; old_vg_src = vg_src; old_vg_snk = vg_snk;
+        old_vtt = vtt; old_src = ipass_src; old_snk = ipass_snk;
+        // amplifier outputs with the dead band
+        e = vddq / 2.0 + vos - sensed;
+        sense = share(e / va);
+        i_src = clamp(ia_src * sense - ic_src, -idn_src, iup_src);
+        i_snk = clamp(ia_snk * (1.0 - sense) - ic_snk, -idn_snk, iup_snk);
+
+        // the source output and drvg, then the sink output with the mirror's current at the new drvg
+        node_step(vo_src, h, cp_src + cs_drv, i_src + kb * max0(icl_snk - ibth), cl_is_src, cl_v_src,
+                  cl_n_src, vc_src, rc_src, ipf_src, ik_src, nt_src, kt_src, 1, level);
+        vo_src = level;
+        drive_level(vo_src, h, level, slope, dvdv);
+        vd = level;
+        qd = (cd_drv + cg_drv) * vd - cd_drv * vo_src;
+        idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
+        idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
+        idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
+        node_step(vo_snk, h, cp_snk, i_snk + kb * max0(icl_src - ibth) + idrv, cl_is_snk, cl_v_snk,
+                  cl_n_snk, vc_snk, rc_snk, ipf_snk, ik_snk, nt_snk, kt_snk, 0, level);
+        vo_snk = level;
+        icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
+        icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
+
+        // zero nodes: Cc charged through Rc and the triode
+        triode(ipf_src, ik_src, nt_src, kt_src, vo_src - vc_src, it_src, slope);
+        branch = (vo_src - vc_src) / rc_src + it_src;
+        g = 1.0 / rc_src + slope;
+        vc_src = vc_src + branch / g * (1.0 - $exp(-g * h / cc_src));
+        triode(ipf_snk, ik_snk, nt_snk, kt_snk, vo_snk - vc_snk, it_snk, slope);
+        branch = (vo_snk - vc_snk) / rc_snk + it_snk;
+        g = 1.0 / rc_snk + slope;
+        vc_snk = vc_snk + branch / g * (1.0 - $exp(-g * h / cc_snk));
+
+        // sense diodes behind the pass currents
+        if (ipf_src > 0.0)
+            ipf_src = toward(ipf_src, ipass_src, h, ks_src / ($sqrt(ipf_src) * (1.0 - $exp(-$sqrt(ipf_src / ik_src)))));
+        if (ipf_snk > 0.0)
+            ipf_snk = toward(ipf_snk, ipass_snk, h, ks_snk / ($sqrt(ipf_snk) * (1.0 - $exp(-$sqrt(ipf_snk / ik_snk)))));
+
+        // followers
+        vs_src = toward(vs_src, vo_src, h, ts_src);
+        vs_snk = toward(vs_snk, vo_snk, h, ts_snk);
+        vg_src = toward(vg_src, fa_src * vo_src - vsh_src - fs_src * (vo_src - vs_src), h, tau_src);
+        vg_snk = toward(vg_snk, fa_snk * vo_snk - vsh_snk - fs_snk * (vo_snk - vs_snk), h, tau_snk);
+
+        // pass devices and the output capacitor: the source device's current falls with vtt at the
+        // slope gs of its law, body effect and series resistance
+        ipass_snk = ekv_rs(is_snk, vg_snk - vth_snk, n_snk, rs_snk, ipass_snk);
+        vov = vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0);
+        ipass_src = ekv_rs(is_src, vov, n_src, rs_src, ipass_src);
+        law(is_src, vov - rs_src * ipass_src, n_src, level, slope);
+        gs = -(1.0 + body_src) * slope / (1.0 + slope * rs_src);
+        inet = (ipass_src - ipass_snk - load + gs * (vp - vtt)) / (1.0 - gs * (h / cout + esr));
+        vp = vp + h * inet / cout;
+        vtt = vp + esr * inet;
+        ipass_src = ekv_rs(is_src, vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0), n_src, rs_src,
+                           ipass_src);
+
+        worst = moves(vo_src - old_vo_src, vo_snk - old_vo_snk, vd - old_vd, vg_src - old_vg_src,
+                      vg_snk - old_vg_snk, vtt - old_vtt, ipass_src - old_src, ipass_snk - old_snk,
+                      load_move, load);
+    endtask
+
+    // the states that a step moves, kept so that a step can be taken again
+    task automatic keep();
+        kept = '{vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, qd, vd, vp,
+                 vtt, ipass_src, ipass_snk, icl_src, icl_snk, vd_last};
+    endtask
+
+    task automatic restore();
+        vo_src = kept[0]; vc_src = kept[1]; vg_src = kept[2]; vs_src = kept[3]; ipf_src = kept[4];
+        vo_snk = kept[5]; vc_snk = kept[6]; vg_snk = kept[7]; vs_snk = kept[8]; ipf_snk = kept[9];
+        qd = kept[10]; vd = kept[11]; vp = kept[12]; vtt = kept[13]; ipass_src = kept[14];
+        ipass_snk = kept[15]; icl_src = kept[16]; icl_snk = kept[17]; vd_last = kept[18];
+    endtask
+
+    // From the last event to this one, in steps of length dt: the load moves linearly from its
+    // last value to its present one, and the sense input is read as the model's own vtt plus the
+    // difference that the input showed from vtt at the last event, so the loop closes inside each
+    // step. A step that moved more than REJECT times its tolerance is taken again, shorter.
+    task automatic advance(input real span);
+        real done_s, h, offset, worst;
+        if (vcc != rest_vcc) begin
+            rest_vd = drive_rest();
+            rest_vcc = vcc;
+        end
+        offset = vttsns - vtt;
+        done_s = 0.0;
+        while (span - done_s > 1e-15) begin
+            h = dt < span - done_s ? dt : span - done_s;
+            keep();
+            step(h, last_iload + (iload - last_iload) * (done_s + h) / span, vtt + offset,
+                 (iload - last_iload) * h / span, worst);
+            if (worst > REJECT && h > DT_MIN) begin
+                restore();
+                dt = h / worst > DT_MIN ? h / worst : DT_MIN;
+                rejected++;
+            end else begin
+                // the next length: where the last step's move would meet its tolerance, and no more
+                // than GROW times the length planned, which a step cut short by the event keeps
+                done_s = done_s + h;
+                dt = worst * GROW * dt > h ? h / worst : GROW * dt;
+                dt = clamp(dt, DT_MIN, DT_MAX);
+                steps++;
+            end
+        end
+        last_iload = iload;
+    endtask
+
+    // step through the time since the last event, which the simulator rounds to its precision
+    task automatic catch_up();
+        if ($realtime > last_time) advance(($realtime - last_time) * 1e-9);
+        last_time = $realtime;
     endtask
 
     initial begin
@@ -287,7 +628,10 @@ module kreg_model #(
         // gates at their rest levels and vtt at vddq/2
         i_src = clamp(ia_src * share(vos / va) - ic_src, -idn_src, iup_src);
         i_snk = clamp(ia_snk * share(-vos / va) - ic_snk, -idn_snk, iup_snk);
-        vd = drive_rest();
+        rest_vd = drive_rest();
+        rest_vcc = vcc;
+        vd = rest_vd;
+        vd_last = vd;
         idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
         idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
         if (!(idio > 0.0) || idio - idcl > 1e-6 * idio || idcl - idio > 1e-6 * idio)
@@ -302,83 +646,25 @@ module kreg_model #(
         share_drv = cd_drv / (cd_drv + cg_drv);
         vc_src = vo_src; vs_src = vo_src; vg_src = fa_src * vo_src - vsh_src;
         vc_snk = vo_snk; vs_snk = vo_snk; vg_snk = fa_snk * vo_snk - vsh_snk;
-        ipf_src = ekv_rs(is_src, vg_src - vddq / 2.0 - vth_src, n_src, rs_src);
-        ipf_snk = ekv_rs(is_snk, vg_snk - vth_snk, n_snk, rs_snk);
+        ipf_src = ekv_rs(is_src, vg_src - vddq / 2.0 - vth_src, n_src, rs_src, 0.0);
+        ipf_snk = ekv_rs(is_snk, vg_snk - vth_snk, n_snk, rs_snk, 0.0);
         ipass_src = ipf_src; ipass_snk = ipf_snk;
         icl_src = -i_src; icl_snk = -i_snk - idrv;
         vp = vddq / 2.0;
         vtt = vp;
+        last_iload = iload;
+        dt = DT_MIN;
+        last_time = $realtime;
         ready = 1;
+        // The model wakes after its next step's length, and at once when the load or a supply moves
+        // (the block below).
+        forever begin
+            #(dt * 1e9);
+            catch_up();
+        end
     end
 
-    always #(DT * 1e9) if (ready) begin
-        real sense, root, exp_root, drain, h_src, h_snk, ir_src, ir_snk, in_src, in_snk, inet;
+    always @(iload, vcc, vddq) if (ready) catch_up();
 
-        // pass devices and the error; the law moves so little in a step that one Newton step
-        // from the last current solves it
-        ipass_src = ekv_step(is_src, vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0), n_src, rs_src,
-                             ipass_src);
-        ipass_snk = ekv_step(is_snk, vg_snk - vth_snk, n_snk, rs_snk, ipass_snk);
-        e = vddq / 2.0 + vos - vttsns;
-
-        // amplifier outputs with the dead band
-        sense = share(e / va);
-        i_src = clamp(ia_src * sense - ic_src, -idn_src, iup_src);
-        i_snk = clamp(ia_snk * (1.0 - sense) - ic_snk, -idn_snk, iup_snk);
-
-        // Triodes, written out because a call here costs about 15% of the run time in Icarus;
-        // root is l_x of the header, and e^w_x = e^root - 1.
-        it_src = 0.0; h_src = 0.0;
-        if (ipf_src > 0.0) begin
-            root = $sqrt(ipf_src / ik_src);
-            exp_root = $exp(root);
-            drain = $ln(1.0 + (exp_root - 1.0) * $exp((vc_src - vo_src) / (2.0 * nt_src * UT)));
-            it_src = nt_src * UT * $sqrt(ik_src) / kt_src * (root * root - drain * drain);
-            h_src = $sqrt(ik_src) * root * (1.0 - 1.0 / exp_root);
-        end
-        it_snk = 0.0; h_snk = 0.0;
-        if (ipf_snk > 0.0) begin
-            root = $sqrt(ipf_snk / ik_snk);
-            exp_root = $exp(root);
-            drain = $ln(1.0 + (exp_root - 1.0) * $exp((vc_snk - vo_snk) / (2.0 * nt_snk * UT)));
-            it_snk = nt_snk * UT * $sqrt(ik_snk) / kt_snk * (root * root - drain * drain);
-            h_snk = $sqrt(ik_snk) * root * (1.0 - 1.0 / exp_root);
-        end
-
-        // sense diodes behind the pass currents, and Cc in series with Rc and the triode
-        ipf_src = ipf_src + DT * (ipass_src - ipf_src) * h_src / ks_src;
-        ipf_snk = ipf_snk + DT * (ipass_snk - ipf_snk) * h_snk / ks_snk;
-        ir_src = (vo_src - vc_src) / rc_src + it_src;
-        ir_snk = (vo_snk - vc_snk) / rc_snk + it_snk;
-        vc_src = vc_src + DT * ir_src / cc_src;
-        vc_snk = vc_snk + DT * ir_snk / cc_snk;
-
-        // handover drive: the diode and the clamp on drvg charge it
-        idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
-        idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
-        idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
-        qd = qd + DT * (idio - idcl);
-
-        // Output nodes: amplifier, the boost from the other side's clamp current of the last step,
-        // the compensation branch and their own clamp; the source output also carries the
-        // coupling capacitor and the sink output the drive.
-        in_src = i_src + kb * max0(icl_snk - ibth) - ir_src + share_drv * (idio - idcl);
-        in_snk = i_snk + kb * max0(icl_src - ibth) + idrv - ir_snk;
-        icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
-        icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
-        vo_src = vo_src + DT * (in_src + icl_src) / (cp_src + cs_drv);
-        vo_snk = vo_snk + DT * (in_snk + icl_snk) / cp_snk;
-        vd = (qd + cd_drv * vo_src) / (cd_drv + cg_drv);
-
-        // followers
-        vg_src = vg_src + DT * (fa_src * vo_src - vsh_src - fs_src * (vo_src - vs_src) - vg_src) / tau_src;
-        vg_snk = vg_snk + DT * (fa_snk * vo_snk - vsh_snk - fs_snk * (vo_snk - vs_snk) - vg_snk) / tau_snk;
-        vs_src = vs_src + DT * (vo_src - vs_src) / ts_src;
-        vs_snk = vs_snk + DT * (vo_snk - vs_snk) / ts_snk;
-
-        // output capacitor and its series resistance
-        inet = ipass_src - ipass_snk - iload;
-        vp = vp + DT * inet / cout;
-        vtt = vp + esr * inet;
-    end
+    final $display("kreg_model: %0d steps, %0d taken again, %0d node iterations", steps, rejected, solves);
 endmodule

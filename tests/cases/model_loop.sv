@@ -6,7 +6,7 @@ module tb #(parameter real FREQ = 1e6);
     localparam real PI = 3.14159265358979;
     real vddq = 1.8, vtt, vsns, t, c, q, ci_t, cq_t, ci_s, cq_s, st, ss, sc, sq, amp = 0.1e-3;
     integer k, n, periods;
-    kreg_model dut(.vcc(3.3), .vddq(vddq), .vddqp(vddq), .vttsns(vsns), .vss(0.0),
+    kreg_model #(.DT_MAX(0.2e-9)) dut(.vcc(3.3), .vddq(vddq), .vddqp(vddq), .vttsns(vsns), .vss(0.0),
                                       .iload(1e-3), .vtt(vtt));
     always @(vtt) vsns = vtt + amp * $sin(2.0 * PI * FREQ * $realtime * 1e-9);
     initial begin
