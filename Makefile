@@ -69,7 +69,7 @@ datasheet: $(MERGED)
 
 # long load traffic on the model, outside CI: the model bench fits the parameters at typical on the
 # extracted core; its parameter file, header and cells are copied to build/traffic/fit, and
-# model/traffic.py runs three seeded 1 ms profiles on the model and the first also on the
+# model/traffic.py runs ten seeded 1 ms profiles on the model and the first also on the
 # transistors, for deviation and speed
 MODEL_RUN := build/signoff/koltermreg.sim.model/spec/model/typical
 traffic: $(MERGED)

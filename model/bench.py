@@ -1,7 +1,8 @@
 """KoltermReg model benches, run by signoff as commands at one corner and sample.
 
-    python3 model/bench.py model   fit the model from the blocks, run the model's load step and the
-                                   transistors' (benches/step.sp), print step_err_pct
+    python3 model/bench.py model   fit the model from the blocks, run the model's load step in
+                                   Verilator and in Icarus and the transistors' (benches/step.sp),
+                                   print step_err_pct and the times and speed ratio of the runs
     python3 model/bench.py zero    the triodes' resistance against the pass current: the span of the
                                    adaptive zero and the fitted triode law
 
@@ -116,27 +117,47 @@ def run_transistors(folder, header, netlist, name, corners=None, stop=None, time
     return data, time.monotonic() - started
 
 
-def run_model(folder, params, corners, stop, vddq, vcc, out, every=1):
-    """The model under a piecewise-linear load; returns its data file and the time it took (s)."""
+def build_model(folder, simulator="verilator"):
+    """The model under model/tb_pwl.sv, built in folder by Verilator or Icarus; returns the command
+    that runs it and the time the build took (s)."""
+    started = time.monotonic()
+    if simulator == "verilator":
+        objects = os.path.join(folder, "verilator")
+        build = ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "2", "--top-module", "tb_pwl",
+                 "--Mdir", objects, "-o", "kreg_tb", TESTBENCH, MODEL]
+        command = [os.path.join(objects, "kreg_tb")]
+    elif simulator == "icarus":
+        binary = os.path.join(folder, "kreg_model.vvp")
+        build = ["iverilog", "-g2012", "-o", binary, TESTBENCH, MODEL]
+        command = ["vvp", "-n", binary]
+    else:
+        raise BenchError(f"no simulator named {simulator}")
+    try:
+        built = subprocess.run(build, capture_output=True, text=True, timeout=1800)
+    except OSError as error:
+        raise BenchError(f"{build[0]} did not run: {error}") from None
+    if built.returncode != 0:
+        raise BenchError(f"{build[0]} failed: {(built.stdout + built.stderr).strip()[-500:]}")
+    return command, time.monotonic() - started
+
+
+def run_model(folder, command, params, corners, stop, vddq, vcc, out, every=5):
+    """The built model under a piecewise-linear load, one line of output every `every` ns; returns
+    its data file and the time it took (s)."""
     load = os.path.join(folder, f"{out}.load")
     with open(load, "w", encoding="ascii") as handle:
         for when, current in corners:
             handle.write(f"{when!r} {current!r}\n")
-    binary = os.path.join(folder, "kreg_model.vvp")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, TESTBENCH, MODEL],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
     data = os.path.join(folder, f"{out}.dat")
     if os.path.exists(data):
         os.remove(data)
     started = time.monotonic()
-    result = subprocess.run(["vvp", "-n", binary, f"+kreg_params={params}", f"+load={load}",
-                             f"+out={data}", f"+tstop={stop!r}", f"+vddq={vddq!r}", f"+vcc={vcc!r}",
-                             f"+every={every}"], capture_output=True, text=True, timeout=36000)
+    result = subprocess.run(command + [f"+kreg_params={params}", f"+load={load}", f"+out={data}",
+                                       f"+tstop={stop!r}", f"+vddq={vddq!r}", f"+vcc={vcc!r}", f"+every={every}"],
+                            capture_output=True, text=True, timeout=36000)
     took = time.monotonic() - started
     output = result.stdout + result.stderr
-    if result.returncode != 0 or "FATAL" in output or "ERROR" in output or not os.path.exists(data):
+    if result.returncode != 0 or "fatal" in output.lower() or "error" in output.lower() or not os.path.exists(data):
         raise BenchError(f"model run failed: {output.strip()[-500:]}")
     return data, took
 
@@ -170,16 +191,31 @@ def model_bench():
 
     with open(STEP_DECK, encoding="ascii") as handle:
         corners, stop = step_profile(handle.read())
-    model_data, model_s = run_model(folder, path, corners, stop, vddq, vcc, "model_step")
+    verilator, build_s = build_model(folder, "verilator")
+    icarus, _ = build_model(folder, "icarus")
+    model_data, model_s = run_model(folder, verilator, path, corners, stop, vddq, vcc, "model_step")
+    icarus_data, icarus_s = run_model(folder, icarus, path, corners, stop, vddq, vcc, "icarus_step")
     tran_data, tran_s = run_transistors(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "tran_step")
 
-    model_mv, tran_mv = peak(model_data), peak(tran_data)
+    model_mv, icarus_mv, tran_mv = peak(model_data), peak(icarus_data), peak(tran_data)
     print(f"model_peak_mv = {model_mv:.6g}")
+    print(f"icarus_peak_mv = {icarus_mv:.6g}")
     print(f"tran_peak_mv = {tran_mv:.6g}")
     print(f"step_err_pct = {step_error(model_mv, tran_mv):.6g}")
     print(f"fit_s = {fitted:.3g}")
+    print(f"build_s = {build_s:.3g}")
     print(f"model_s = {model_s:.3g}")
+    print(f"icarus_s = {icarus_s:.3g}")
     print(f"tran_s = {tran_s:.3g}")
+    print(f"speed_ratio = {speed_ratio(tran_s, model_s):.4g}")
+    print(f"icarus_ratio = {speed_ratio(tran_s, icarus_s):.4g}")
+
+
+def speed_ratio(tran_s, model_s):
+    """How many times faster the model ran than the transistors on the same load."""
+    if not (model_s > 0 and tran_s > 0):
+        raise BenchError(f"no speed ratio from times of {tran_s} and {model_s} s")
+    return tran_s / model_s
 
 
 def span(current, resistance, low=SPAN_LOW, high=SPAN_HIGH):

@@ -6,8 +6,9 @@
 // runs of the blocks. A missing file, an unknown or repeated name, an unreadable line, a missing
 // parameter or a negative one (other than vos, fs and vsh of either side), a follower time constant
 // of zero, a triode knee or slope of zero, an amplifier law without a dead band or with an output
-// that does not pull down at rest, or a drive whose gate line has no capacitance or no rest level,
-// stops the simulation. The model runs in Icarus Verilog and in Verilator (--binary --timing).
+// that does not pull down at rest, a drive whose gate line has no capacitance or no rest level, or
+// a capacitance, resistance, delay or slope of zero that an update divides by, stops the
+// simulation. The model runs in Icarus Verilog and in Verilator (--binary --timing).
 //
 // Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns,
 // f(u) = ln(1 + e^u)^2, the law of every device in the model, and s(u) = 1 / (1 + e^-u):
@@ -49,28 +50,38 @@
 //                body_src is the rise of the source device's threshold with its source)
 //   output       cout dvp/dt = ipass_src - ipass_snk - iload,   vtt = vp + esr (ipass_src - ipass_snk - iload)
 //
-// Integration. A step of length h takes the inputs at its end and moves the states in the order of
-// the signal, each by the update that stays exact or stable at steps far above its time constant:
-//   vo_src, qd   backward Euler, solved together: the source output on its clamp, its triode and
-//                Rc (vc_src held) and drvg's diode and clamp is the stiffest pair (0.1 ns on the
-//                clamp, 5 ns on the diode), and its equation is monotone, so a Newton solve kept
-//                inside a bracket gives the one root, between the old level and the level where the
-//                currents balance: the node never steps past its clamp. drvg is solved inside it for
-//                each level of the output, from qd + h (idio - idcl) = its charge at that level.
-//   vo_snk       backward Euler in the same way, on its clamp, triode and Rc, with the drive's
-//                mirror current at the new drvg.
-//   vc_x         exponential over the step, at the conductance 1/rc_x + dit_x/dvz of the step's
-//                start: exact for Rc alone, and it never moves past the level that it tends to.
-//   ipf_x        exponential towards ipass_x at the rate h(ipf_x) / ks_x of the step's start.
+// Integration. A step of length h moves the states in the order of the signal, each by an update
+// that stays exact or stable at steps far above its time constant:
+//   vo_src, qd   backward Euler, solved together. The source output on its clamp (0.1 ns), with
+//                drvg on its diode (5 ns), is the stiffest pair. Its residual rises with the
+//                level, so Newton kept inside the bracket of the residual's signs finds the one
+//                root, which lies between the old level and the level where the currents balance,
+//                and the node never steps past its clamp. drvg is solved inside it for each trial
+//                level, from (cd_drv + cg_drv) vd - cd_drv vo_src = qd + h (idio - idcl).
+//   vo_snk       backward Euler in the same way, with the mirror's current at the new drvg and
+//                the boost from the new source clamp current.
+//                On both outputs the branch to Cc carries, averaged over the step, the charge that
+//                the exponential below puts on Cc: (1 - e^-x) / x of its current, x = h G / cc_x,
+//                G = 1 / rc_x + dit_x/dvz. Without it a step of 1 ns cost 0.7% of the step peak.
+//   vc_x         exponential over the step at the conductance G, with vo_x held at its new level:
+//                exact for Rc alone, and it never moves past the level that it tends to.
+//   ipf_x        exponential towards ipass_x, at the rate h(i) / ks_x of the level that half a step
+//                at the starting rate reaches.
 //   vs_x, vg_x   exponential towards their targets from the new vo_x: exact for a follower whose
 //                input holds over the step, at any step.
-//   vp, vtt      linearly implicit (backward Euler on the source device's slope at the step's
-//                start), then each pass current solved by Newton at the new vtt.
-// The amplifier reads vttsns and each boost the other clamp's current at the step's start. Each
-// step's length follows the largest move of the last step against a tolerance (VMOVE on the output
-// nodes, drvg and the gates, VTTMOVE on vtt and vttsns, IMOVE on the pass currents and the load):
-// it grows by at most 1.5 a step up to DT_MAX where nothing moves fast, and falls as low as DT_MIN
-// on an edge.
+//   vp, vtt      backward Euler on the source device's slope at the step's start, then each pass
+//                current solved by Newton at the new vtt.
+// The amplifier reads the sense line at each step's start, as the model's own vtt plus the offset
+// that vttsns showed from vtt at the last event, so the loop closes inside every step.
+//
+// Step length. After each step the largest move of the output nodes, drvg and the gates (against
+// VMOVE), of vtt (VTTMOVE) and of the pass currents (IMOVE plus 2%) sets the next length, where that
+// move would meet its tolerance, at most GROW times the last, between DT_MIN and DT_MAX. A step that
+// moved more than REJECT times its tolerance is taken again from its start at that length. The
+// model wakes when its next step is due, looking every POLL at most, and at once when the load or a
+// supply moves. It then steps through the time since the last event with the load it held there,
+// and applies the new load, whose step reaches vtt at once through esr; a move of the load beyond
+// the current tolerance shortens the next step by as much.
 
 `timescale 1ns / 1ps
 
@@ -80,7 +91,7 @@ module kreg_model #(
     parameter real DT_MAX = 50e-9,
     // the step's tolerances: a move of the output nodes, drvg and the pass gates (V), of vtt and
     // vttsns (V), and of a pass current or the load beyond 2% of it (A)
-    parameter real VMOVE = 2e-3,
+    parameter real VMOVE = 0.5e-3,
     parameter real VTTMOVE = 0.02e-3,
     parameter real IMOVE = 20e-6
 ) (
@@ -96,6 +107,7 @@ module kreg_model #(
     localparam real UT = 0.02585;
     localparam real GROW = 1.5;
     localparam real REJECT = 2.0;
+    localparam real POLL = 2e-9;
     localparam int NEWTON = 60;
     localparam real TOL = 1e-7;      // the Newton solves' resolution (V)
 
@@ -127,7 +139,8 @@ module kreg_model #(
     real ipass_src, ipass_snk, i_src, i_snk, icl_src, icl_snk, it_src, it_snk, idio, idcl, idrv, e;
     real cs_drv, share_drv, rest_vd, rest_vcc, vd_last;
     // the step: its length, the count of steps, and the last step's inputs
-    real dt, last_time, last_iload;
+    real dt, due, last_time, last_iload;
+    bit due_step = 0;
     real kept [0:18];
     longint steps = 0, rejected = 0, solves = 0;
     bit ready = 0;
@@ -151,26 +164,26 @@ module kreg_model #(
     endfunction
 
     // ln(1 + e^u), without overflow, and exact where e^u is below the double's resolution
-    function automatic real softplus(input real u);
+    function automatic real softplus(input real u); /*verilator no_inline_task*/
         real x;
         if (u > 40.0) return u;
         x = $exp(u);
         return u < -30.0 ? x : $ln(1.0 + x);
     endfunction
 
-    function automatic real share(input real u);
+    function automatic real share(input real u); /*verilator no_inline_task*/
         return 1.0 / (1.0 + $exp(-u));
     endfunction
 
     // the law is f(vov / (2 n ut))
-    function automatic real ekv(input real is, input real vov, input real n);
+    function automatic real ekv(input real is, input real vov, input real n); /*verilator no_inline_task*/
         real level;
         level = softplus(vov / (2.0 * n * UT));
         return is * level * level;
     endfunction
 
     // the law and its slope against vov, from one exponential
-    task automatic law(input real is, input real vov, input real n, output real current, output real slope);
+    task automatic law(input real is, input real vov, input real n, output real current, output real slope); /*verilator no_inline_task*/
         real u, x, level, part;
         u = vov / (2.0 * n * UT);
         if (u > 40.0) begin
@@ -189,7 +202,7 @@ module kreg_model #(
     // current is convex and falling in the current, so steps from below the solution stay below it
     // and a step past zero restarts from zero
     function automatic real ekv_rs(input real is, input real vov, input real n, input real rs,
-                                   input real current);
+                                   input real current); /*verilator no_inline_task*/
         real u, level, slope, next;
         if (current < 0.0) current = 0.0;
         for (int k = 0; k < NEWTON; k++) begin
@@ -211,7 +224,7 @@ module kreg_model #(
 
     // the triode's current at the zero node's voltage vz with its sense diode at ipf, and its slope
     task automatic triode(input real ipf, input real ik, input real nt, input real kt, input real vz,
-                          output real current, output real slope);
+                          output real current, output real slope); /*verilator no_inline_task*/
         real root, drain, u;
         current = 0.0;
         slope = 0.0;
@@ -284,14 +297,19 @@ module kreg_model #(
     // share of drvg's current at drvg's own level for v.
     task automatic node_residual(input real v, input real vold, input real h, input real cap,
                                  input real fixed, input real cl_is, input real cl_v, input real cl_n,
-                                 input real vc, input real rc, input real ipf, input real ik,
-                                 input real nt, input real kt, input bit drive,
+                                 input real vc, input real rc, input real cc, input real ipf,
+                                 input real ik, input real nt, input real kt, input bit drive,
                                  output real residual, output real slope);
-        real current, tslope, clamp_current, clamp_slope, x, net, dvdv;
+        real current, tslope, conductance, part, clamp_current, clamp_slope, x, net, dvdv;
         triode(ipf, ik, nt, kt, v - vc, current, tslope);
         law(cl_is, cl_v - v, cl_n, clamp_current, clamp_slope);
-        residual = cap * (v - vold) / h - fixed - clamp_current + (v - vc) / rc + current;
-        slope = cap / h + clamp_slope + 1.0 / rc + tslope;
+        // the compensation branch carries, on average over the step, the charge that its
+        // exponential puts on Cc, (1 - e^-x) / x of its current at the step's end, x = h G / cc
+        conductance = 1.0 / rc + tslope;
+        part = conductance * h / cc;
+        part = part > 1e-6 ? (1.0 - $exp(-part)) / part : 1.0 - 0.5 * part;
+        residual = cap * (v - vold) / h - fixed - clamp_current + ((v - vc) / rc + current) * part;
+        slope = cap / h + clamp_slope + conductance * part;
         if (drive) begin
             drive_level(v, h, x, net, dvdv);
             residual = residual - share_drv * net;
@@ -305,15 +323,15 @@ module kreg_model #(
     // no step moves more than 0.5 V while one side of the bracket is still open.
     task automatic node_step(input real vold, input real h, input real cap, input real fixed,
                              input real cl_is, input real cl_v, input real cl_n, input real vc,
-                             input real rc, input real ipf, input real ik, input real nt, input real kt,
-                             input bit drive, output real v);
+                             input real rc, input real cc, input real ipf, input real ik, input real nt,
+                             input real kt, input bit drive, output real v);
         real low, high, residual, slope, next;
         bit has_low, has_high, done;
         v = vold;
         has_low = 0; has_high = 0; done = 0;
         low = 0.0; high = 0.0;
         for (int k = 0; k < NEWTON && !done; k++) begin
-            node_residual(v, vold, h, cap, fixed, cl_is, cl_v, cl_n, vc, rc, ipf, ik, nt, kt, drive,
+            node_residual(v, vold, h, cap, fixed, cl_is, cl_v, cl_n, vc, rc, cc, ipf, ik, nt, kt, drive,
                           residual, slope);
             if (residual > 0.0) begin high = v; has_high = 1; end
             else begin low = v; has_low = 1; end
@@ -328,6 +346,17 @@ module kreg_model #(
         if (!done) $fatal(1, "kreg_model: an output node found no level at t = %g ns", $realtime);
     endtask
 
+    // The sense diode's current moved towards the pass current over h: exponentially, at the rate
+    // h(i) / ks of the level that a half step at the starting rate reaches, since the rate falls
+    // with the current.
+    function automatic real sense_step(input real ipf, input real ipass, input real h, input real ks,
+                                       input real ik);
+        real middle;
+        if (ipf <= 0.0) return ipf;
+        middle = toward(ipf, ipass, 0.5 * h, ks / ($sqrt(ipf) * (1.0 - $exp(-$sqrt(ipf / ik)))));
+        return toward(ipf, ipass, h, ks / ($sqrt(middle) * (1.0 - $exp(-$sqrt(middle / ik)))));
+    endfunction
+
     // a state that tends to target with time constant tau, moved exactly over h
     function automatic real toward(input real x, input real target, input real h, input real tau);
         return target + (x - target) * $exp(-h / tau);
@@ -335,8 +364,7 @@ module kreg_model #(
 
     // the largest of a step's moves, each against its tolerance
     function automatic real moves(input real d_vo_src, input real d_vo_snk, input real d_vd, input real d_vg_src,
-                                  input real d_vg_snk, input real d_vtt, input real d_src, input real d_snk,
-                                  input real d_load, input real load);
+                                  input real d_vg_snk, input real d_vtt, input real d_src, input real d_snk);
         real worst;
         worst = absr(d_vo_src) / VMOVE;
         if (absr(d_vo_snk) / VMOVE > worst) worst = absr(d_vo_snk) / VMOVE;
@@ -346,7 +374,6 @@ module kreg_model #(
         if (absr(d_vtt) / VTTMOVE > worst) worst = absr(d_vtt) / VTTMOVE;
         if (absr(d_src) / (IMOVE + 0.02 * ipass_src) > worst) worst = absr(d_src) / (IMOVE + 0.02 * ipass_src);
         if (absr(d_snk) / (IMOVE + 0.02 * ipass_snk) > worst) worst = absr(d_snk) / (IMOVE + 0.02 * ipass_snk);
-        if (absr(d_load) / (IMOVE + 0.02 * absr(load)) > worst) worst = absr(d_load) / (IMOVE + 0.02 * absr(load));
         return worst;
     endfunction
 
@@ -499,8 +526,7 @@ module kreg_model #(
 
     // One step of length h, to the load and the sensed level at its end; worst is its largest move
     // against the tolerances.
-    task automatic step(input real h, input real load, input real sensed, input real load_move,
-                        output real worst);
+    task automatic step(input real h, input real load, input real sensed, output real worst);
         real old_vo_src, old_vo_snk, old_vd, old_vg_src, old_vg_snk, old_vtt, old_src, old_snk;
         real sense, level, dvdv, slope, g, branch, gs, inet, vov;
 
@@ -514,7 +540,7 @@ module kreg_model #(
 
         // the source output and drvg, then the sink output with the mirror's current at the new drvg
         node_step(vo_src, h, cp_src + cs_drv, i_src + kb * max0(icl_snk - ibth), cl_is_src, cl_v_src,
-                  cl_n_src, vc_src, rc_src, ipf_src, ik_src, nt_src, kt_src, 1, level);
+                  cl_n_src, vc_src, rc_src, cc_src, ipf_src, ik_src, nt_src, kt_src, 1, level);
         vo_src = level;
         drive_level(vo_src, h, level, slope, dvdv);
         vd = level;
@@ -522,10 +548,10 @@ module kreg_model #(
         idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
         idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
         idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
-        node_step(vo_snk, h, cp_snk, i_snk + kb * max0(icl_src - ibth) + idrv, cl_is_snk, cl_v_snk,
-                  cl_n_snk, vc_snk, rc_snk, ipf_snk, ik_snk, nt_snk, kt_snk, 0, level);
-        vo_snk = level;
         icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
+        node_step(vo_snk, h, cp_snk, i_snk + kb * max0(icl_src - ibth) + idrv, cl_is_snk, cl_v_snk,
+                  cl_n_snk, vc_snk, rc_snk, cc_snk, ipf_snk, ik_snk, nt_snk, kt_snk, 0, level);
+        vo_snk = level;
         icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
 
         // zero nodes: Cc charged through Rc and the triode
@@ -539,10 +565,8 @@ module kreg_model #(
         vc_snk = vc_snk + branch / g * (1.0 - $exp(-g * h / cc_snk));
 
         // sense diodes behind the pass currents
-        if (ipf_src > 0.0)
-            ipf_src = toward(ipf_src, ipass_src, h, ks_src / ($sqrt(ipf_src) * (1.0 - $exp(-$sqrt(ipf_src / ik_src)))));
-        if (ipf_snk > 0.0)
-            ipf_snk = toward(ipf_snk, ipass_snk, h, ks_snk / ($sqrt(ipf_snk) * (1.0 - $exp(-$sqrt(ipf_snk / ik_snk)))));
+        ipf_src = sense_step(ipf_src, ipass_src, h, ks_src, ik_src);
+        ipf_snk = sense_step(ipf_snk, ipass_snk, h, ks_snk, ik_snk);
 
         // followers
         vs_src = toward(vs_src, vo_src, h, ts_src);
@@ -564,8 +588,7 @@ module kreg_model #(
                            ipass_src);
 
         worst = moves(vo_src - old_vo_src, vo_snk - old_vo_snk, vd - old_vd, vg_src - old_vg_src,
-                      vg_snk - old_vg_snk, vtt - old_vtt, ipass_src - old_src, ipass_snk - old_snk,
-                      load_move, load);
+                      vg_snk - old_vg_snk, vtt - old_vtt, ipass_src - old_src, ipass_snk - old_snk);
     endtask
 
     // the states that a step moves, kept so that a step can be taken again
@@ -596,8 +619,7 @@ module kreg_model #(
         while (span - done_s > 1e-15) begin
             h = dt < span - done_s ? dt : span - done_s;
             keep();
-            step(h, last_iload + (iload - last_iload) * (done_s + h) / span, vtt + offset,
-                 (iload - last_iload) * h / span, worst);
+            step(h, last_iload, vtt + offset, worst);
             if (worst > REJECT && h > DT_MIN) begin
                 restore();
                 dt = h / worst > DT_MIN ? h / worst : DT_MIN;
@@ -611,13 +633,23 @@ module kreg_model #(
                 steps++;
             end
         end
-        last_iload = iload;
     endtask
 
-    // step through the time since the last event, which the simulator rounds to its precision
+    // Step through the time since the last event, which the simulator rounds to its precision. A
+    // load that moved since then reaches vtt at once through the capacitor's series resistance, and
+    // a move beyond its tolerance starts the steps again from a shorter length.
     task automatic catch_up();
+        real jump;
         if ($realtime > last_time) advance(($realtime - last_time) * 1e-9);
         last_time = $realtime;
+        if (iload != last_iload) begin
+            jump = absr(iload - last_iload) / (IMOVE + 0.02 * absr(iload));
+            if (jump > 1.0) dt = dt / jump > DT_MIN ? dt / jump : DT_MIN;
+            last_iload = iload;
+            vtt = vp + esr * (ipass_src - ipass_snk - iload);
+            ipass_src = ekv_rs(is_src, vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0), n_src, rs_src,
+                               ipass_src);
+        end
     endtask
 
     initial begin
@@ -656,15 +688,22 @@ module kreg_model #(
         dt = DT_MIN;
         last_time = $realtime;
         ready = 1;
-        // The model wakes after its next step's length, and at once when the load or a supply moves
-        // (the block below).
+        // Wake when the next step is due, looking every POLL at most, so that a step shortened by a
+        // move of the load is not left waiting; the block below also wakes the model at once when
+        // the load or a supply moves.
         forever begin
-            #(dt * 1e9);
-            catch_up();
+            due = dt - ($realtime - last_time) * 1e-9;
+            if (due > 1e-12) #((due < POLL ? due : POLL) * 1e9);
+            // within the simulator's 1 ps, the step is due
+            if (($realtime - last_time) * 1e-9 > dt - 1e-12) begin
+                due_step = !due_step;
+                wait (last_time == $realtime);
+            end
         end
     end
 
-    always @(iload, vcc, vddq) if (ready) catch_up();
+    // one place steps the model, so that Verilator builds it once
+    always @(due_step, iload, vcc, vddq) if (ready) catch_up();
 
     final $display("kreg_model: %0d steps, %0d taken again, %0d node iterations", steps, rejected, solves);
 endmodule

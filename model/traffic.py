@@ -1,13 +1,14 @@
 """KoltermReg load traffic: long seeded profiles of reads and writes on the real-number model.
 
-    python3 model/traffic.py --params FILE --out DIR [--cells DIR] [--seeds 1 2 3] [--length 1e-3]
+    python3 model/traffic.py --params FILE --out DIR [--cells DIR] [--seeds 1 ... 10] [--length 1e-3]
 
 Each seed makes a profile of bursts between -10 and +10 mA and idle gaps, joined by 1 us edges, and
-runs the model under it (model/tb_pwl.sv). For each run it records the peak deviation of VTT from
-VDDQ/2 and the time spent more than 15 mV and 45 mV away, after the first idle stretch. With
---cells (a folder holding the header.spice and cells.spice of a signoff run at the same corner),
-the first seed also runs on the transistors, so the two can be compared in deviation and in speed.
-The results go to DIR/results.txt and are printed.
+runs the model under it (model/tb_pwl.sv, built by Verilator). For each run it records the peak
+deviation of VTT from VDDQ/2 and the time spent more than 15 mV and 45 mV away, after the first idle
+stretch. With --cells (a folder holding the header.spice and cells.spice of a signoff run at the
+same corner), the first seed also runs on the transistors, so the two can be compared in deviation
+and in speed; each model run's speed ratio is then the transistors' time on the first seed over its
+own. The results go to DIR/results.txt and are printed.
 """
 
 import argparse
@@ -82,9 +83,10 @@ def read(path):
         raise TrafficError(str(error)) from None
 
 
-def row(run, seed, got, took, stop):
+def row(run, seed, got, took, stop, ratio=None):
+    ratio = "-" if ratio is None else f"{ratio:.4g}"
     return (f"{run:12s}  {seed:4d}  {got['peak_mv']:7.2f}  {got['outside_15mv_us']:15.3f}  "
-            f"{got['outside_45mv_us']:15.3f}  {took:6.1f}  {stop * 1e6 / took:17.2f}")
+            f"{got['outside_45mv_us']:15.3f}  {took:8.3f}  {stop * 1e6 / took:17.2f}  {ratio:>11s}")
 
 
 def check_params(params):
@@ -99,7 +101,7 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="the model's fitted parameter file")
     parser.add_argument("--out", required=True, help="folder for the runs and results.txt")
     parser.add_argument("--cells", help="signoff run folder with header.spice and cells.spice")
-    parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, 11)))
     parser.add_argument("--length", type=float, default=1e-3, help="profile length (s)")
     parser.add_argument("--vddq", type=float, default=1.8)
     parser.add_argument("--vcc", type=float, default=3.3)
@@ -109,25 +111,32 @@ def main(argv=None):
              f"# {arguments.length * 1e3:g} ms a seed, bursts of {BURST[0] * 1e6:g} to {BURST[1] * 1e6:g} us "
              f"between -10 and +10 mA, {IDLE_SHARE:.0%} idle, {EDGE * 1e6:g} us edges; figures from "
              f"{SETTLE * 1e6:g} us on",
-             "# run         seed  peak_mv  outside_15mv_us  outside_45mv_us  wall_s  sim_us_per_wall_s"]
+             "# run         seed  peak_mv  outside_15mv_us  outside_45mv_us    wall_s  sim_us_per_wall_s  speed_ratio"]
     status = 0
     try:
         check_params(arguments.params)
+        command, build_s = bench.build_model(os.path.abspath(arguments.out), "verilator")
+        lines.insert(2, f"# model built by Verilator in {build_s:.1f} s, not counted in its wall times")
+        print(lines[2], flush=True)
+        transistor_s = None
         for seed in arguments.seeds:
             corners = profile(seed, arguments.length)
             stop = corners[-1][0]
-            data, took = bench.run_model(arguments.out, arguments.params, corners, stop, arguments.vddq,
-                                         arguments.vcc, f"model_seed{seed}", every=5)
+            data, took = bench.run_model(arguments.out, command, arguments.params, corners, stop,
+                                         arguments.vddq, arguments.vcc, f"model_seed{seed}")
             rows = read(data)
             got = figures(rows[:, 0], rows[:, 1], arguments.vddq)
-            lines.append(row("model", seed, got, took, stop))
-            print(lines[-1], flush=True)
+            transistors = None
             if arguments.cells and seed == arguments.seeds[0]:
-                data, took = run_transistors(arguments.out, corners, stop, arguments.cells)
+                data, transistor_s = run_transistors(arguments.out, corners, stop, arguments.cells)
                 rows = read(data)
-                got = figures(rows[:, 0], rows[:, 1], arguments.vddq)
-                lines.append(row("transistors", seed, got, took, stop))
-                print(lines[-1], flush=True)
+                transistors = row("transistors", seed, figures(rows[:, 0], rows[:, 1], arguments.vddq),
+                                  transistor_s, stop)
+            ratio = None if transistor_s is None else bench.speed_ratio(transistor_s, took)
+            for line in (row("model", seed, got, took, stop, ratio), transistors):
+                if line:
+                    lines.append(line)
+                    print(line, flush=True)
     except (TrafficError, bench.BenchError, fit.FitError, OSError) as error:
         lines.append(f"# failed: {error}")
         print(f"traffic.py: error: {error}", file=sys.stderr)

@@ -493,8 +493,23 @@ def test_step_deck_in_the_project_reads():
 
 def test_model_run_with_garbled_load_fails(tmp_path):
     params = os.path.join(ROOT, "tests", "cases", "model_base.params")
+    command, _ = bench.build_model(str(tmp_path), "icarus")
     with pytest.raises(bench.BenchError, match="model run failed"):
-        bench.run_model(str(tmp_path), params, [(0.0, 0.0), (0.0, 1e-3)], 1e-6, 1.8, 3.3, "bad")
+        bench.run_model(str(tmp_path), command, params, [(0.0, 0.0), (0.0, 1e-3)], 1e-6, 1.8, 3.3, "bad")
+
+
+def test_model_build_of_an_unknown_simulator_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no simulator"):
+        bench.build_model(str(tmp_path), "nosim")
+
+
+def test_speed_ratio_both_orders():
+    assert bench.speed_ratio(20.0, 0.1) == pytest.approx(200.0)
+    assert bench.speed_ratio(0.1, 20.0) == pytest.approx(0.005)
+    with pytest.raises(bench.BenchError):
+        bench.speed_ratio(20.0, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.speed_ratio(float("nan"), 1.0)
 
 
 import traffic  # noqa: E402

@@ -1,7 +1,8 @@
-"""Tests of the real-number model (model/kreg_model.sv) in Icarus Verilog.
+"""Tests of the real-number model (model/kreg_model.sv) in Verilator and Icarus Verilog.
 
-Each test compiles the model with a testbench from tests/cases/ and a parameter file made from
-tests/cases/model_base.params, and checks a figure with a known answer.
+Each test builds the model with a testbench from tests/cases/ and a parameter file made from
+tests/cases/model_base.params, and checks a figure with a known answer. The long runs go through
+Verilator; the integrator's own tests and the parameter file's checks run in both simulators.
 """
 
 import cmath
@@ -16,6 +17,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 MODEL = os.path.join(ROOT, "model", "kreg_model.sv")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 UT = 0.02585
+SIMULATORS = ("verilator", "icarus")
 
 
 def base_params():
@@ -36,31 +38,60 @@ def write_params(path, values):
             handle.write(f"{name} = {value!r}\n")
 
 
-def run(tmp_path, bench, params_path, **parameters):
-    """Compile and run one testbench; return its printed figures, or raise with its output."""
-    binary = tmp_path / "sim.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)]
-    command += [f"-Ptb.{name}={value!r}" for name, value in parameters.items()]
-    command += [os.path.join(CASES, bench), MODEL]
-    subprocess.run(command, check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+kreg_params={params_path}"],
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RuntimeError(result.stdout + result.stderr)
+class Builds:
+    """Testbenches built once a session, for each simulator and set of testbench parameters."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.commands = {}
+
+    def command(self, bench, simulator, parameters):
+        key = (bench, simulator, tuple(sorted(parameters.items())))
+        if key not in self.commands:
+            folder = self.folder / f"build{len(self.commands)}"
+            folder.mkdir()
+            sources = [os.path.join(CASES, bench), MODEL]
+            if simulator == "icarus":
+                binary = folder / "sim.vvp"
+                build = ["iverilog", "-g2012", "-o", str(binary)]
+                build += [f"-Ptb.{name}={value!r}" for name, value in parameters.items()]
+                self.commands[key] = ["vvp", "-n", str(binary)]
+            else:
+                build = ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "tb",
+                         "--Mdir", str(folder), "-o", "sim"]
+                build += [f"-G{name}={value!r}" for name, value in parameters.items()]
+                self.commands[key] = [str(folder / "sim")]
+            subprocess.run(build + sources, check=True, capture_output=True, text=True)
+        return self.commands[key]
+
+
+@pytest.fixture(scope="session")
+def builds(tmp_path_factory):
+    return Builds(tmp_path_factory.mktemp("builds"))
+
+
+def run(builds, bench, params_path, simulator="verilator", **parameters):
+    """Run one testbench; return its printed figures, or raise with its output."""
+    command = builds.command(bench, simulator, parameters)
+    result = subprocess.run(command + [f"+kreg_params={params_path}"], capture_output=True, text=True,
+                            timeout=600)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "fatal" in output.lower():
+        raise RuntimeError(output)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     return {name: float(value) for name, value in figures.items()}
 
 
-def test_output_capacitor_step(tmp_path):
+def test_output_capacitor_step(builds, tmp_path):
     """1 mA out of 1 nF falls by 1 V/us; through 0.4 Ohm into a 1 F capacitor it steps by 0.4 mV."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0, esr=0.0)
     write_params(tmp_path / "ramp.params", values)
-    figures = run(tmp_path, "model_rc.sv", tmp_path / "ramp.params")
+    figures = run(builds, "model_rc.sv", tmp_path / "ramp.params")
     assert figures["ramp_mv_per_us"] == pytest.approx(1000.0, rel=0.01)
     values.update(cout=1.0, esr=0.4)
     write_params(tmp_path / "step.params", values)
-    figures = run(tmp_path, "model_rc.sv", tmp_path / "step.params")
+    figures = run(builds, "model_rc.sv", tmp_path / "step.params")
     assert figures["esr_step_mv"] == pytest.approx(0.4, rel=0.01)
 
 
@@ -75,12 +106,12 @@ def amp_current(values, side, error):
     return min(max(current, -values[f"idn_{side}"]), values[f"iup_{side}"])
 
 
-def test_dead_band_crossed_by_a_ramp(tmp_path):
+def test_dead_band_crossed_by_a_ramp(builds, tmp_path):
     """The sink output turns on at vos + va logit(ic_snk / ia_snk) above vddq/2 and the source output
     at vos - va logit(ic_src / ia_src): 9.5 mV and 3.8 mV below vddq/2 here, a band of 5.7 mV."""
     values = base_params()
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_band.sv", tmp_path / "p.params")
+    figures = run(builds, "model_band.sv", tmp_path / "p.params")
     snk = values["vos"] + values["va"] * logit(values["ic_snk"] / values["ia_snk"])
     src = values["vos"] - values["va"] * logit(values["ic_src"] / values["ia_src"])
     assert snk - src > 5e-3, "the test's law should have a dead band"
@@ -165,7 +196,7 @@ def unity_crossing(values, current):
     return math.sqrt(low * high)
 
 
-def test_source_loop_phase_margin(tmp_path):
+def test_source_loop_phase_margin(builds, tmp_path):
     """At the crossover of the linearised loop, the simulated loop gain is 1 with its phase margin."""
     values = base_params()
     write_params(tmp_path / "p.params", values)
@@ -173,7 +204,7 @@ def test_source_loop_phase_margin(tmp_path):
     freq = unity_crossing(values, current)
     margin = 180.0 + math.degrees(cmath.phase(source_loop_gain(values, current, freq)))
     assert 30.0 < margin < 80.0, "the test's loop should have a two-pole margin"
-    figures = run(tmp_path, "model_loop.sv", tmp_path / "p.params", FREQ=freq)
+    figures = run(builds, "model_loop.sv", tmp_path / "p.params", FREQ=freq)
     vtt = complex(figures["vtt_re"], figures["vtt_im"])
     sense = complex(figures["sns_re"], figures["sns_im"])
     gain = -vtt / sense
@@ -184,13 +215,13 @@ def test_source_loop_phase_margin(tmp_path):
     assert 180.0 + math.degrees(cmath.phase(gain)) == pytest.approx(margin, abs=3.0)
 
 
-def test_clamp_and_boost(tmp_path):
+def test_clamp_and_boost(builds, tmp_path):
     """The source output rests where its clamp supplies idn_src, less what the drive's diode still
     passes into it; with the drive's mirror off the sink output rises with iup_snk and the boost."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_clamp.sv", tmp_path / "p.params")
+    figures = run(builds, "model_clamp.sv", tmp_path / "p.params")
     assert amp_current(values, "src", values["vos"] - 0.2) == -values["idn_src"]
     assert amp_current(values, "snk", values["vos"] - 0.2) == values["iup_snk"]
     coupled = drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
@@ -205,14 +236,14 @@ def test_clamp_and_boost(tmp_path):
     assert figures["snk_slope_v_per_us"] == pytest.approx(slope, rel=0.01)
 
 
-def test_rising_source_output_carries_the_coupling_capacitor(tmp_path):
+def test_rising_source_output_carries_the_coupling_capacitor(builds, tmp_path):
     """With drvg held by its clamp, the source output rises at
     (iup_src + kb (icl_snk - ibth)) / (cp_src + cd_drv + cc_src), and the clamp sinks cd_drv times
     that rate."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_rise.sv", tmp_path / "p.params")
+    figures = run(builds, "model_rise.sv", tmp_path / "p.params")
     assert amp_current(values, "src", values["vos"] + 0.2) == values["iup_src"]
     boost = values["kb"] * (figures["snk_clamp_ua"] * 1e-6 - values["ibth"])
     slope = (values["iup_src"] + boost) / (values["cp_src"] + values["cd_drv"] + values["cc_src"])
@@ -223,14 +254,14 @@ def test_rising_source_output_carries_the_coupling_capacitor(tmp_path):
     assert (values["iup_src"] + boost) / (values["cp_src"] + series + values["cc_src"]) > 1.2 * slope
 
 
-def test_drive_rest_fall_and_rise(tmp_path):
+def test_drive_rest_fall_and_rise(builds, tmp_path):
     """drvg rests where its diode supplies what its clamp sinks. On a long fall of the source output
     at rate r the diode carries cd_drv r and the sink output gets the mirror's current at that level;
     on a long rise the clamp sinks cd_drv r. Each level is where the law gives that current."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.5)
+    figures = run(builds, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.5)
     rest = rest_of_drvg(values)
     dio, dcl = drive_law(values, rest)
     assert figures["rest_vd"] == pytest.approx(rest, abs=1e-6)
@@ -253,14 +284,14 @@ def test_drive_rest_fall_and_rise(tmp_path):
     assert figures["rise_idio_na"] < 1e-3 * current * 1e9
 
 
-def test_drive_recovers_on_its_own_current(tmp_path):
+def test_drive_recovers_on_its_own_current(builds, tmp_path):
     """After a fall, drvg recovers on the diode's current alone; deep in weak inversion that is
     i0 / (1 + i0 t / ((cd_drv + cg_drv) n_dio ut)), the drive's 1/t tail. The clamp is weakened
     here, so it stays out of the recovery, and the mirror is off."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
-    figures = run(tmp_path, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
+    figures = run(builds, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
     start = figures["fall_idio_ua"] * 1e-6
     assert start == pytest.approx(values["cd_drv"] * 0.5e6, rel=1e-3)
     scale = (values["cd_drv"] + values["cg_drv"]) * values["n_dio"] * UT
@@ -270,11 +301,13 @@ def test_drive_recovers_on_its_own_current(tmp_path):
     assert figures["after_pause_idio_ua"] * 1e-6 < 0.1 * start, "the test should reach the 1/t tail"
 
 
-def test_missing_parameter_file_fails(tmp_path):
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_missing_parameter_file_fails(builds, tmp_path, simulator):
     with pytest.raises(RuntimeError, match="cannot open parameter file"):
-        run(tmp_path, "model_rc.sv", tmp_path / "none.params")
+        run(builds, "model_rc.sv", tmp_path / "none.params", simulator)
 
 
+@pytest.mark.parametrize("simulator", SIMULATORS)
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("va = ", "vax = "), "no parameter named vax"),
     (lambda text: re.sub(r"^cout = .*$", "cout = 1 nF", text, flags=re.M), "unreadable line"),
@@ -295,12 +328,67 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: re.sub(r"^vos = .*$", "vos = 0.2", text, flags=re.M), "does not pull down at rest"),
     (lambda text: re.sub(r"^rs_src = .*$", "", text, flags=re.M), "no value for rs_src"),
     (lambda text: re.sub(r"^body_src = .*$", "body_src = -0.2", text, flags=re.M), "body_src is negative"),
+    (lambda text: re.sub(r"^tau_snk = .*$", "tau_snk = 0", text, flags=re.M), "time constant is zero"),
+    (lambda text: re.sub(r"^cc_src = .*$", "cc_src = 0", text, flags=re.M), "resistance, delay or slope is zero"),
+    (lambda text: re.sub(r"^va = .*$", "va=0.055", text, flags=re.M), "unreadable line"),
+    (lambda text: re.sub(r"^va = .*$", "va = 0.055 0.06", text, flags=re.M), "unreadable line"),
+    (lambda text: re.sub(r"^va = .*$", "va = 5.5e-2V", text, flags=re.M), "unreadable line"),
 ])
-def test_garbled_parameter_file_fails(tmp_path, change, message):
+def test_garbled_parameter_file_fails(builds, tmp_path, change, message, simulator):
     write_params(tmp_path / "good.params", base_params())
     text = (tmp_path / "good.params").read_text(encoding="ascii")
     garbled = change(text)
     assert garbled != text
     (tmp_path / "bad.params").write_text(garbled, encoding="ascii")
     with pytest.raises(RuntimeError, match=message):
-        run(tmp_path, "model_rc.sv", tmp_path / "bad.params")
+        run(builds, "model_rc.sv", tmp_path / "bad.params", simulator)
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_follower_and_zero_node_move_exactly_at_ten_time_constants(builds, tmp_path, simulator):
+    """At a fixed step of 5 ns, ten time constants of the sink follower and of its zero node, a step
+    of the output leaves each exactly e^-10 of its swing from its target after one step, as the
+    exponential gives; forward Euler would overshoot by nine swings."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0, fs_snk=0.0, tau_snk=0.5e-9, rc_snk=500.0, cc_snk=1e-12)
+    write_params(tmp_path / "p.params", values)
+    figures = run(builds, "model_steps.sv", tmp_path / "p.params", simulator)
+    elapsed = figures["elapsed_ns"] * 1e-9
+    assert elapsed == pytest.approx(4.999e-9, abs=1e-13), "the step should end 4.999 ns after the swing"
+    target = values["fa_snk"] * figures["level"] - values["vsh_snk"]
+    for name, settled, tau in (("gate", target, values["tau_snk"]),
+                               ("zero", figures["level"], values["rc_snk"] * values["cc_snk"])):
+        start = figures[f"{name}_start"] - settled
+        assert abs(start) > 0.1, f"the {name} should start far from its target"
+        left = figures[f"{name}_end"] - settled
+        assert left == pytest.approx(start * math.exp(-elapsed / tau), rel=0.01), name
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_clamp_node_never_passes_its_clamp_at_the_longest_step(builds, tmp_path, simulator):
+    """Freed from 2.5 V with idn pulling it, the source output falls in 50 ns steps onto the level
+    where its clamp supplies idn, less what the drive's diode still passes into it, and no step
+    takes it below that level."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(builds, "model_fall.sv", tmp_path / "p.params", simulator)
+    supplied = values["idn_src"] - drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
+    n = values["cl_n_src"]
+    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1)
+    assert figures["final"] == pytest.approx(level, abs=1e-5)
+    assert figures["first_step"] < 2.0, "the first step should take the node most of the way down"
+    assert figures["lowest"] >= figures["final"] - 1e-6
+    assert figures["first_step"] >= figures["final"] - 1e-6
+
+
+def test_steps_grow_at_rest_and_shrink_on_a_load_step(builds, tmp_path):
+    """At rest the model steps at DT_MAX (200 steps of 50 ns in 10 us); a 5 mA load step, 25 times
+    the step's current tolerance at that load, cuts the next step to 50 ns / 25 = 2 ns."""
+    values = base_params()
+    write_params(tmp_path / "p.params", values)
+    figures = run(builds, "model_rest.sv", tmp_path / "p.params")
+    assert figures["rest_steps"] == pytest.approx(200, abs=2)
+    jump = 5e-3 / (20e-6 + 0.02 * 5e-3)
+    assert figures["step_after_load_ns"] == pytest.approx(50.0 / jump, rel=0.01)
+    assert figures["load_steps"] > 20
