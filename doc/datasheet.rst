@@ -62,7 +62,7 @@ Every figure comes from ``signoff run signoff/koltermreg.toml`` as ``.ci/run`` r
 clone (the CI run that the README records). That run simulates the
 drawn core's extracted netlist (kreg_core, drawn by ``make layout`` and extracted by
 ``make extract``) with the other blocks from their schematics, at five corners: typical (tt, 3.3 V,
-1.8 V, 27 C), slow_cold (ss, 3.0 V, 1.98 V, -20 C), fast_hot (ff, 3.6 V, 1.62 V, 110 C),
+1.8 V, 27 C), slow_cold (ss, 3.0 V, 1.62 V, -20 C), fast_hot (ff, 3.6 V, 1.98 V, 110 C),
 fastn_slowp_hot and slown_fastp_cold (the mixed process corners). Rows marked "30 samples" take 30
 fixed-seed mismatch samples at every corner; their typical figure is the worst of the 30 typical
 samples. The dead-band row comes from ``signoff run signoff/kreg_core.toml`` on the core alone.

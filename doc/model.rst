@@ -4,8 +4,10 @@ Real-number model
 model/kreg_model.sv is a real-number SystemVerilog model of kreg_top for the chip's simulations. Its
 ports are kreg_top's as real voltages (vcc, vddq, vddqp, vttsns, vss, vtt) plus the load current
 drawn from vtt. vddqp is a port only, and vcc serves only as the reference of the handover drive's
-diode, clamp and mirror (see "What the model leaves out"). It runs in Icarus Verilog (``iverilog -g2012``)
-at a fixed step of 0.1 ns, forward Euler. The equations are in the file's header, one line each:
+diode, clamp and mirror (see "What the model leaves out"). It runs in Verilator
+(``verilator --binary --timing``) and in Icarus Verilog (``iverilog -g2012``), with a step that
+grows where nothing moves (see "Integration"). The equations are in the file's header, one line
+each:
 
 - amplifier: each output's current is ``ia s(±e / va) - ic``, limited to ``-idn`` and ``iup``,
   with its own ``ia``, ``ic`` and limits, the error ``e`` taken from VDDQ/2 plus an offset and
@@ -49,10 +51,69 @@ at a fixed step of 0.1 ns, forward Euler. The equations are in the file's header
 - the 1 nF capacitor and its series resistance.
 
 Its 64 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
-unreadable, missing or negative value, a follower time constant under two steps, a triode knee or
-slope of zero, an amplifier law without a dead band or with an output that does not pull down at
-rest, or a drive gate line with a capacitance or slope of zero or without a rest level stops it.
-The model takes its rest level a picosecond after time 0, once the testbench has set the supplies.
+unreadable, missing or negative value, a follower time constant of zero, a triode knee or slope of
+zero, an amplifier law without a dead band or with an output that does not pull down at rest, a
+drive gate line with a capacitance or slope of zero or without a rest level, or any other
+capacitance, resistance, delay or slope of zero stops it. The model takes its rest level a
+picosecond after time 0, once the testbench has set the supplies.
+
+Integration
+-----------
+
+Each step moves the states in the order of the signal, from the amplifier to the output capacitor,
+each by an update that stays exact or stable at steps far above its time constant:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - States
+     - Update
+     - Why
+   * - source output and drvg
+     - backward Euler, solved together by Newton inside the bracket of the residual's signs, with
+       drvg solved for each trial level of the output
+     - the stiffest pair (0.1 ns on the clamp, 5 ns on the diode); the root lies between the old
+       level and the clamp's, so the node never steps past its clamp
+   * - sink output
+     - backward Euler in the same way, with the mirror's current at the new drvg
+     - stiff on its clamp and triode
+   * - zero nodes (Cc)
+     - exponential at the branch's conductance, the output held at its new level; the output
+       takes the branch's charge averaged over the step
+     - exact for Rc alone; without the average a 1 ns step cost 0.7% of the step peak
+   * - sense diodes
+     - exponential towards the pass current at the rate of the level half a step reaches
+     - the rate falls with the current
+   * - followers
+     - exponential towards their targets from the new output level
+     - exact for an input that holds over the step
+   * - output capacitor, vtt
+     - backward Euler on the source device's slope, then each pass current by Newton
+     - the source device's own feedback through vtt
+
+The amplifier reads the sense line as the model's own vtt plus the offset that vttsns showed from
+vtt at the last event, so the loop closes inside every step. After each step the largest move sets
+the next length: 0.5 mV on the output nodes, drvg and the pass gates (``VMOVE``), 0.02 mV on vtt
+(``VTTMOVE``), 20 uA plus 2% on the pass currents (``IMOVE``). A step grows by at most 1.5 times,
+from 0.05 ns (``DT_MIN``) to 50 ns (``DT_MAX``); one that moved more than twice its tolerance is
+taken again, shorter. The model wakes when its next step is due, and at once when the load or a
+supply moves; a load step reaches vtt at once through the capacitor's series resistance and
+shortens the next step. Each of these is a module parameter, so you can trade speed for accuracy
+with ``kreg_model #(.DT_MAX(5e-9))`` and the like.
+
+On the step bench, with the fitted parameters of the extracted core, the adaptive runs agree with
+runs at a fixed 0.05 ns step within 0.05% on the rise edge and 0.2% on the return edge, at typical,
+fast_hot and slown_fastp_cold, in about 21,000 to 24,000 steps for the 92 us (1.84 million at
+0.05 ns). Half the steps go to the first 2 us, where the model starts at rest at zero load and the
+bench's load is already -10 mA.
+
+The model's tests (tests/test_model.py) give the integrator known answers at its own steps. A
+follower and a zero node stepped by their output at 5 ns, ten time constants, end one step later
+within 1% of the exponential's ``e^-10`` of the swing, where forward Euler would overshoot by nine
+swings. The source output, freed from 2.5 V at the longest step of 50 ns, falls onto its clamp
+level and never below it. At rest the model takes 200 steps in 10 us, and a 5 mA load step cuts
+the next step to 1.2 ns. These run in both simulators, as do the checks of the parameter file.
 
 Fit from the blocks
 -------------------
