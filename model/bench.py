@@ -196,9 +196,9 @@ def span(current, resistance, low=SPAN_LOW, high=SPAN_HIGH):
 def zero_bench():
     env = environment()
     data = fit.run_deck("sweep.sp", env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    rows = fit.read(data, "time", 13)
+    rows = fit.read(data, "time", 14)
     _, _, ip_src, it_src, _, ip_snk, it_snk = rows.T[1:8]
-    ip_src_low, it_src_low, ip_snk_low, it_snk_low = rows.T[10:]
+    ip_src_low, it_src_low, ip_snk_low, it_snk_low = rows.T[10:14]
     for side, ipass, itriode, ipass_low, itriode_low in (("src", ip_src, it_src, ip_src_low, it_src_low),
                                                          ("snk", ip_snk, it_snk, ip_snk_low, it_snk_low)):
         keep = ipass > 0

@@ -14,7 +14,8 @@ command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that s
     drive.sp  the source output ramped up and down with drvg free and held: the handover drive's
               coupling capacitor, gate line, diode, clamp and mirror
     ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
-              output capacitor and its series resistance
+              output capacitor and its series resistance; the amplifier's transconductance into
+              held outputs: the pole of its fold nodes
 
 Every fit below is a plain function of arrays, so the tests can give it a signal with a known answer.
 """
@@ -298,10 +299,14 @@ def fit_body(offset, vgs, current, i_s, vth, n, rs):
 
 
 def fit_clamp(current, level):
-    """Rest clamp: the current it supplies as the output falls, in the pass devices' law,
-    icl = is f((v - vo) / (2 n UT)); returns is, v and n."""
-    device = fit_ekv(-np.asarray(level, float), current)
-    return {"is": device["is"], "v": -device["vth"], "n": device["n"], "rms_log": device["rms_log"]}
+    """Rest clamp: the current it supplies as the output falls, in the pass devices' law behind a
+    series resistance, icl = is f((v - vo - rs icl) / (2 n UT)); returns is, v, n and rs. The points
+    are binned in log current first, so the few near the rest current weigh as much as each decade
+    above it."""
+    device = fit_ekv_rs(*binned(-np.asarray(level, float), np.asarray(current, float)))
+    model = ekv_rs(-np.asarray(level, float), device["is"], device["vth"], device["n"], device["rs"])
+    rms = float(np.sqrt(np.mean(np.log(np.maximum(model, 1e-30) / np.asarray(current, float)) ** 2)))
+    return {"is": device["is"], "v": -device["vth"], "n": device["n"], "rs": device["rs"], "rms_log": rms}
 
 
 def diode(current, ik):
@@ -604,6 +609,33 @@ def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
     return law, notes
 
 
+def fit_pole(freq, re, im, f_low=1e6, f_high=30e6):
+    """Time constant tau of a single pole 1 / (1 + s tau) fitted to a response normalised to its
+    value at the sweep's first point, least squares on the complex response from f_low to f_high."""
+    freq = np.asarray(freq, float)
+    response = np.asarray(re, float) + 1j * np.asarray(im, float)
+    if not (response[0].real != 0 and abs(response[0].imag) <= 0.01 * abs(response[0].real)):
+        raise FitError("the response is not flat at the sweep's start")
+    keep = (freq >= f_low) & (freq <= f_high)
+    if keep.sum() < 5:
+        raise FitError(f"{keep.sum()} points of the response between {f_low:g} and {f_high:g} Hz")
+    s = 2j * math.pi * freq[keep]
+    h = response[keep] / response[0].real
+
+    def error(tau):
+        return np.sum(np.abs(1.0 / (1.0 + s[None, :] * tau[:, None]) - h[None, :]) ** 2, axis=1)
+
+    grid = np.geomspace(*TA_RANGE, 81)
+    k = int(np.argmin(error(grid)))
+    if k in (0, len(grid) - 1):
+        raise FitError("the pole lies outside the fitted range")
+    for factor in (1.2, 1.01):
+        grid = grid[k] * np.geomspace(1.0 / factor, factor, 41)
+        found = error(grid)
+        k = int(np.argmin(found))
+    return {"tau": float(grid[k]), "rms": float(math.sqrt(found[k] / len(h)))}
+
+
 def at_frequency(freq, values, f0):
     """values at f0, interpolated on a log frequency axis."""
     freq = np.asarray(freq, float)
@@ -647,6 +679,8 @@ def follower_response(freq, fa, fs, ts, tau):
 # part at least five times slower than the pole, so the two cannot trade places
 TAU_RANGE = (0.2e-9, 100e-9)
 TS_RANGE = (10e-9, 10e-6)
+# bounds of the amplifier's pole (s)
+TA_RANGE = (0.05e-9, 100e-9)
 
 
 def fit_follower(freq, re, im, f_max=30e6):
@@ -784,9 +818,9 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
     notes = {}
 
     # pass devices, followers and triodes, the triodes at both levels of the zero node
-    rows = read(run_deck("sweep.sp", folder, header, netlist), "time", 13)
+    rows = read(run_deck("sweep.sp", folder, header, netlist), "time", 14)
     level, gsrc, ip_src, it_src, gsnk, ip_snk, it_snk, cl_src, cl_snk = rows.T[1:10]
-    ip_src_low, it_src_low, ip_snk_low, it_snk_low = rows.T[10:]
+    ip_src_low, it_src_low, ip_snk_low, it_snk_low, pull = rows.T[10:]
     params = {}
     held, full = {}, {}
     for side, gate, ipass, itriode, ipass_low, itriode_low, base in (
@@ -853,14 +887,15 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
     rest_drive = float(mirror_current(drive_rest(vcc, law), vcc, law))
     notes["drive_rest_ua"] = rest_drive * 1e6
 
-    # rest clamps: the pulled currents of the sweep (10 uA per volt) and the rest point, where
-    # each clamp supplies what its amplifier pulls with vtt on vref, less the drive on the sink side
+    # Rest clamps. With vtt on vref each clamp supplies what its amplifier pulls, less the drive on
+    # the sink side: alone at the rest point, and on top of the sweep's pulled current (10 uA per volt).
     for side, clamp in (("src", cl_src), ("snk", cl_snk)):
         pulled = -float(amp_law(0.0, *amp_side(params, side))) - (rest_drive if side == "snk" else 0.0)
         if pulled <= 0:
             raise FitError(f"the {side} output does not pull down at rest")
-        law = fit_clamp(np.append(pulled, 1e-5 * level), np.append(rest[side], clamp))
-        params.update({f"cl_is_{side}": law["is"], f"cl_v_{side}": law["v"], f"cl_n_{side}": law["n"]})
+        law = fit_clamp(np.append(pulled, pulled + 1e-5 * pull), np.append(rest[side], clamp))
+        params.update({f"cl_is_{side}": law["is"], f"cl_v_{side}": law["v"], f"cl_n_{side}": law["n"],
+                       f"cl_rs_{side}": law["rs"]})
         notes[f"clamp_rms_log_{side}"] = law["rms_log"]
     # The free output's clamp supplies what its amplifier pulls; the held other output gets the boost.
     # The sink output also gets the drive, which the falling source output sets off. The copy reads
@@ -874,9 +909,10 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
     notes["boost_snk"], notes["boost_src"] = boost_snk, boost_src
 
     # admittances
-    rows = read(run_deck("ac.sp", folder, header, netlist, levels), "frequency", 14)
+    rows = read(run_deck("ac.sp", folder, header, netlist, levels), "frequency", 18)
     freq = rows[:, 0]
-    ysre, ysim, ykre, ykim, gsre, gsim, gkre, gkim, csre, csim, ckre, ckim, core, coim = rows.T[1:]
+    ysre, ysim, ykre, ykim, gsre, gsim, gkre, gkim, csre, csim, ckre, ckim, core, coim = rows.T[1:15]
+    asre, asim, akre, akim = rows.T[15:]
     # The source output's admittance holds the coupling capacitor in series with drvg's own
     # capacitance, which the model adds on its own.
     series = params["cd_drv"] * params["cg_drv"] / (params["cd_drv"] + params["cg_drv"])
@@ -891,6 +927,11 @@ def fit_blocks(folder, header, netlist, vddq, vcc):
         params[f"fs_{side}"] = follower["fs"] * scale
         params[f"ts_{side}"], params[f"tau_{side}"] = follower["ts"], follower["tau"]
         notes[f"follower_{side}"] = follower
+    # the fold nodes' pole, on the amplifier's transconductance into its held outputs
+    for side, re, im in (("src", asre, asim), ("snk", akre, akim)):
+        pole = fit_pole(freq, re, im)
+        params[f"ta_{side}"] = pole["tau"]
+        notes[f"amp_pole_{side}"] = pole
     params["cc_src"], params["rc_src"] = series_rc(freq, csre, csim, 1e3, 1e4)
     params["cc_snk"], params["rc_snk"] = series_rc(freq, ckre, ckim, 1e3, 1e4)
     params["cout"] = capacitance(freq, coim, 1e3)

@@ -4,21 +4,22 @@
 // the regulator sources). Every parameter comes from a parameter file of "name = value" lines in SI
 // units, named by PARAMS or by the plusarg +kreg_params=FILE. model/fit.py writes that file from
 // runs of the blocks. A missing file, an unknown or repeated name, an unreadable line, a missing
-// parameter or a negative one (other than vos, fs and vsh of either side), a follower time constant
-// of zero, a triode knee or slope of zero, an amplifier law without a dead band or with an output
+// parameter or a negative one (other than vos, fs and vsh of either side), a follower or amplifier
+// time constant of zero, a triode knee or slope of zero, an amplifier law without a dead band or with an output
 // that does not pull down at rest, or a drive whose gate line has no capacitance or no rest level,
 // stops the simulation. The model runs in Icarus Verilog and in Verilator (--binary --timing).
 //
 // Equations, for each loop x in {src, snk} and its opposite y, with e = vddq/2 + vos - vttsns,
 // f(u) = ln(1 + e^u)^2, the law of every device in the model, and s(u) = 1 / (1 + e^-u):
-//   amplifier    i_src = clamp(ia_src s(e / va) - ic_src, -idn_src, iup_src)
-//                i_snk = clamp(ia_snk s(-e / va) - ic_snk, -idn_snk, iup_snk)
+//   amplifier    ta_src di_src/dt = clamp(ia_src s(e / va) - ic_src, -idn_src, iup_src) - i_src
+//                ta_snk di_snk/dt = clamp(ia_snk s(-e / va) - ic_snk, -idn_snk, iup_snk) - i_snk
 //                (s is the pair's share of its tail on the sense side; each output gets the part
 //                that its own input device takes, less its fold group's standing current beyond its
 //                pull-up, so both outputs pull down inside the dead band, which exists while
-//                ic_src / ia_src + ic_snk / ia_snk > 1)
-//   rest clamp   icl_x = cl_is_x f((cl_v_x - vo_x) / (2 cl_n_x ut)), which at rest supplies what
-//                its amplifier pulls at e = vos (on the sink output, less the drive's rest current)
+//                ic_src / ia_src + ic_snk / ia_snk > 1; ta_x is the pole of the fold nodes)
+//   rest clamp   icl_x = cl_is_x f((cl_v_x - vo_x - cl_rs_x icl_x) / (2 cl_n_x ut)), which at rest
+//                supplies what its amplifier pulls at e = vos (on the sink output, less the drive's
+//                rest current)
 //   output node  cp_x dvo_x/dt = i_x + icl_x + ib_x - vz_x / rc_x - it_x   (+ the drive's terms below)
 //                cc_x dvc_x/dt = vz_x / rc_x + it_x,   vz_x = vo_x - vc_x (the zero node)
 //   triode       it_x = (nt_x ut sqrt(ik_x) / kt_x) (l_x^2 - ln(1 + e^(w_x - vz_x / (2 nt_x ut)))^2)
@@ -51,12 +52,14 @@
 //
 // Integration. A step of length h takes the inputs at its end and moves the states in the order of
 // the signal, each by the update that stays exact or stable at steps far above its time constant:
+//   i_x          exponential towards its law at the error of the step's start.
 //   vo_src, qd   backward Euler, solved together: the source output on its clamp, its triode and
 //                Rc (vc_src held) and drvg's diode and clamp is the stiffest pair (0.1 ns on the
 //                clamp, 5 ns on the diode), and its equation is monotone, so a Newton solve kept
 //                inside a bracket gives the one root, between the old level and the level where the
 //                currents balance: the node never steps past its clamp. drvg is solved inside it for
-//                each level of the output, from qd + h (idio - idcl) = its charge at that level.
+//                each level of the output, from qd + h (idio - idcl) = its charge at that level,
+//                and the clamp's current behind cl_rs_src by a Newton solve of its own.
 //   vo_snk       backward Euler in the same way, on its clamp, triode and Rc, with the drive's
 //                mirror current at the new drvg.
 //   vc_x         exponential over the step, at the conductance 1/rc_x + dit_x/dvz of the step's
@@ -92,7 +95,7 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 64;
+    localparam int NPAR = 68;
     localparam real UT = 0.02585;
     localparam real GROW = 1.5;
     localparam real REJECT = 2.0;
@@ -100,23 +103,26 @@ module kreg_model #(
     localparam real TOL = 1e-7;      // the Newton solves' resolution (V)
 
     // parameters, read by name from the file
-    real va, vos, ia_src, ic_src, iup_src, idn_src, ia_snk, ic_snk, iup_snk, idn_snk;
+    real va, vos, ia_src, ic_src, iup_src, idn_src, ta_src, ia_snk, ic_snk, iup_snk, idn_snk, ta_snk;
     real kb, ibth;
     real cd_drv, cg_drv, is_dio, vth_dio, n_dio, is_dcl, vth_dcl, n_dcl, km_drv, vth_mir, n_mir;
-    real cl_is_src, cl_v_src, cl_n_src, cp_src, cc_src, rc_src, kt_src, ik_src, nt_src, ks_src;
+    real cl_is_src, cl_v_src, cl_n_src, cl_rs_src, cp_src, cc_src, rc_src, kt_src, ik_src, nt_src, ks_src;
     real fa_src, vsh_src, fs_src, ts_src, tau_src;
-    real cl_is_snk, cl_v_snk, cl_n_snk, cp_snk, cc_snk, rc_snk, kt_snk, ik_snk, nt_snk, ks_snk;
+    real cl_is_snk, cl_v_snk, cl_n_snk, cl_rs_snk, cp_snk, cc_snk, rc_snk, kt_snk, ik_snk, nt_snk, ks_snk;
     real fa_snk, vsh_snk, fs_snk, ts_snk, tau_snk;
     real is_src, vth_src, n_src, rs_src, body_src, is_snk, vth_snk, n_snk, rs_snk;
     real cout, esr;
     string names [0:NPAR-1] = '{
-        "va", "vos", "ia_src", "ic_src", "iup_src", "idn_src", "ia_snk", "ic_snk", "iup_snk", "idn_snk",
+        "va", "vos", "ia_src", "ic_src", "iup_src", "idn_src", "ta_src", "ia_snk", "ic_snk", "iup_snk",
+        "idn_snk", "ta_snk",
         "kb", "ibth",
         "cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv", "vth_mir",
         "n_mir",
-        "cl_is_src", "cl_v_src", "cl_n_src", "cp_src", "cc_src", "rc_src", "kt_src", "ik_src", "nt_src", "ks_src",
+        "cl_is_src", "cl_v_src", "cl_n_src", "cl_rs_src", "cp_src", "cc_src", "rc_src", "kt_src", "ik_src",
+        "nt_src", "ks_src",
         "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
-        "cl_is_snk", "cl_v_snk", "cl_n_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ik_snk", "nt_snk", "ks_snk",
+        "cl_is_snk", "cl_v_snk", "cl_n_snk", "cl_rs_snk", "cp_snk", "cc_snk", "rc_snk", "kt_snk", "ik_snk",
+        "nt_snk", "ks_snk",
         "fa_snk", "vsh_snk", "fs_snk", "ts_snk", "tau_snk",
         "is_src", "vth_src", "n_src", "rs_src", "body_src", "is_snk", "vth_snk", "n_snk", "rs_snk",
         "cout", "esr"
@@ -128,7 +134,7 @@ module kreg_model #(
     real cs_drv, share_drv, rest_vd, rest_vcc, vd_last;
     // the step: its length, the count of steps, and the last step's inputs
     real dt, last_time, last_iload;
-    real kept [0:18];
+    real kept [0:20];
     longint steps = 0, rejected = 0, solves = 0;
     bit ready = 0;
 
@@ -204,10 +210,21 @@ module kreg_model #(
         return current;
     endfunction
 
-    // the output level at which a clamp of law is f((v - vo) / (2 n ut)) supplies current
-    function automatic real rest_level(input real is, input real v, input real n, input real current);
-        return v - 2.0 * n * UT * $ln($exp($sqrt(current / is)) - 1.0);
+    // the output level at which a clamp of law is f((v - vo - rs current) / (2 n ut)) supplies current
+    function automatic real rest_level(input real is, input real v, input real n, input real rs,
+                                       input real current);
+        return v - rs * current - 2.0 * n * UT * $ln($exp($sqrt(current / is)) - 1.0);
     endfunction
+
+    // the clamp's current behind its series resistance at the output level v, and its slope against
+    // the output's fall
+    task automatic clamp_law(input real is, input real v, input real n, input real rs, input real vo,
+                             output real current, output real slope);
+        real drop;
+        current = ekv_rs(is, v - vo, n, rs, 0.0);
+        law(is, v - vo - rs * current, n, current, drop);
+        slope = drop / (1.0 + drop * rs);
+    endtask
 
     // the triode's current at the zero node's voltage vz with its sense diode at ipf, and its slope
     task automatic triode(input real ipf, input real ik, input real nt, input real kt, input real vz,
@@ -284,12 +301,12 @@ module kreg_model #(
     // share of drvg's current at drvg's own level for v.
     task automatic node_residual(input real v, input real vold, input real h, input real cap,
                                  input real fixed, input real cl_is, input real cl_v, input real cl_n,
-                                 input real vc, input real rc, input real ipf, input real ik,
-                                 input real nt, input real kt, input bit drive,
+                                 input real cl_rs, input real vc, input real rc, input real ipf,
+                                 input real ik, input real nt, input real kt, input bit drive,
                                  output real residual, output real slope);
         real current, tslope, clamp_current, clamp_slope, x, net, dvdv;
         triode(ipf, ik, nt, kt, v - vc, current, tslope);
-        law(cl_is, cl_v - v, cl_n, clamp_current, clamp_slope);
+        clamp_law(cl_is, cl_v, cl_n, cl_rs, v, clamp_current, clamp_slope);
         residual = cap * (v - vold) / h - fixed - clamp_current + (v - vc) / rc + current;
         slope = cap / h + clamp_slope + 1.0 / rc + tslope;
         if (drive) begin
@@ -304,17 +321,17 @@ module kreg_model #(
     // give, since the residual rises with v; a step leaves the bracket only for its midpoint, and
     // no step moves more than 0.5 V while one side of the bracket is still open.
     task automatic node_step(input real vold, input real h, input real cap, input real fixed,
-                             input real cl_is, input real cl_v, input real cl_n, input real vc,
-                             input real rc, input real ipf, input real ik, input real nt, input real kt,
-                             input bit drive, output real v);
+                             input real cl_is, input real cl_v, input real cl_n, input real cl_rs,
+                             input real vc, input real rc, input real ipf, input real ik, input real nt,
+                             input real kt, input bit drive, output real v);
         real low, high, residual, slope, next;
         bit has_low, has_high, done;
         v = vold;
         has_low = 0; has_high = 0; done = 0;
         low = 0.0; high = 0.0;
         for (int k = 0; k < NEWTON && !done; k++) begin
-            node_residual(v, vold, h, cap, fixed, cl_is, cl_v, cl_n, vc, rc, ipf, ik, nt, kt, drive,
-                          residual, slope);
+            node_residual(v, vold, h, cap, fixed, cl_is, cl_v, cl_n, cl_rs, vc, rc, ipf, ik, nt, kt,
+                          drive, residual, slope);
             if (residual > 0.0) begin high = v; has_high = 1; end
             else begin low = v; has_low = 1; end
             next = v - residual / slope;
@@ -418,10 +435,12 @@ module kreg_model #(
             else if (name == "ic_src") ic_src = value;
             else if (name == "iup_src") iup_src = value;
             else if (name == "idn_src") idn_src = value;
+            else if (name == "ta_src") ta_src = value;
             else if (name == "ia_snk") ia_snk = value;
             else if (name == "ic_snk") ic_snk = value;
             else if (name == "iup_snk") iup_snk = value;
             else if (name == "idn_snk") idn_snk = value;
+            else if (name == "ta_snk") ta_snk = value;
             else if (name == "kb") kb = value;
             else if (name == "ibth") ibth = value;
             else if (name == "cd_drv") cd_drv = value;
@@ -438,6 +457,7 @@ module kreg_model #(
             else if (name == "cl_is_src") cl_is_src = value;
             else if (name == "cl_v_src") cl_v_src = value;
             else if (name == "cl_n_src") cl_n_src = value;
+            else if (name == "cl_rs_src") cl_rs_src = value;
             else if (name == "cp_src") cp_src = value;
             else if (name == "cc_src") cc_src = value;
             else if (name == "rc_src") rc_src = value;
@@ -453,6 +473,7 @@ module kreg_model #(
             else if (name == "cl_is_snk") cl_is_snk = value;
             else if (name == "cl_v_snk") cl_v_snk = value;
             else if (name == "cl_n_snk") cl_n_snk = value;
+            else if (name == "cl_rs_snk") cl_rs_snk = value;
             else if (name == "cp_snk") cp_snk = value;
             else if (name == "cc_snk") cc_snk = value;
             else if (name == "rc_snk") rc_snk = value;
@@ -483,6 +504,8 @@ module kreg_model #(
         // the exponential updates divide by each time constant
         if (tau_src <= 0.0 || tau_snk <= 0.0 || ts_src <= 0.0 || ts_snk <= 0.0)
             $fatal(1, "kreg_model: %s: a follower time constant is zero", file);
+        if (ta_src <= 0.0 || ta_snk <= 0.0)
+            $fatal(1, "kreg_model: %s: an amplifier time constant is zero", file);
         if (ik_src <= 0.0 || ik_snk <= 0.0 || nt_src <= 0.0 || nt_snk <= 0.0)
             $fatal(1, "kreg_model: %s: a triode's knee or slope is zero", file);
         if (va <= 0.0 || ia_src <= 0.0 || ia_snk <= 0.0 || ic_src / ia_src + ic_snk / ia_snk <= 1.0)
@@ -506,15 +529,15 @@ module kreg_model #(
 
         old_vo_src = vo_src; old_vo_snk = vo_snk; old_vd = vd; old_vg_src = vg_src; old_vg_snk = vg_snk;
         old_vtt = vtt; old_src = ipass_src; old_snk = ipass_snk;
-        // amplifier outputs with the dead band
+        // amplifier outputs with the dead band, behind the fold nodes' pole
         e = vddq / 2.0 + vos - sensed;
         sense = share(e / va);
-        i_src = clamp(ia_src * sense - ic_src, -idn_src, iup_src);
-        i_snk = clamp(ia_snk * (1.0 - sense) - ic_snk, -idn_snk, iup_snk);
+        i_src = toward(i_src, clamp(ia_src * sense - ic_src, -idn_src, iup_src), h, ta_src);
+        i_snk = toward(i_snk, clamp(ia_snk * (1.0 - sense) - ic_snk, -idn_snk, iup_snk), h, ta_snk);
 
         // the source output and drvg, then the sink output with the mirror's current at the new drvg
         node_step(vo_src, h, cp_src + cs_drv, i_src + kb * max0(icl_snk - ibth), cl_is_src, cl_v_src,
-                  cl_n_src, vc_src, rc_src, ipf_src, ik_src, nt_src, kt_src, 1, level);
+                  cl_n_src, cl_rs_src, vc_src, rc_src, ipf_src, ik_src, nt_src, kt_src, 1, level);
         vo_src = level;
         drive_level(vo_src, h, level, slope, dvdv);
         vd = level;
@@ -523,10 +546,10 @@ module kreg_model #(
         idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
         idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
         node_step(vo_snk, h, cp_snk, i_snk + kb * max0(icl_src - ibth) + idrv, cl_is_snk, cl_v_snk,
-                  cl_n_snk, vc_snk, rc_snk, ipf_snk, ik_snk, nt_snk, kt_snk, 0, level);
+                  cl_n_snk, cl_rs_snk, vc_snk, rc_snk, ipf_snk, ik_snk, nt_snk, kt_snk, 0, level);
         vo_snk = level;
-        icl_src = ekv(cl_is_src, cl_v_src - vo_src, cl_n_src);
-        icl_snk = ekv(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk);
+        icl_src = ekv_rs(cl_is_src, cl_v_src - vo_src, cl_n_src, cl_rs_src, 0.0);
+        icl_snk = ekv_rs(cl_is_snk, cl_v_snk - vo_snk, cl_n_snk, cl_rs_snk, 0.0);
 
         // zero nodes: Cc charged through Rc and the triode
         triode(ipf_src, ik_src, nt_src, kt_src, vo_src - vc_src, it_src, slope);
@@ -571,7 +594,7 @@ module kreg_model #(
     // the states that a step moves, kept so that a step can be taken again
     task automatic keep();
         kept = '{vo_src, vc_src, vg_src, vs_src, ipf_src, vo_snk, vc_snk, vg_snk, vs_snk, ipf_snk, qd, vd, vp,
-                 vtt, ipass_src, ipass_snk, icl_src, icl_snk, vd_last};
+                 vtt, ipass_src, ipass_snk, icl_src, icl_snk, vd_last, i_src, i_snk};
     endtask
 
     task automatic restore();
@@ -579,6 +602,7 @@ module kreg_model #(
         vo_snk = kept[5]; vc_snk = kept[6]; vg_snk = kept[7]; vs_snk = kept[8]; ipf_snk = kept[9];
         qd = kept[10]; vd = kept[11]; vp = kept[12]; vtt = kept[13]; ipass_src = kept[14];
         ipass_snk = kept[15]; icl_src = kept[16]; icl_snk = kept[17]; vd_last = kept[18];
+        i_src = kept[19]; i_snk = kept[20];
     endtask
 
     // From the last event to this one, in steps of length dt: the load moves linearly from its
@@ -639,8 +663,8 @@ module kreg_model #(
         idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
         if (i_src >= 0.0 || i_snk + idrv >= 0.0)
             $fatal(1, "kreg_model: an output does not pull down at rest (%g and %g A)", i_src, i_snk + idrv);
-        vo_src = rest_level(cl_is_src, cl_v_src, cl_n_src, -i_src);
-        vo_snk = rest_level(cl_is_snk, cl_v_snk, cl_n_snk, -i_snk - idrv);
+        vo_src = rest_level(cl_is_src, cl_v_src, cl_n_src, cl_rs_src, -i_src);
+        vo_snk = rest_level(cl_is_snk, cl_v_snk, cl_n_snk, cl_rs_snk, -i_snk - idrv);
         qd = cd_drv * (vd - vo_src) + cg_drv * vd;
         cs_drv = cd_drv * cg_drv / (cd_drv + cg_drv);
         share_drv = cd_drv / (cd_drv + cg_drv);

@@ -160,6 +160,21 @@ def test_clamp_recovered():
     got = fit.fit_clamp(current, vo)
     assert got["v"] == pytest.approx(1.33, abs=2e-3)
     assert got["is"] == pytest.approx(0.75e-6, rel=0.02)
+    assert got["rs"] < 50.0
+
+
+def test_clamp_behind_resistance_recovered():
+    """A clamp that leaves its law above a few uA, as the native followers do at cold: the rest
+    points near 1 uA and the sweep's points up to 30 uA give back its series resistance."""
+    current = np.geomspace(0.8e-6, 30e-6, 400)
+    # the level at which the law behind 4 kOhm supplies each current
+    vo = 1.45 - 4e3 * current - 2 * 1.3 * fit.UT * np.log(np.expm1(np.sqrt(current / 1e-4)))
+    got = fit.fit_clamp(current, vo)
+    assert got["rs"] == pytest.approx(4e3, rel=0.05)
+    assert got["n"] == pytest.approx(1.3, rel=0.03)
+    assert got["rms_log"] < 0.01
+    assert fit.ekv_rs(-1.40, got["is"], -got["v"], got["n"], got["rs"]) == pytest.approx(
+        fit.ekv_rs(-1.40, 1e-4, -1.45, 1.3, 4e3), rel=0.02)
 
 
 TRIODE = dict(kt=460.0, ik=1.1e-4, nt=0.86)
@@ -252,6 +267,17 @@ def test_follower_slow_part_sign():
     response = fit.follower_response(freq, 0.815, -0.017, 250e-9, 3.7e-9)
     got = fit.fit_follower(freq, response.real, response.imag)
     assert got["fs"] == pytest.approx(-0.017, rel=0.05)
+
+
+def test_pole_recovered():
+    freq = np.geomspace(1e3, 1e9, 61)
+    response = -1.8e-4 / (1.0 + 2j * math.pi * freq * 4.4e-9)
+    got = fit.fit_pole(freq, response.real, response.imag)
+    assert got["tau"] == pytest.approx(4.4e-9, rel=0.01)
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.fit_pole(freq, *(lambda h: (h.real, h.imag))(1.0 / (1.0 + 2j * math.pi * freq * 1e-6)))
+    with pytest.raises(fit.FitError, match="not flat"):
+        fit.fit_pole(freq, response.imag, response.real)
 
 
 def test_series_rc_and_capacitance():
@@ -547,7 +573,7 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 64 and len(set(fit.NAMES)) == 64
+    assert len(fit.NAMES) == 68 and len(set(fit.NAMES)) == 68
     assert fit.NAMES[:3] == ("va", "vos", "ia_src") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]

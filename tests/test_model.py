@@ -142,7 +142,7 @@ def source_loop_gain(values, current, freq):
     s = 2j * math.pi * freq
     # the source output's current is zero at rest, where its share is ic_src / ia_src
     share = values["ic_src"] / values["ia_src"]
-    gm = values["ia_src"] * share * (1.0 - share) / values["va"]
+    gm = values["ia_src"] * share * (1.0 - share) / values["va"] / (1.0 + s * values["ta_src"])
     gp = ekv_slope(values["is_src"], values["n_src"], values["rs_src"], current)
     r = 1.0 / (1.0 / values["rc_src"] + diode(current, values["ik_src"]) / values["kt_src"])
     series = r + 1.0 / (s * values["cc_src"])
@@ -185,8 +185,9 @@ def test_source_loop_phase_margin(tmp_path):
 
 
 def test_clamp_and_boost(tmp_path):
-    """The source output rests where its clamp supplies idn_src, less what the drive's diode still
-    passes into it; with the drive's mirror off the sink output rises with iup_snk and the boost."""
+    """The source output rests where its clamp, behind its series resistance, supplies idn_src, less
+    what the drive's diode still passes into it; with the drive's mirror off the sink output rises
+    with iup_snk and the boost."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
@@ -198,7 +199,8 @@ def test_clamp_and_boost(tmp_path):
     supplied = values["idn_src"] - coupled
     assert figures["src_clamp_ua"] == pytest.approx(supplied * 1e6, rel=1e-4)
     n = values["cl_n_src"]
-    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1)
+    level = (values["cl_v_src"] - values["cl_rs_src"] * supplied
+             - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1))
     assert figures["src_level"] == pytest.approx(level, abs=1e-5)
     boost = values["kb"] * (values["idn_src"] - values["ibth"])
     slope = (values["iup_snk"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
@@ -294,6 +296,8 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: re.sub(r"^ic_snk = .*$", "ic_snk = 10e-6", text, flags=re.M), "no dead band"),
     (lambda text: re.sub(r"^vos = .*$", "vos = 0.2", text, flags=re.M), "does not pull down at rest"),
     (lambda text: re.sub(r"^rs_src = .*$", "", text, flags=re.M), "no value for rs_src"),
+    (lambda text: re.sub(r"^ta_snk = .*$", "ta_snk = 0", text, flags=re.M), "amplifier time constant is zero"),
+    (lambda text: text.replace("cl_rs_src = ", "cl_rs_src = -"), "cl_rs_src is negative"),
     (lambda text: re.sub(r"^body_src = .*$", "body_src = -0.2", text, flags=re.M), "body_src is negative"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):

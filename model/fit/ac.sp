@@ -1,6 +1,8 @@
 KoltermReg model fit: admittances of the output nodes, the compensation and the capacitor
 * Harness a drives outsrc with both outputs held, harness b drives outsnk; vtt follows harness a's
-* vref, inside the dead band. The compensation and the output capacitor are driven alone.
+* vref, inside the dead band. Harness c holds both outputs and drives its own vtt, so the currents
+* into its outputs give the amplifier's transconductance and its pole. The compensation and the
+* output capacitor are driven alone.
 vvcc vcc 0 {vdd}
 vvddq vddq 0 {vddq}
 evtt vtt 0 vrefa 0 1
@@ -18,6 +20,16 @@ vdpb vddqpb 0 {vddq}
 xb vcc vddq vddqpb vtt vrefb outsrcb outsnkb gsrcb gsnkb zsrcb zsnkb 0 kreg_fit
 vzsb zsrcb 0 0
 vzkb zsnkb 0 0
+
+* vtt driven, both outputs held
+evtc vttm 0 vrefa 0 1
+vxc vttc vttm dc 0 ac 1
+vhsc outsrcc 0 {vh_src}
+vhkc outsnkc 0 {vh_snk}
+vdpc vddqpc 0 {vddq}
+xc vcc vddq vddqpc vttc vrefc outsrcc outsnkc gsrcc gsnkc zsrcc zsnkc 0 kreg_fit
+vzsc zsrcc 0 0
+vzkc zsnkc 0 0
 
 * compensation, both sides driven
 vcs cs 0 dc 0 ac 1
@@ -49,6 +61,11 @@ let ckre = real(-i(vck))
 let ckim = imag(-i(vck))
 let core = real(-i(vco))
 let coim = imag(-i(vco))
-wrdata ac.dat ysre ysim ykre ykim gsre gsim gkre gkim csre csim ckre ckim core coim
+* transconductance: the current that each amplifier output drives into its held output
+let asre = real(i(vhsc))
+let asim = imag(i(vhsc))
+let akre = real(i(vhkc))
+let akim = imag(i(vhkc))
+wrdata ac.dat ysre ysim ykre ykim gsre gsim gkre gkim csre csim ckre ckim core coim asre asim akre akim
 .endc
 .end

@@ -3,14 +3,16 @@ KoltermReg model fit: pass devices, followers and triodes against one swept ampl
 * VDDQ/2, each zero node at 10 mV, so the triode's current gives its resistance (Rc is not attached).
 * Harnesses e and f repeat a and b with the zero node at -100 mV, where the triode conducts far
 * more, as it does while Cc pulls the zero node down on a fast edge.
-* Harnesses c and d pull 10 uA per volt of the sweep (3 to 30 uA) out of outsrc and outsnk, which
-* their rest clamps supply.
+* Harnesses c and d pull 10 uA per volt of a ramp of their own (0 to 30 uA) out of outsrc and outsnk,
+* which their rest clamps supply on top of what their amplifier pulls, so the clamp law reaches down
+* to the rest currents.
 vvcc vcc 0 {vdd}
 vvddq vddq 0 {vddq}
 vvtt vtt 0 {vddq/2}
 * the sweep: a ramp of 13.5 mV/us, slow enough that every node holds its DC level within the
 * accuracy of the fit (a DC sweep needs gmin stepping at each point under signoff's ngspice settings)
 vsw sw 0 pwl(0 0.3 2u 0.3 202u 3.0)
+vpull pull 0 pwl(0 0 2u 0 202u 3.0)
 
 * source side
 vdpa vddqpa 0 {vddq}
@@ -46,13 +48,13 @@ xf vcc vddq vddqpf vtt vreff outsrcf outsnkf gsrcf gsnkf zsrcf zsnkf pvssf kreg_
 
 * source clamp
 vdpc vddqpc 0 {vddq}
-gpc outsrcc 0 sw 0 10u
+gpc outsrcc 0 pull 0 10u
 xc vcc vddq vddqpc vtt vrefc outsrcc outsnkc gsrcc gsnkc zsrcc zsnkc 0 kreg_fit
 xcc outsrcc zsrcc outsnkc zsnkc 0 kreg_comp
 
 * sink clamp
 vdpd vddqpd 0 {vddq}
-gpd outsnkd 0 sw 0 10u
+gpd outsnkd 0 pull 0 10u
 xd vcc vddq vddqpd vtt vrefd outsrcd outsnkd gsrcd gsnkd zsrcd zsnkd 0 kreg_fit
 xcd outsrcd zsrcd outsnkd zsnkd 0 kreg_comp
 
@@ -70,6 +72,6 @@ let ipsrce = -i(vdpe)
 let itsrce = -i(vzse)
 let ipsnkf = i(vpf)
 let itsnkf = -i(vzkf)
-wrdata sweep.dat v(sw) v(gsrca) ipsrc itsrc v(gsnkb) ipsnk itsnk v(outsrcc) v(outsnkd) ipsrce itsrce ipsnkf itsnkf
+wrdata sweep.dat v(sw) v(gsrca) ipsrc itsrc v(gsnkb) ipsnk itsnk v(outsrcc) v(outsnkd) ipsrce itsrce ipsnkf itsnkf v(pull)
 .endc
 .end
