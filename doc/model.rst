@@ -13,10 +13,13 @@ at a fixed step of 0.1 ns, forward Euler. The equations are in the file's header
   part of the tail that the output's own input device can take and ``ic`` its fold group's standing
   current beyond its pull-up. Both outputs pull down in the dead band between their turn-on points.
   With the 40:40 pair the fit finds both outputs alike (``ia`` and ``ic`` within 0.02% of each
-  other, ``vos`` 0.03 mV at typical);
+  other, ``vos`` 0.03 mV at typical). Each output's current follows that law through the pole of
+  its fold nodes, ``ta`` (3.5 ns at fast_hot to 5.5 ns at slow_cold);
 - rest clamps: each output's clamp supplies current as the output falls, in the law of the pass
-  devices; at rest it supplies what its amplifier pulls with VTT at VDDQ/2, less the drive's rest
-  current on the sink output;
+  devices behind a series resistance ``cl_rs`` (3 to 8 kOhm). The native followers leave the law's
+  exponential above a few uA, most of all at the cold corners, and the resistance holds the law to
+  them from the rest current to 30 uA. At rest each clamp supplies what its amplifier pulls with
+  VTT at VDDQ/2, less the drive's rest current on the sink output;
 - slew boost: the current of one output's clamp beyond a threshold lifts the other output;
 - handover drive: the gate line drvg is a state of its own, the charge
   ``cd_drv (vd - vo_src) + cg_drv vd`` of the coupling capacitor from the source output and of
@@ -48,9 +51,9 @@ at a fixed step of 0.1 ns, forward Euler. The equations are in the file's header
   last step's current;
 - the 1 nF capacitor and its series resistance.
 
-Its 64 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
-unreadable, missing or negative value, a follower time constant under two steps, a triode knee or
-slope of zero, an amplifier law without a dead band or with an output that does not pull down at
+Its 68 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
+unreadable, missing or negative value, a follower or amplifier time constant of zero, a triode knee
+or slope of zero, an amplifier law without a dead band or with an output that does not pull down at
 rest, or a drive gate line with a capacitance or slope of zero or without a rest level stops it.
 The model takes its rest level a picosecond after time 0, once the testbench has set the supplies.
 
@@ -70,9 +73,10 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
      - Parameters
    * - sweep.sp
      - each amplifier output swept by a slow ramp while the other rests, the zero node held at
-       10 mV and, on two further harnesses, at -100 mV; 3 to 30 uA pulled out of each output
+       10 mV and, on two further harnesses, at -100 mV; 0 to 30 uA pulled out of each free output
+       on top of what its amplifier pulls
      - pass device law with its series resistance, follower DC line, triode law (kt, ik, nt), clamp
-       law
+       law with its series resistance
    * - idle.sp
      - VTT on vref, outputs free, after a power-up transient
      - rest levels (the clamp law's rest point)
@@ -90,10 +94,12 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
      - the coupling capacitor (from the held harness); the mirror's law, the diode's law with
        drvg's capacitance, and the clamp's law (from the free harness)
    * - ac.sp
-     - admittances and transfers from 1 kHz to 1 GHz
+     - admittances and transfers from 1 kHz to 1 GHz; on one harness VTT driven and both outputs
+       held
      - output node capacitances (plus kreg_top's wire loads, and on the source output less the
        coupling capacitor in series with drvg's capacitance, which the model adds itself),
-       follower slow part and pole, Cc and Rc, Cout and its series resistance
+       follower slow part and pole, Cc and Rc, Cout and its series resistance; the amplifier's pole
+       ``ta`` on its transconductance into each held output from 1 to 30 MHz
 
 The drive is read through the net drvg, because the extracted core keeps its net names but not its
 device names. Each deck that needs it copies drvg with an E source onto the gate of a copy of the
@@ -115,9 +121,14 @@ pass for a boost.
 
 The pass device law is fitted on the gate voltage, which it gives in closed form for each ``is``.
 Where the data would take the threshold above the highest gate voltage of the fit, which a device
-that leaves the square law invites, the threshold is held there. The amplifier's ``va`` and ``vos``
-are common to both outputs, because both read one pair. The fits agree with their block runs as
-follows in the typical run on the extracted core of the next section:
+that leaves the square law invites, the threshold is held there. The rest clamps take the same law
+and fit, on the output level. In sweep.sp each clamp supplies the pulled current and, on top of it,
+what its amplifier pulls with VTT at VDDQ/2 (less the drive's rest current on the sink output), so
+the fit adds that current to the pulled one. Its points are binned in log current, so the region
+near the rest current, where the load step's plateaus leave the idle output, weighs as much as each
+decade above it. The amplifier's ``va`` and ``vos`` are common to both outputs, because both read
+one pair. The fits agree with their block runs as follows in the typical run on the extracted core
+of the next section:
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +144,11 @@ follows in the typical run on the extracted core of the next section:
        8.23 against 8.66 kOhm at 10 mA
    * - amplifier
      - 3.9 nA rms inside the output limits
+   * - amplifier's pole
+     - 4.48 ns (source) and 4.65 ns (sink), 4.1% and 5.0% rms on the response from 1 to 30 MHz
+   * - rest clamps
+     - 0.28% and 0.36% rms in current from the rest current (0.74 uA) to 31 uA; ``cl_rs`` 3.5 and
+       3.4 kOhm
    * - body_src
      - 0.215, 0.47 mV rms on the gate
    * - drive's coupling capacitor
@@ -208,38 +224,51 @@ typical only.
      - Error
      - Run
    * - schematic, typical
-     - 22.0 and 14.3 mV
+     - 21.1 and 14.4 mV
      - 20.6 and 15.2 mV
-     - 6.6 %
+     - 2.2 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - extracted, typical
-     - 22.5 and 15.9 mV
+     - 21.5 and 16.0 mV
      - 20.9 and 18.1 mV
-     - 7.8 %
+     - 3.0 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0``
    * - extracted, slow_cold
-     - 22.7 and 16.0 mV
+     - 22.1 and 16.6 mV
      - 22.0 and 18.5 mV
-     - 3.2 %
+     - 0.3 %
      - the same bench at slow_cold
+   * - extracted, fast_hot
+     - 24.5 and 16.2 mV
+     - 22.8 and 19.4 mV
+     - 7.5 %
+     - the same bench at fast_hot
    * - extracted, fastn_slowp_hot
-     - 31.4 and 32.6 mV
+     - 30.3 and 32.7 mV
      - 29.7 and 36.1 mV
-     - 9.8 %
+     - 9.4 %
      - the same bench at fastn_slowp_hot
+   * - extracted, slown_fastp_cold
+     - 18.2 and 11.6 mV
+     - 17.8 and 12.0 mV
+     - 2.4 %
+     - the same bench at slown_fastp_cold
 
-On the rise edge the model's VTT follows the transistors' within about 1 mV at typical. It dips
-1.0 to 1.3 mV deeper 0.5 to 0.6 us into the edge, where its sink output lets go about 20 mV faster
-(1.517 against 1.537 V at 30.6 us on the extracted core), so the rise edge is 6 to 8% high at
-typical.
+On the rise edge the model's VTT follows the transistors' within about 1 mV at typical. At its
+deepest, 0.56 us into the edge, it is 26.1 mV below VDDQ/2 against 25.6 mV, and its sink output
+lets go about 7 mV faster (1.571 against 1.578 V at 30.55 us on the extracted core). At fast_hot
+the model's VTT reaches 30.5 mV below VDDQ/2 against 29.1 mV, with the sink output 17 mV ahead.
+Before the edge the model's source output rests 5 to 8 mV below the transistors' (see the rest
+replica loops below), so its source loop still takes over a little late.
 
 On the return edge the model's drvg follows the transistors' within about 10 mV, and its drive
-within about 12% (12.7 against 11.3 uA at the drive's peak on the extracted core at typical). The
-transistors' sink loop then turns on with a ring of about 30 ns, which the model does not have. On
-the extracted core their VTT reaches 22.5 mV above VDDQ/2 0.52 us into the edge, against the
-model's 20.2 mV, so the model's return edge is 12% low there. On the schematic core, where the
-ring is smaller, it is 6% low. At fastn_slowp_hot the ring takes the transistors to 39.2 mV against
-the model's 36.4 mV, and the return edge becomes the larger of the two edges at both.
+peaks at 12.5 uA against the 11.3 uA that a copy of the mirror read on the transistors of the
+extracted core at typical. The transistors' sink loop then turns on 5 to 10 ns after the model's
+and rings for about 30 ns, which the model does not. On the extracted core their VTT reaches
+22.5 mV above VDDQ/2 0.52 us into the edge, against the model's 20.4 mV 0.55 us into it, so the
+model's return edge is 12% low there. On the schematic core, where the ring is smaller, it is 5%
+low. At fastn_slowp_hot the ring takes the transistors to 40.9 mV above VDDQ/2 against the
+model's 37.4 mV, and the return edge becomes the larger of the two edges at both.
 
 Speed: in the typical run on the schematic core the model took 28.4 s for the bench's 92 us and
 the transistors 12.7 s, and on the extracted core 28.8 s against 21.4 s (``model_s`` and ``tran_s``
@@ -253,9 +282,13 @@ What the model leaves out
   and mirror. drvg's capacitance is taken to ground, so a step of vcc would move the diode's gate
   drive at once. The model has no VCC rejection and no headroom limit at VCC 3.0 V; its corner
   comes only from the fitted parameters.
-- The rest replica loops: their replicas sit on the sense line, so in DC each clamp's level rises
-  with VTT (amp.sp shows it on the free outputs); the model's clamps stand still, as the replica
-  loops nearly do during an edge.
+- The rest replica loops: their replicas sit on the sense line, so each clamp's level follows VTT
+  (amp.sp shows it on the free outputs). After a step of the sense line with free outputs at
+  fast_hot, the source clamp moved 1.07 mV per mV over about 1 us and the sink clamp 0.65 mV per mV
+  over about 0.3 us. The model's clamps stand still. At -10 mA, where VTT rests 4 to 5.5 mV above
+  VDDQ/2, its source output therefore rests 5 mV (slown_fastp_cold) to 8 mV (fast_hot,
+  fastn_slowp_hot) below the transistors'. In a what-if run at fast_hot, 9 mV more on the source
+  clamp's level lowered the rise edge by 0.8 mV.
 - The slew boost's own delay (its PMOS mirror, threshold sink and diode).
 - The triode above ground: its law is fitted with the zero node at 10 mV and -100 mV. Above ground
   it saturates in the law's own way, within 0.18 rms in log current at +100 mV and 0.26 at
@@ -264,8 +297,8 @@ What the model leaves out
 - The drive's drain voltage and the voltage dependence of its capacitances: the mirror's law is
   fitted with its drain at the sink output's 1 mA level, and ``cg_drv`` is one value over drvg's
   swing.
-- The fold nodes' pole, the amplifier's output resistance and every mismatch: the fit runs
-  without samples. The sink loop's ring at the handover may come from the first of these.
+- The amplifier's output resistance, any pole of the amplifier beyond the one that ``ta`` fits
+  between 1 and 30 MHz, and every mismatch: the fit runs without samples.
 - Start-up and the hold block: the model starts at rest with VTT at VDDQ/2 and drvg at its rest
   level. Before the first edge its drvg sits 30 mV (typical) to 77 mV (fastn_slowp_hot) below the
   transistors', whose drvg still recovers from the power-up, while the model's follows the source
@@ -282,8 +315,9 @@ and the first seed also on the transistors (the step bench's circuit, with the p
 It records the peak deviation from VDDQ/2 and the time
 spent more than 15 and 45 mV away, from 20 us on.
 
-Results of model/traffic.py on the parameter file of the typical run on the extracted core above,
-the run that ``make traffic`` makes (build/traffic/results.txt; wall times on an 8-core machine
+Results of model/traffic.py on the parameter file of a typical run on the extracted core, the run
+that ``make traffic`` makes, taken before the rest clamps had their series resistance and the
+amplifier its pole (build/traffic/results.txt; wall times on an 8-core machine
 shared with other simulations):
 
 .. list-table::
