@@ -173,7 +173,7 @@ def source_loop_gain(values, current, freq):
     s = 2j * math.pi * freq
     # the source output's current is zero at rest, where its share is ic_src / ia_src
     share = values["ic_src"] / values["ia_src"]
-    gm = values["ia_src"] * share * (1.0 - share) / values["va"]
+    gm = values["ia_src"] * share * (1.0 - share) / values["va"] / (1.0 + s * values["ta_src"])
     gp = ekv_slope(values["is_src"], values["n_src"], values["rs_src"], current)
     r = 1.0 / (1.0 / values["rc_src"] + diode(current, values["ik_src"]) / values["kt_src"])
     series = r + 1.0 / (s * values["cc_src"])
@@ -216,8 +216,9 @@ def test_source_loop_phase_margin(builds, tmp_path):
 
 
 def test_clamp_and_boost(builds, tmp_path):
-    """The source output rests where its clamp supplies idn_src, less what the drive's diode still
-    passes into it; with the drive's mirror off the sink output rises with iup_snk and the boost."""
+    """The source output rests where its clamp, behind its series resistance, supplies idn_src, less
+    what the drive's diode still passes into it; with the drive's mirror off the sink output rises
+    with iup_snk and the boost."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
@@ -229,7 +230,8 @@ def test_clamp_and_boost(builds, tmp_path):
     supplied = values["idn_src"] - coupled
     assert figures["src_clamp_ua"] == pytest.approx(supplied * 1e6, rel=1e-4)
     n = values["cl_n_src"]
-    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1)
+    level = (values["cl_v_src"] - values["cl_rs_src"] * supplied
+             - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1))
     assert figures["src_level"] == pytest.approx(level, abs=1e-5)
     boost = values["kb"] * (values["idn_src"] - values["ibth"])
     slope = (values["iup_snk"] + boost) / (values["cp_snk"] + values["cc_snk"]) * 1e-6
@@ -327,6 +329,8 @@ def test_missing_parameter_file_fails(builds, tmp_path, simulator):
     (lambda text: re.sub(r"^ic_snk = .*$", "ic_snk = 10e-6", text, flags=re.M), "no dead band"),
     (lambda text: re.sub(r"^vos = .*$", "vos = 0.2", text, flags=re.M), "does not pull down at rest"),
     (lambda text: re.sub(r"^rs_src = .*$", "", text, flags=re.M), "no value for rs_src"),
+    (lambda text: re.sub(r"^ta_snk = .*$", "ta_snk = 0", text, flags=re.M), "amplifier time constant is zero"),
+    (lambda text: text.replace("cl_rs_src = ", "cl_rs_src = -"), "cl_rs_src is negative"),
     (lambda text: re.sub(r"^body_src = .*$", "body_src = -0.2", text, flags=re.M), "body_src is negative"),
     (lambda text: re.sub(r"^tau_snk = .*$", "tau_snk = 0", text, flags=re.M), "time constant is zero"),
     (lambda text: re.sub(r"^cc_src = .*$", "cc_src = 0", text, flags=re.M), "resistance, delay or slope is zero"),
@@ -367,15 +371,16 @@ def test_follower_and_zero_node_move_exactly_at_ten_time_constants(builds, tmp_p
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_clamp_node_never_passes_its_clamp_at_the_longest_step(builds, tmp_path, simulator):
     """Freed from 2.5 V with idn pulling it, the source output falls in 50 ns steps onto the level
-    where its clamp supplies idn, less what the drive's diode still passes into it, and no step
-    takes it below that level."""
+    where its clamp, behind its series resistance, supplies idn, less what the drive's diode still
+    passes into it, and no step takes it below that level."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(builds, "model_fall.sv", tmp_path / "p.params", simulator)
     supplied = values["idn_src"] - drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
     n = values["cl_n_src"]
-    level = values["cl_v_src"] - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1)
+    level = (values["cl_v_src"] - values["cl_rs_src"] * supplied
+             - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1))
     assert figures["final"] == pytest.approx(level, abs=1e-5)
     assert figures["first_step"] < 2.0, "the first step should take the node most of the way down"
     assert figures["lowest"] >= figures["final"] - 1e-6
