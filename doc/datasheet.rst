@@ -17,8 +17,9 @@ What is not met
   40 dB at 1 MHz (26.7 dB worst) are missed. The VCC rejection row itself (26 dB) holds with only
   0.7 dB of margin at fastn_slowp_hot; one attempt to raise it (filtered bias copies for the
   followers) broke start-up and is recorded in doc/design_notes.rst.
-* **Model outside typical.** The real-number model (doc/model.rst) is held to the transistors at
-  typical only; its figures at the other corners are recorded there.
+* **Model return edge.** The real-number model (doc/model.rst) agrees with the transistors' peak
+  step within 9.7% at every corner, but its return edge is 5 to 17% low, because the transistors'
+  sink loop rings for about 30 ns at the handover and the model's does not.
 
 Margins to know about: the source loop keeps 0.9 degrees over its row at slown_fastp_cold and
 0.1 mA, and the sink loop 1.1 degrees at slown_fastp_cold and 1 mA, both lower than before the
@@ -66,7 +67,7 @@ drawn core's extracted netlist (kreg_core, drawn by ``make layout`` and extracte
 fastn_slowp_hot and slown_fastp_cold (the mixed process corners). Rows marked "30 samples" take 30
 fixed-seed mismatch samples at every corner; their typical figure is the worst of the 30 typical
 samples. The dead-band row comes from ``signoff run signoff/kreg_core.toml`` on the core alone.
-The model row is the fitted real-number model against the extracted core.
+The model rows are the real-number model, fitted at each corner, against the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -192,12 +193,24 @@ The model row is the fitted real-number model against the extracted core.
      - 10.6 / 10.1 (fastn_slowp_hot)
      - 6.1
      - met
-   * - Model against transistors, peak step, typical only (model)
+   * - Model against transistors, peak step, typical (model)
      - 15 %
-     - 7.8 %
+     - 2.9 %
      - typical only
-     - 7.2 %
+     - 12.1 %
      - met
+   * - Model against transistors, peak step, the other four corners (model)
+     - 15 %
+     - (row above)
+     - 9.7 % (fastn_slowp_hot)
+     - 5.3 %
+     - met
+
+The model runs the step bench's 92 us in Verilator 114 to 178 times faster than ngspice runs the
+transistors (0.105 to 0.164 s against 18.5 to 20.6 s in one run of the model bench at all five
+corners, ``signoff sim signoff/koltermreg.toml model --corner ... --samples 0 -j 2``), and 1 ms of
+load traffic 118 to 144 times faster (``make traffic``, ten seeds at typical). In Icarus Verilog
+it runs about twice as fast as the transistors. These are wall times and are not gated.
 
 Curves
 ------

@@ -49,8 +49,8 @@ each:
 - followers: a DC line of gain ``fa`` with a part ``fs`` that settles over ``ts``, and a pole;
 - pass devices: ``is ln(1 + e^u)^2`` with ``u`` from their gate drive less ``rs`` times their own
   current, which holds their slope at 10 mA. The source device's threshold also rises by
-  ``body_src`` times VTT's offset from VDDQ/2. The model takes one Newton step a time step from the
-  last step's current;
+  ``body_src`` times VTT's offset from VDDQ/2. Each step solves the law by Newton from the last
+  step's current;
 - the 1 nF capacitor and its series resistance.
 
 Its 68 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
@@ -261,8 +261,9 @@ outsnk to ``cg_drv``.
      - 26.6, 0.952 V, 1.69
      - 28.0, 0.955 V, 1.70
 
-The fit takes about 110 s at typical with kreg_core from its schematic and 170 s with it extracted,
-of which drive.sp takes about half. The DC sweeps are slow transient ramps because a DC sweep of
+The fit takes about 110 s at typical with kreg_core from its schematic, and 128 to 139 s at each
+of the five corners with it extracted (``fit_s`` in the five-corner run), of which drive.sp takes
+about half. The DC sweeps are slow transient ramps because a DC sweep of
 these decks needed gmin stepping at every point under signoff's ngspice settings
 (doc/design_notes.rst, "Model against the transistors' load step").
 
@@ -273,12 +274,16 @@ The command bench ``model`` (``python3 model/bench.py model``, cells kreg_div, k
 kreg_comp, kreg_pass, kreg_cout) runs the fit, writes the parameter file into its run folder, runs
 the model under the load step of benches/step.sp (-10 to +10 mA and back, 1 us edges) and runs that
 bench's deck on the transistors, and prints ``step_err_pct``, the model's peak deviation against the
-transistors' in percent. The locked row model_agreement holds it within 15% at typical.
+transistors' in percent. The locked row model_agreement holds it within 15% at typical, and the
+project row model_agreement_corners within 15% at the other four corners, each model fitted at its
+own corner.
 
 The table gives the peak of each edge, first the rise edge (-10 to +10 mA at 30 us, VTT dips) and
 then the return edge (back to -10 mA at 61 us, VTT peaks). The error compares the larger edge of
-each. The extracted core is the one that CI simulates, after ``make extract``; the row is gated at
-typical only.
+each. The extracted core is the one that CI simulates, after ``make extract``. The extracted rows
+come from one run of the bench at all five corners on the final model,
+``signoff sim signoff/koltermreg.toml model --corner typical,slow_cold,fast_hot,fastn_slowp_hot,slown_fastp_cold --samples 0 -j 2``;
+the schematic row from an earlier run of the same fit.
 
 .. list-table::
    :header-rows: 1
@@ -297,28 +302,28 @@ typical only.
    * - extracted, typical
      - 21.5 and 16.0 mV
      - 20.9 and 18.1 mV
-     - 3.0 %
-     - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0``
+     - 2.9 %
+     - all five corners in one run (above)
    * - extracted, slow_cold
-     - 22.1 and 16.6 mV
+     - 22.0 and 16.6 mV
      - 22.0 and 18.5 mV
-     - 0.3 %
-     - the same bench at slow_cold
+     - 0.2 %
+     - the same run
    * - extracted, fast_hot
-     - 24.5 and 16.2 mV
+     - 24.5 and 16.1 mV
      - 22.8 and 19.4 mV
-     - 7.5 %
-     - the same bench at fast_hot
+     - 7.6 %
+     - the same run
    * - extracted, fastn_slowp_hot
-     - 30.3 and 32.7 mV
+     - 30.2 and 32.6 mV
      - 29.7 and 36.1 mV
-     - 9.4 %
-     - the same bench at fastn_slowp_hot
+     - 9.7 %
+     - the same run
    * - extracted, slown_fastp_cold
-     - 18.2 and 11.6 mV
+     - 18.3 and 11.4 mV
      - 17.8 and 12.0 mV
-     - 2.4 %
-     - the same bench at slown_fastp_cold
+     - 2.8 %
+     - the same run
 
 On the rise edge the model's VTT follows the transistors' within about 1 mV at typical. At its
 deepest, 0.56 us into the edge, it is 26.1 mV below VDDQ/2 against 25.6 mV, and its sink output
@@ -336,13 +341,83 @@ model's return edge is 12% low there. On the schematic core, where the ring is s
 low. At fastn_slowp_hot the ring takes the transistors to 40.9 mV above VDDQ/2 against the
 model's 37.4 mV, and the return edge becomes the larger of the two edges at both.
 
-Speed: in the typical run on the schematic core the model took 28.4 s for the bench's 92 us and
-the transistors 12.7 s, and on the extracted core 28.8 s against 21.4 s (``model_s`` and ``tran_s``
-in the bench's output, with other simulations running beside them). At a 0.1 ns step the model is
-no faster than ngspice on this circuit, whose time steps grow while nothing moves.
+Speed
+-----
+
+The bench builds the model with Verilator and with Icarus, runs both under the same load step and
+runs the transistors' deck beside them, in the same run folder on the same machine. It prints the
+wall time of each run (``model_s`` for Verilator, ``icarus_s``, ``tran_s``), the Verilator build's
+time (``build_s``, not counted in ``model_s``) and the ratios ``speed_ratio`` (``tran_s / model_s``)
+and ``icarus_ratio``. Both simulators give the same peak within 0.002 mV. Each model run writes one
+line every 5 ns, the print step of the transistors' deck. In the five-corner run above, with two
+corners running side by side on an 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - ``model_s``
+     - ``icarus_s``
+     - ``tran_s``
+     - ``speed_ratio``
+     - ``icarus_ratio``
+     - ``build_s``
+   * - typical
+     - 0.135 s
+     - 10.0 s
+     - 18.5 s
+     - 138
+     - 1.9
+     - 5.4 s
+   * - slow_cold
+     - 0.164 s
+     - 11.3 s
+     - 18.7 s
+     - 114
+     - 1.7
+     - 5.8 s
+   * - fast_hot
+     - 0.105 s
+     - 8.4 s
+     - 18.7 s
+     - 178
+     - 2.2
+     - 4.9 s
+   * - fastn_slowp_hot
+     - 0.138 s
+     - 11.9 s
+     - 19.1 s
+     - 138
+     - 1.6
+     - 4.9 s
+   * - slown_fastp_cold
+     - 0.122 s
+     - 10.6 s
+     - 20.6 s
+     - 169
+     - 2.0
+     - 4.7 s
+
+The model bench's run inside ``make traffic`` gave 146 at typical (0.127 against 18.6 s). These are
+wall times, so they move with the machine's load; CI prints them but gates none of them. Under
+Icarus the same model runs only about twice as fast as the transistors, because Icarus interprets
+every step; it serves where Verilator can't be used. The old model, at a fixed 0.1 ns step and
+forward Euler in Icarus, took 28.8 s against 21.4 s for the transistors at typical.
+
+A run of 92 us takes about 21,000 to 32,000 steps. In Verilator about a third of its instructions
+go to the exponentials and logarithms of the device laws, and a fifth to the testbench's output
+(valgrind's callgrind, one typical run).
 
 What the model leaves out
 -------------------------
+
+Two of the omissions below set most of the error that remains. The transistors' sink loop turns on
+5 to 10 ns after the model's at the handover and rings for about 30 ns, so the model's return edge
+is 5% (slown_fastp_cold) to 17% (fast_hot) low on the extracted core; where the return edge is the
+larger edge, at fastn_slowp_hot, that is the 9.7% of the row. The model's clamps stand still where
+the rest replica loops move them, which costs about 0.8 mV of the 1.7 mV by which the model's rise
+edge is deep at fast_hot (7.6%). The other omissions were not costed one by one.
 
 - Supplies: vddqp is a port only, and vcc serves only as the reference of the drive's diode, clamp
   and mirror. drvg's capacitance is taken to ground, so a step of vcc would move the diode's gate
@@ -375,20 +450,20 @@ Load traffic
 ------------
 
 ``make traffic`` runs the model bench at typical, copies its parameter file, header and cells to
-build/traffic/fit, and runs model/traffic.py: three seeded 1 ms profiles of bursts of 2 to 20 us
-between -10 and +10 mA and idle gaps (a quarter of the bursts), joined by 1 us edges, on the model,
-and the first seed also on the transistors (the step bench's circuit, with the profile as its load).
-It records the peak deviation from VDDQ/2 and the time
-spent more than 15 and 45 mV away, from 20 us on.
+build/traffic/fit, and runs model/traffic.py: ten seeded 1 ms profiles of bursts of 2 to 20 us
+between -10 and +10 mA and idle gaps (a quarter of the bursts), joined by 1 us edges, on the model
+built by Verilator, and the first seed also on the transistors (the step bench's circuit, with the
+profile as its load). It records the peak deviation from VDDQ/2 and the time spent more than 15
+and 45 mV away, from 20 us on, and for each model run the speed ratio, the transistors' wall time
+on the first seed over the model's own.
 
-Results of model/traffic.py on the parameter file of a typical run on the extracted core, the run
-that ``make traffic`` makes, taken before the rest clamps had their series resistance and the
-amplifier its pole (build/traffic/results.txt; wall times on an 8-core machine
-shared with other simulations):
+Results of the ``make traffic`` run on the final model and its fit at typical on the extracted core
+(build/traffic/results.txt; an 8-core machine with the five-corner model run beside it; the
+Verilator build took 5.1 s and is not counted):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 8 14 18 18 12 14
+   :widths: 16 8 14 16 16 12 12
 
    * - Run
      - Seed
@@ -396,39 +471,88 @@ shared with other simulations):
      - Outside 15 mV
      - Outside 45 mV
      - Wall time
-     - Simulated us per s
+     - Speed ratio
    * - model
      - 1
-     - 53.5 mV
-     - 18.8 us
-     - 0.59 us
-     - 339 s
-     - 3.0
+     - 52.8 mV
+     - 18.6 us
+     - 0.55 us
+     - 1.37 s
+     - 135
    * - transistors
      - 1
-     - 64.9 mV
-     - 19.3 us
+     - 64.8 mV
+     - 19.2 us
      - 0.89 us
-     - 225 s
-     - 4.5
+     - 185 s
+     - -
    * - model
      - 2
-     - 60.2 mV
-     - 18.9 us
-     - 2.08 us
-     - 361 s
-     - 2.8
+     - 59.4 mV
+     - 18.6 us
+     - 1.98 us
+     - 1.48 s
+     - 125
    * - model
      - 3
-     - 56.7 mV
+     - 56.0 mV
+     - 14.2 us
+     - 0.52 us
+     - 1.35 s
+     - 138
+   * - model
+     - 4
+     - 54.0 mV
+     - 15.8 us
+     - 1.10 us
+     - 1.54 s
+     - 120
+   * - model
+     - 5
+     - 53.2 mV
+     - 17.6 us
+     - 1.32 us
+     - 1.29 s
+     - 144
+   * - model
+     - 6
+     - 59.4 mV
+     - 15.5 us
+     - 1.52 us
+     - 1.49 s
+     - 124
+   * - model
+     - 7
+     - 57.2 mV
      - 14.6 us
-     - 0.54 us
-     - 361 s
-     - 2.8
+     - 1.91 us
+     - 1.42 s
+     - 131
+   * - model
+     - 8
+     - 57.5 mV
+     - 17.3 us
+     - 1.54 us
+     - 1.55 s
+     - 120
+   * - model
+     - 9
+     - 50.9 mV
+     - 16.1 us
+     - 0.37 us
+     - 1.57 s
+     - 118
+   * - model
+     - 10
+     - 58.2 mV
+     - 19.3 us
+     - 1.42 us
+     - 1.53 s
+     - 121
 
-On the same 1 ms profile the model spends 2% less time than the transistors beyond 15 mV and
-0.3 us less beyond 45 mV. Both peak on the same edge, at 973 us, where the load leaves an idle gap
+The model runs a millisecond of traffic in 1.3 to 1.6 s, 118 to 144 times faster than the
+transistors' 185 s. On the first seed it spends 4% less time than the transistors beyond 15 mV and
+0.34 us less beyond 45 mV. Both peak on the same edge, at 973 us, where the load leaves an idle gap
 towards sinking and the sink loop starts from rest. The transistors' VTT rises faster there and
-peaks 11 mV higher, so the model's peak is 18% low. The model ran slower than the transistors (339
-against 225 s for the same millisecond), so its use is in simulations of the chip around the
-regulator, not in speed.
+peaks 12 mV higher, so the model's peak is 19% low on that edge; the step bench's return edge, 12%
+low at typical, shows the same gap.

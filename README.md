@@ -49,8 +49,8 @@ Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn co
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
 samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
 alone, both in the CI run recorded below (commit a3f2201). The last column is the worst figure of the landing
-before the handover drive (its CI run, also on the extracted core), for comparison. The model row
-compares the real-number model, fitted from runs of the blocks at typical, with the transistors
+before the handover drive (its CI run, also on the extracted core), for comparison. The model rows
+compare the real-number model, fitted from runs of the blocks at each corner, with the transistors
 (doc/model.rst).
 
 | Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst before the drive | Status |
@@ -74,7 +74,13 @@ compares the real-number model, fitted from runs of the blocks at typical, with 
 | Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.040 | 0.047 (slown_fastp_cold) | 0.043 | met |
 | kreg_core DRC, LVS | clean | | clean, match | clean, match | met |
 | Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 16.0 (sink) | 10.1 (fastn_slowp_hot, sink) | 10.1 | met |
-| Model against transistors, peak step (typical only) | 15 % | 7.8 % (22.5 against 20.9 mV) | typical only | 2.4 % (without the drive) | met |
+| Model against transistors, peak step (typical) | 15 % | 2.9 % (21.5 against 20.9 mV) | typical only | 2.4 % (without the drive) | met |
+| Model against transistors, peak step, the other four corners | 15 % | | 9.7 % (fastn_slowp_hot, 32.6 against 36.1 mV) | | met |
+
+The model runs the step bench's 92 us 114 to 178 times faster than the transistors in Verilator
+(its bench's `speed_ratio`, one run of the model bench at all five corners; doc/model.rst), and
+1 ms of load traffic 118 to 144 times faster (`make traffic`). Its figures are wall times and are
+not gated.
 
 VCC rejection keeps 0.7 dB of margin on the extracted core, and the source and sink loops about
 1 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the filtered
@@ -88,8 +94,8 @@ ranges are in doc/crossings.rst. The core's layout, drawn by `make layout`:
 
 ## Setting up and running
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (for the model, its bench and its tests), GNU make,
-Python 3 and the `signoff` command.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, Verilator and Icarus Verilog (for the
+model, its bench and its tests), GNU make, Python 3 and the `signoff` command.
 `signoff` is the project's sign-off tool: it runs the benches at every corner and judges each
 figure against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -107,8 +113,9 @@ make test
 every bench simulates the extracted core. `make signoff` runs every row at every corner, as CI does, and
 `make loop` runs both loops at every locked load at typical. `make crossings` runs each block's
 short benches at the crossings of the ranges (doc/crossings.rst), outside CI.
-`make traffic` fits the model at typical and runs three seeded 1 ms load-traffic profiles on it,
-the first also on the transistors (doc/model.rst records the results); outside CI.
+`make traffic` fits the model at typical and runs ten seeded 1 ms load-traffic profiles on it,
+the first also on the transistors, with the speed ratio of each (doc/model.rst records the
+results); outside CI.
 `make layout-plot` redraws doc/kreg_core_layout.png, and `make datasheet` runs the benches
 behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matplotlib:
 `python3 -m pip install matplotlib`). To run one bench at one corner while you work,
@@ -125,7 +132,7 @@ a3f2201; both configurations ended in SIGNOFF PASS with nothing pending.
 | `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with the wire loads of the undrawn routes |
 | `benches/` | ngspice decks for dc, step, loop, loop_drive, idle, psrr, startup, func, drive, bias, bias_ramp, bias_dip, rest and ratio |
 | `layout/` | the Magic script that draws kreg_core, the merge of its extracted units, the layout plot |
-| `model/` | the real-number SystemVerilog model of the regulator (Icarus Verilog, `iverilog -g2012`), its testbench under a piecewise-linear load, the parameter fit from block runs (`fit.py`, decks in `model/fit/`), the model and zero benches (`bench.py`) and the traffic runs (`traffic.py`); doc/model.rst |
+| `model/` | the real-number SystemVerilog model of the regulator (Verilator, `verilator --binary --timing`, and Icarus Verilog, `iverilog -g2012`), its testbench under a piecewise-linear load, the parameter fit from block runs (`fit.py`, decks in `model/fit/`), the model and zero benches (`bench.py`) and the traffic runs (`traffic.py`); doc/model.rst |
 | `crossings/` | configurations with the four crossing corners, run by `make crossings` |
 | `benches/measure.py` | waveform measurements beyond a plain `.meas`, run as the benches' post step |
 | `signoff/` | the configuration, the locked limits and the pending list |
