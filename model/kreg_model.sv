@@ -92,8 +92,8 @@ module kreg_model #(
     parameter string PARAMS = "kreg_params.txt",
     parameter real DT_MIN = 0.05e-9,
     parameter real DT_MAX = 50e-9,
-    // the step's tolerances: a move of the output nodes, drvg and the pass gates (V), of vtt and
-    // vttsns (V), and of a pass current or the load beyond 2% of it (A)
+    // the step's tolerances: a move of the output nodes, drvg and the pass gates (V), of vtt (V),
+    // and of a pass current or the load, beyond 2% of it (A)
     parameter real VMOVE = 0.5e-3,
     parameter real VTTMOVE = 0.02e-3,
     parameter real IMOVE = 20e-6
