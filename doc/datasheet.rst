@@ -209,8 +209,10 @@ The model rows are the real-number model, fitted at each corner, against the ext
 The model runs the step bench's 92 us in Verilator 114 to 178 times faster than ngspice runs the
 transistors (0.105 to 0.164 s against 18.5 to 20.6 s in one run of the model bench at all five
 corners, ``signoff sim signoff/koltermreg.toml model --corner ... --samples 0 -j 2``), and 1 ms of
-load traffic 118 to 144 times faster (``make traffic``, ten seeds at typical). In Icarus Verilog
-it runs about twice as fast as the transistors. These are wall times and are not gated.
+load traffic 118 to 144 times faster (``make traffic``, ten seeds at typical). In the CI run, with
+every bench running beside it, the step bench's ratio was 170 at typical and 99 at fast_hot. In
+Icarus Verilog the model runs about twice as fast as the transistors. These are wall times and are
+not gated.
 
 Curves
 ------

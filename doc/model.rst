@@ -399,8 +399,13 @@ corners running side by side on an 8-core machine:
      - 2.0
      - 4.7 s
 
-The model bench's run inside ``make traffic`` gave 146 at typical (0.127 against 18.6 s). These are
-wall times, so they move with the machine's load; CI prints them but gates none of them. Under
+The model bench's run inside ``make traffic`` gave 146 at typical (0.127 against 18.6 s). In the CI
+run recorded in the README (``.ci/run`` in a fresh clone at commit 19fb3ef, every bench of both
+configurations running beside the model), ``speed_ratio`` was 170 at typical (0.113 against
+19.1 s), 160 at slow_cold, 146 at slown_fastp_cold, 102 at fastn_slowp_hot and 99 at fast_hot,
+where the model's run took 0.199 s against 0.105 s in the run of the table. These are wall times of
+runs of a tenth of a second, so they move with the machine's load; CI prints them but gates none
+of them. Under
 Icarus the same model runs only about twice as fast as the transistors, because Icarus interprets
 every step; it serves where Verilator can't be used. The old model, at a fixed 0.1 ns step and
 forward Euler in Icarus, took 28.8 s against 21.4 s for the transistors at typical.

@@ -48,7 +48,8 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
 Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
 samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
-alone, both in the CI run recorded below (commit a3f2201). The last column is the worst figure of the landing
+alone, both in the CI run recorded below (commit 19fb3ef; every row but the model's gave the same
+figures as in the CI run at a3f2201). The last column is the worst figure of the landing
 before the handover drive (its CI run, also on the extracted core), for comparison. The model rows
 compare the real-number model, fitted from runs of the blocks at each corner, with the transistors
 (doc/model.rst).
@@ -79,8 +80,9 @@ compare the real-number model, fitted from runs of the blocks at each corner, wi
 
 The model runs the step bench's 92 us 114 to 178 times faster than the transistors in Verilator
 (its bench's `speed_ratio`, one run of the model bench at all five corners; doc/model.rst), and
-1 ms of load traffic 118 to 144 times faster (`make traffic`). Its figures are wall times and are
-not gated.
+1 ms of load traffic 118 to 144 times faster (`make traffic`). In the CI run below, with every bench
+running beside it, the ratio was 170 at typical and 99 to 160 at the other corners. These are wall
+times and are not gated.
 
 VCC rejection keeps 0.7 dB of margin on the extracted core, and the source and sink loops about
 1 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the filtered
@@ -122,8 +124,8 @@ behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matpl
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
-the core, and `signoff run` on both configurations) took 1368 s on an 8-core machine, at commit
-a3f2201; both configurations ended in SIGNOFF PASS with nothing pending.
+the core, and `signoff run` on both configurations) took 1373 s on an 8-core machine, at commit
+19fb3ef; both configurations ended in SIGNOFF PASS with nothing pending.
 
 ## Files
 
