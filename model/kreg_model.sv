@@ -374,6 +374,11 @@ module kreg_model #(
         return toward(ipf, ipass, h, ks / ($sqrt(middle) * (1.0 - $exp(-$sqrt(middle / ik)))));
     endfunction
 
+    // the source device's gate drive at the present vtt, its threshold raised by the body effect
+    function automatic real source_drive();
+        return vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0);
+    endfunction
+
     // a state that tends to target with time constant tau, moved exactly over h
     function automatic real toward(input real x, input real target, input real h, input real tau);
         return target + (x - target) * $exp(-h / tau);
@@ -600,15 +605,14 @@ module kreg_model #(
         // pass devices and the output capacitor: the source device's current falls with vtt at the
         // slope gs of its law, body effect and series resistance
         ipass_snk = ekv_rs(is_snk, vg_snk - vth_snk, n_snk, rs_snk, ipass_snk);
-        vov = vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0);
+        vov = source_drive();
         ipass_src = ekv_rs(is_src, vov, n_src, rs_src, ipass_src);
         law(is_src, vov - rs_src * ipass_src, n_src, level, slope);
         gs = -(1.0 + body_src) * slope / (1.0 + slope * rs_src);
         inet = (ipass_src - ipass_snk - load + gs * (vp - vtt)) / (1.0 - gs * (h / cout + esr));
         vp = vp + h * inet / cout;
         vtt = vp + esr * inet;
-        ipass_src = ekv_rs(is_src, vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0), n_src, rs_src,
-                           ipass_src);
+        ipass_src = ekv_rs(is_src, source_drive(), n_src, rs_src, ipass_src);
 
         worst = moves(vo_src - old_vo_src, vo_snk - old_vo_snk, vd - old_vd, vg_src - old_vg_src,
                       vg_snk - old_vg_snk, vtt - old_vtt, ipass_src - old_src, ipass_snk - old_snk);
@@ -670,8 +674,7 @@ module kreg_model #(
             if (jump > 1.0) dt = dt / jump > DT_MIN ? dt / jump : DT_MIN;
             last_iload = iload;
             vtt = vp + esr * (ipass_src - ipass_snk - iload);
-            ipass_src = ekv_rs(is_src, vg_src - vtt - vth_src - body_src * (vtt - vddq / 2.0), n_src, rs_src,
-                               ipass_src);
+            ipass_src = ekv_rs(is_src, source_drive(), n_src, rs_src, ipass_src);
         end
     endtask
 
