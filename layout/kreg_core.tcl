@@ -144,6 +144,7 @@ set groups {
     cr       mim   rel       vss       30     67.5  3
     crb      mim   relb      vss       30     30    1
     cd       mim   outsrc    drvg      22     22    1
+    cvb      mim   vb        vss       20     20    1
 
     # start-up hold
     dp       pmos  rdy       vbp       vcc       vcc       4      1     1
@@ -172,9 +173,10 @@ set groups {
     # handover drive
     pd       pmos  drvg      drvg      vcc       vcc       0.5    1     1
     po       pmos  vcc       drvg      outsnk    vcc       12     1     12
-    cl       pmos  vss       vb        drvg      vcc       0.5    1     1
-    r1       pmos  r1        r1        vcc       vcc       100    1     200
-    r2       pmos  vb        vb        r1        vcc       16     1     8
+    cl       pmos  vss       vb        drvg      vcc       4      1     2
+    ib       pmos  drvg      r1        vcc       vcc       4      1     8
+    r1       pmos  r1        r1        vcc       vcc       4      1     8
+    r2       pmos  vb        vb        r1        vcc       38     1     19
     ri1      nmos  vb        isrc      ri2       vss       0.5    2     1
     ri2      nmos  ri2       isrc      ri3       vss       0.5    20    1
     ri3      nmos  ri3       isrc      ri4       vss       0.5    20    1
@@ -216,8 +218,8 @@ set rows {
     {pmos {tail {dummy inref*10 insns*10 insns*10 inref*10 dummy}}}
     {nmos {vss {cassrc*2 cassnk*2 bisrc bisnk hsrc hsnk nissrc*4 nissnk*4 isfn*32 btsrc*2 btsnk*2 rsrc rsnk ri1* ri2* ri3* ri4*}}}
     {nvt  {vss {nssrc*2 clsrc nssnk*2 clsnk sfn*8}}}
-    {mim  {- {cd}}}
-    {pmos {vcc {po* pd* off* cl* r2* {mix r1*50 *}}}}
+    {mim  {- {cd cvb}}}
+    {pmos {vcc {po* pd* off* cl* r2* r1* ib*}}}
     {pmos {vcc {ucsrc*2 ucsnk*2 isfp*16}} {gsrc {sfp*8}}}
     {nmos {vss {rpsrc*6 bisrc1*3 nisrc*2 rpsnk*8 bisnk1*3 nisnk*2 fisnk*4 dsrc tsrc dsnk tsnk}}}
     {nvt  {vss {rcsrc bsrc nsrc rcsnk bsnk nsnk frsnk}}}
