@@ -26,17 +26,26 @@ each:
 - handover drive: the gate line drvg is a state of its own, the charge
   ``cd_drv (vd - vo_src) + cg_drv vd`` of the coupling capacitor from the source output and of
   drvg's own capacitance. The PMOS diode from VCC charges it with
-  ``is_dio f((vcc - vd - vth_dio) / (2 n_dio ut))`` and the PMOS follower clamp discharges it with
-  ``is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl ut))``, where ``f(u) = ln(1 + e^u)^2`` is the pass
-  devices' law, exponential in weak inversion. The mirror puts
+  ``is_dio f((vcc - vd - vth_dio) / (2 n_dio ut))``, the clamp's bias source (a copy of the
+  replica's diode) charges it with a constant ``ib_drv``, and the PMOS follower clamp discharges it
+  with ``is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl ut))``, where ``f(u) = ln(1 + e^u)^2`` is the
+  pass devices' law, exponential in weak inversion. drvg's net current is
+  ``idio + ib_drv - idcl``. At rest the clamp sinks ``ib_drv`` (30 nA at slow_cold to 67 nA at
+  fast_hot) and the diode's own current of 0.3 to 0.9 nA. The mirror puts
   ``km_drv is_dio f((vcc - vd - vth_mir) / (2 n_mir ut))`` into the sink output. Its fingers are
-  twice the diode's width, so it has a threshold and slope of its own and its ratio to the diode
-  runs from about 18 at light currents to 22 at 16 uA of drive. The source output carries the
-  coupling capacitor in series with ``cg_drv``, and the diode's and clamp's current reaches it
-  through the capacitor. When the source output falls, drvg follows it until the diode conducts, and the
-  diode then carries ``cd_drv`` times the rate. Once the fall stops, drvg recovers on the diode's
-  own falling current, so the drive decays as about the mirror's ratio times
-  ``(cd_drv + cg_drv) n_dio ut / t``;
+  twice the diode's width, so it has a threshold and slope of its own, and its ratio to the diode
+  comes out at about 21 at 16 uA of drive. The source output carries the coupling capacitor in
+  series with ``cg_drv``, and drvg's net current reaches it through the capacitor.
+
+  When the source output rises, drvg rises with it until the clamp takes ``cd_drv`` times the rate.
+  Once the rise stops, the lift decays on the clamp with a time constant of about
+  ``(cd_drv + cg_drv) n_dcl ut / ib_drv``, 0.6 to 1.2 us. When the source output falls, drvg
+  follows it until the diode conducts, and the diode then carries ``cd_drv`` times the rate less
+  ``ib_drv``. Once the fall stops, the clamp is off and drvg recovers at
+  ``(idio + ib_drv) / (cd_drv + cg_drv)``. The diode's own current soon falls below ``ib_drv``,
+  which then lifts drvg at 24 to 67 mV/us, so the drive decays with a time constant of about
+  ``(cd_drv + cg_drv) n_mir ut / ib_drv`` (0.8 to 1.6 us). In drive.sp drvg came back within
+  25 mV (typical) and 55 mV (fastn_slowp_hot) of its rest level 5 us after falls of 0.3 to 0.65 V;
 - compensation: Cc in series with Rc, which the triode shunts. The triode is a device of the pass
   devices' law on the gate of its sense diode, with its drain on the zero node. Its current is
   ``(nt ut sqrt(ik) / kt) (l^2 - ln(1 + e^(w - vz / (2 nt ut)))^2)``, where ``l = sqrt(ipf / ik)``,
@@ -53,7 +62,7 @@ each:
   step's current;
 - the 1 nF capacitor and its series resistance.
 
-Its 68 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
+Its 69 parameters come from a file of ``name = value`` lines; a missing file, an unknown, repeated,
 unreadable, missing or negative value, a follower or amplifier time constant of zero, a triode knee
 or slope of zero, an amplifier law without a dead band or with an output that does not pull down at rest, a
 drive gate line with a capacitance or slope of zero or without a rest level, or any other
@@ -111,10 +120,10 @@ shortens the next step. Each of these is a module parameter, so you can trade sp
 with ``kreg_model #(.DT_MAX(5e-9))`` and the like.
 
 On the step bench, with the fitted parameters of the extracted core, the adaptive runs agree with
-runs at a fixed 0.05 ns step within 0.05% on the rise edge and 0.2% on the return edge, at typical,
-fast_hot and slown_fastp_cold, in about 21,000 to 24,000 steps for the 92 us (1.84 million at
-0.05 ns). Half the steps go to the first 2 us, where the model starts at rest at zero load and the
-bench's load is already -10 mA.
+runs at a fixed 0.05 ns step within 0.05% on the rise edge and 0.13% on the return edge, at typical,
+fast_hot and slown_fastp_cold (parameters of the five-corner run below), in about 24,000 to 26,000
+steps for the 92 us (1.84 million at 0.05 ns). Half the steps go to the first 2 us, where the model
+starts at rest at zero load and the bench's load is already -10 mA.
 
 The model's tests (tests/test_model.py) give the integrator known answers at its own steps. A
 follower and a zero node stepped by their output at 5 ns, ten time constants, end one step later
@@ -158,7 +167,7 @@ schematics). Its decks are in model/fit/; each holds VTT and so opens both loops
        0.6 and 0.2 us, with pauses of 3 and 5 us; the sink output held at its 1 mA level; drvg
        free on one harness and held on the other
      - the coupling capacitor (from the held harness); the mirror's law, the diode's law with
-       drvg's capacitance, and the clamp's law (from the free harness)
+       drvg's capacitance and the clamp's bias, and the clamp's law (from the free harness)
    * - ac.sp
      - admittances and transfers from 1 kHz to 1 GHz; on one harness VTT driven and both outputs
        held
@@ -171,19 +180,28 @@ The drive is read through the net drvg, because the extracted core keeps its net
 device names. Each deck that needs it copies drvg with an E source onto the gate of a copy of the
 drive's output group, whose drain is held at the sink output's level. The fit reads the copy's size
 from xpo in cells/kreg_drive.sp, so the copy follows the design. The copy's own gate-drain
-capacitance (3 fF) is fitted where the diode is off and taken out of the drive.
+capacitance (3.1 to 3.8 fF) is fitted where drvg is more than 0.1 V above its rest level, where the
+diode is off, and taken out of the drive. The clamp's bias keeps the lift small, and at
+slown_fastp_cold drvg never rises 0.2 V above its rest level in that deck.
 
 On the free harness of drive.sp, drvg's charge balance is
-``cd_drv (dvo/dt - dvd/dt) = cg_drv dvd/dt - idio + idcl``. Where drvg is more than 0.1 V below
-its rest level the clamp is off, and the balance gives the diode's law and ``cg_drv`` together, each
-point weighed by the inverse of its current so that every decade counts alike. Where drvg is more
-than 0.1 V above its rest level the diode is off, and the balance gives the clamp's current, fitted
-where the clamp carries at least a quarter of the capacitor's current. The mirror's law is fitted on
-the copy's current against drvg. The fit then runs the model's own drvg along the deck's source
-output and compares it with the run. In amp.sp the freed source output sets the drive off as it
-falls onto its clamp. Its drive is read apart and taken out of the sink boost, which is fitted only
-where the copy reads under 0.1 uA, because the copy's few per cent of error on a strong drive would
-pass for a boost.
+``cd_drv (dvo/dt - dvd/dt) = cg_drv dvd/dt - idio - ib_drv + idcl``. Where drvg is more than 0.1 V
+below its rest level the clamp is nearly off, and the balance gives the diode's law, ``cg_drv`` and
+``ib_drv`` together, each point weighed by the inverse of its current so that every decade counts
+alike. The bias is what lifts drvg back to rest once the diode has let go, so the recovery after
+each fall tells it from the diode's exponential. Above its rest level the diode carries a few per
+cent of the bias at most, and the balance with the diode and the bias added back gives the clamp's
+current. Its law is fitted where the clamp carries at least a quarter of the capacitor's current,
+down to the rest level, where it sinks the bias, so the rest level ties the clamp's law to
+``ib_drv``. Just below the 0.1 V margin the clamp still carries a few per cent of the bias, which
+set the diode's ``is`` 20% high and ``ib_drv`` 8% low in a run of the model's own equations. The fit
+therefore takes the clamp's law out of the diode's balance and fits both again, three times in all,
+which brings that run's laws back within 0.5%. The mirror's law is fitted on the copy's current
+against drvg. The fit then runs the model's own drvg along the deck's source output and compares it
+with the run, and compares the model's rest level of drvg with the run's. In amp.sp the freed source
+output sets the drive off as it falls onto its clamp. Its drive is read apart and taken out of the
+sink boost, which is fitted only where the copy reads under 0.1 uA, because the copy's few per cent
+of error on a strong drive would pass for a boost.
 
 The pass device law is fitted on the gate voltage, which it gives in closed form for each ``is``.
 Where the data would take the threshold above the highest gate voltage of the fit, which a device
@@ -193,8 +211,9 @@ what its amplifier pulls with VTT at VDDQ/2 (less the drive's rest current on th
 the fit adds that current to the pulled one. Its points are binned in log current, so the region
 near the rest current, where the load step's plateaus leave the idle output, weighs as much as each
 decade above it. The amplifier's ``va`` and ``vos`` are common to both outputs, because both read
-one pair. The fits agree with their block runs as follows in the typical run on the extracted core
-of the next section:
+one pair. The fits agree with their block runs as follows at typical on the extracted core, in the
+five-corner run of the next section (the slopes and resistances at 10 mA come from an earlier run of
+the same blocks, which the drive does not touch):
 
 .. list-table::
    :header-rows: 1
@@ -213,24 +232,30 @@ of the next section:
    * - amplifier's pole
      - 4.48 ns (source) and 4.65 ns (sink), 4.1% and 5.0% rms on the response from 1 to 30 MHz
    * - rest clamps
-     - 0.28% and 0.36% rms in current from the rest current (0.74 uA) to 31 uA; ``cl_rs`` 3.5 and
+     - 0.30% and 0.37% rms in current from the rest current (0.74 uA) to 31 uA; ``cl_rs`` 3.5 and
        3.4 kOhm
    * - body_src
      - 0.215, 0.47 mV rms on the gate
    * - drive's coupling capacitor
-     - 1.024 pF (the MIM capacitor and 44 fF of wiring), 0.25% rms in current along the ramps
-   * - drive's diode and cg_drv
-     - 1.8% rms in current below drvg's rest level, ``cg_drv`` 62 fF
+     - 1.026 pF (the MIM capacitor and 44 fF of wiring), 0.37% rms in current along the ramps
+   * - drive's diode, cg_drv and the clamp's bias
+     - 4.8% rms in current below drvg's rest level, ``cg_drv`` 87 fF, ``ib_drv`` 43.6 nA
    * - drive's clamp
-     - 1.1% rms in current
+     - 1.6% rms in current
    * - drive's mirror
-     - 4.7% rms in current from its rest current (14 nA) to 18 uA
+     - 3.3% rms in current from its rest current (19 nA) to 28 uA
    * - drvg along the drive run
-     - 0.52 mV rms; the drive 2.1% rms where it exceeds 0.1 uA
+     - 0.83 mV rms; the drive 2.8% rms where it exceeds 0.1 uA
+   * - drvg's rest level
+     - the model's 0.6 mV below the run's
 
-The drive's parameters came out as follows at typical. The extracted core adds 44 fF of wiring
-between outsrc and drvg to the coupling capacitor, and about 40 fF from drvg to VCC, ground and
-outsnk to ``cg_drv``.
+The drive's parameters came out as follows at typical, on the schematic core in the schematic run of
+the next section and on the extracted core in its five-corner run. The extracted core adds 44 fF of
+wiring between outsrc and drvg to the coupling capacitor, and about 55 fF from drvg to VCC, ground,
+outsnk and the bias lines to ``cg_drv``. The diode's law is fitted mostly in moderate inversion and
+gives about 0.5 nA at rest, where the translinear loop sets about 0.6 nA. At the other corners
+``ib_drv`` came out at 30.5 nA (slow_cold), 66.7 nA (fast_hot), 50.8 nA (fastn_slowp_hot) and
+39.0 nA (slown_fastp_cold).
 
 .. list-table::
    :header-rows: 1
@@ -243,29 +268,33 @@ outsnk to ``cg_drv``.
    * - ``cd_drv``
      - coupling capacitor
      - 0.979 pF
-     - 1.024 pF
+     - 1.026 pF
    * - ``cg_drv``
      - drvg to ground
-     - 21.4 fF
-     - 61.9 fF
+     - 30.1 fF
+     - 86.9 fF
    * - ``is_dio``, ``vth_dio``, ``n_dio``
      - diode
-     - 106 nA, 0.930 V, 1.66
-     - 106 nA, 0.930 V, 1.66
+     - 64.1 nA, 0.904 V, 1.45
+     - 59.0 nA, 0.902 V, 1.39
    * - ``is_dcl``, ``vth_dcl``, ``n_dcl``
      - clamp
-     - 64.7 nA, 0.584 V, 1.14
-     - 63.2 nA, 0.584 V, 1.14
+     - 375 nA, 0.680 V, 1.09
+     - 594 nA, 0.657 V, 1.27
+   * - ``ib_drv``
+     - clamp's bias
+     - 42.1 nA
+     - 43.6 nA
    * - ``km_drv``, ``vth_mir``, ``n_mir``
      - mirror
-     - 26.6, 0.952 V, 1.69
-     - 28.0, 0.955 V, 1.70
+     - 42.5, 0.950 V, 1.70
+     - 47.3, 0.951 V, 1.70
 
-The fit takes about 110 s at typical with kreg_core from its schematic, and 128 to 139 s at each
-of the five corners with it extracted (``fit_s`` in the five-corner run), of which drive.sp takes
-about half. The DC sweeps are slow transient ramps because a DC sweep of
-these decks needed gmin stepping at every point under signoff's ngspice settings
-(doc/design_notes.rst, "Model against the transistors' load step").
+The fit took 238 s at typical with kreg_core from its schematic, and 321 to 369 s at each of the
+five corners with it extracted (``fit_s`` in the five-corner run), of which drive.sp takes about
+half. Both runs shared the machine with another job's ngspice runs, which slowed them. The DC sweeps
+are slow transient ramps because a DC sweep of these decks needed gmin stepping at every point under
+signoff's ngspice settings (doc/design_notes.rst, "Model against the transistors' load step").
 
 Agreement with the transistors
 ------------------------------
@@ -281,9 +310,9 @@ own corner.
 The table gives the peak of each edge, first the rise edge (-10 to +10 mA at 30 us, VTT dips) and
 then the return edge (back to -10 mA at 61 us, VTT peaks). The error compares the larger edge of
 each. The extracted core is the one that CI simulates, after ``make extract``. The extracted rows
-come from one run of the bench at all five corners on the final model,
-``signoff sim signoff/koltermreg.toml model --corner typical,slow_cold,fast_hot,fastn_slowp_hot,slown_fastp_cold --samples 0 -j 2``;
-the schematic row from an earlier run of the same fit.
+come from one run of the bench at all five corners, with the clamp's bias in the model and its fit,
+``signoff sim signoff/koltermreg.toml model --corner typical,slow_cold,fast_hot,fastn_slowp_hot,slown_fastp_cold --samples 0 -j 3``;
+the schematic row from a run of the same model and fit at typical on the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -295,51 +324,60 @@ the schematic row from an earlier run of the same fit.
      - Error
      - Run
    * - schematic, typical
-     - 21.1 and 14.4 mV
-     - 20.6 and 15.2 mV
-     - 2.2 %
+     - 26.2 and 13.4 mV
+     - 24.5 and 13.9 mV
+     - 6.9 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - extracted, typical
-     - 21.5 and 16.0 mV
-     - 20.9 and 18.1 mV
-     - 2.9 %
+     - 26.6 and 15.2 mV
+     - 24.6 and 16.8 mV
+     - 8.0 %
      - all five corners in one run (above)
    * - extracted, slow_cold
-     - 22.0 and 16.6 mV
-     - 22.0 and 18.5 mV
-     - 0.2 %
+     - 27.1 and 14.2 mV
+     - 25.4 and 15.3 mV
+     - 6.8 %
      - the same run
    * - extracted, fast_hot
-     - 24.5 and 16.1 mV
-     - 22.8 and 19.4 mV
-     - 7.6 %
+     - 30.5 and 16.7 mV
+     - 27.2 and 18.8 mV
+     - 12.2 %
      - the same run
    * - extracted, fastn_slowp_hot
-     - 30.2 and 32.6 mV
-     - 29.7 and 36.1 mV
-     - 9.7 %
+     - 36.8 and 28.2 mV
+     - 34.0 and 30.8 mV
+     - 8.1 %
      - the same run
    * - extracted, slown_fastp_cold
-     - 18.3 and 11.4 mV
-     - 17.8 and 12.0 mV
-     - 2.8 %
+     - 21.8 and 10.6 mV
+     - 20.6 and 12.7 mV
+     - 5.8 %
      - the same run
 
-On the rise edge the model's VTT follows the transistors' within about 1 mV at typical. At its
-deepest, 0.56 us into the edge, it is 26.1 mV below VDDQ/2 against 25.6 mV, and its sink output
-lets go about 7 mV faster (1.571 against 1.578 V at 30.55 us on the extracted core). At fast_hot
-the model's VTT reaches 30.5 mV below VDDQ/2 against 29.1 mV, with the sink output 17 mV ahead.
-Before the edge the model's source output rests 5 to 8 mV below the transistors' (see the rest
-replica loops below), so its source loop still takes over a little late.
+The rise edge is the larger edge at every corner in both. The model's rise edge is 1.2 to 3.3 mV
+deep. Its VTT reaches its lowest at the same time as the transistors' within 30 ns, 31.2 mV below
+VDDQ/2 against 29.3 mV at typical and 36.4 mV against 33.4 mV at fast_hot. Its drvg rests within
+0.4 mV of the transistors' before the edge at every corner, and its lift through the edge peaks 6 to
+9 mV below theirs, a difference of about 10 fC through the coupling capacitor. Scaling the clamp's
+current by 0.8 in the model moved the rise edge by 0.1 mV. The difference lies before the edge.
+At -10 mA the model's source gate rests 5 mV (slown_fastp_cold) to 13 mV (fastn_slowp_hot) below the
+transistors', and its source output 45 mV below at fast_hot and within 9 mV at the other corners
+(see the rest replica loops below), so its source loop has further to go. The clamp's bias made that
+count for more. The clamp now takes the coupling capacitor's current from the start of the edge,
+where before drvg rode up with the source output until the clamp woke, so the source output and the
+loop take over later and VTT falls further. Against the earlier run of this table, before the clamp
+had its bias, the transistors' rise edge grew by 2.8 to 4.4 mV and the model's by 3.6 to 6.6 mV. In
+the model, the same parameters without the bias and with the clamp's law scaled to keep drvg's rest
+level gave 20.4 mV at typical against 26.6 mV with it.
 
-On the return edge the model's drvg follows the transistors' within about 10 mV, and its drive
-peaks at 12.5 uA against the 11.3 uA that a copy of the mirror read on the transistors of the
-extracted core at typical. The transistors' sink loop then turns on 5 to 10 ns after the model's
-and rings for about 30 ns, which the model does not. On the extracted core their VTT reaches
-22.5 mV above VDDQ/2 0.52 us into the edge, against the model's 20.4 mV 0.55 us into it, so the
-model's return edge is 12% low there. On the schematic core, where the ring is smaller, it is 5%
-low. At fastn_slowp_hot the ring takes the transistors to 40.9 mV above VDDQ/2 against the
-model's 37.4 mV, and the return edge becomes the larger of the two edges at both.
+On the return edge the model's drvg follows the transistors' within 12 mV at typical (8 to 29 mV at
+the other corners), and its drive peaks at 12.1 uA against the 10.9 uA that a copy of the mirror
+read on the transistors. After the edge both drvg recover on the clamp's bias, and the model's stays
+within 8 mV of the transistors' at typical (13 mV at fastn_slowp_hot) until both are back at rest.
+The transistors' sink loop turns on 5 to 10 ns after the model's and rings, which the model does
+not, so their VTT reaches 21.3 mV above VDDQ/2 0.56 us into the edge against the model's 19.7 mV
+0.54 us into it at typical, and the model's return edge is 7% (slow_cold) to 16% (slown_fastp_cold)
+low on the extracted core. On the schematic core, where the ring is smaller, it is 3% low.
 
 Speed
 -----
@@ -348,9 +386,9 @@ The bench builds the model with Verilator and with Icarus, runs both under the s
 runs the transistors' deck beside them, in the same run folder on the same machine. It prints the
 wall time of each run (``model_s`` for Verilator, ``icarus_s``, ``tran_s``), the Verilator build's
 time (``build_s``, not counted in ``model_s``) and the ratios ``speed_ratio`` (``tran_s / model_s``)
-and ``icarus_ratio``. Both simulators give the same peak within 0.002 mV. Each model run writes one
-line every 5 ns, the print step of the transistors' deck. In the five-corner run above, with two
-corners running side by side on an 8-core machine:
+and ``icarus_ratio``. Both simulators give the same peak within 0.003 mV. Each model run writes one
+line every 5 ns, the print step of the transistors' deck. In the five-corner run above, with three
+corners running side by side on an 8-core machine that another job's four ngspice runs shared:
 
 .. list-table::
    :header-rows: 1
@@ -364,65 +402,66 @@ corners running side by side on an 8-core machine:
      - ``icarus_ratio``
      - ``build_s``
    * - typical
-     - 0.135 s
-     - 10.0 s
-     - 18.5 s
-     - 138
+     - 0.282 s
+     - 22.2 s
+     - 41.4 s
+     - 147
      - 1.9
-     - 5.4 s
+     - 10.8 s
    * - slow_cold
-     - 0.164 s
-     - 11.3 s
-     - 18.7 s
-     - 114
-     - 1.7
-     - 5.8 s
-   * - fast_hot
-     - 0.105 s
-     - 8.4 s
-     - 18.7 s
-     - 178
-     - 2.2
-     - 4.9 s
-   * - fastn_slowp_hot
-     - 0.138 s
-     - 11.9 s
-     - 19.1 s
-     - 138
-     - 1.6
-     - 4.9 s
-   * - slown_fastp_cold
-     - 0.122 s
-     - 10.6 s
-     - 20.6 s
-     - 169
+     - 0.223 s
+     - 26.1 s
+     - 51.8 s
+     - 232
      - 2.0
-     - 4.7 s
+     - 11.1 s
+   * - fast_hot
+     - 0.227 s
+     - 24.2 s
+     - 45.4 s
+     - 200
+     - 1.9
+     - 12.6 s
+   * - fastn_slowp_hot
+     - 0.324 s
+     - 25.5 s
+     - 42.8 s
+     - 132
+     - 1.7
+     - 12.1 s
+   * - slown_fastp_cold
+     - 0.289 s
+     - 19.6 s
+     - 44.0 s
+     - 153
+     - 2.2
+     - 12.9 s
 
-The model bench's run inside ``make traffic`` gave 146 at typical (0.127 against 18.6 s). In the CI
+The model bench's run inside ``make traffic`` gave 139 at typical (0.248 against 34.3 s). In the CI
 run recorded in the README (``.ci/run`` in a fresh clone at commit 19fb3ef, every bench of both
 configurations running beside the model), ``speed_ratio`` was 170 at typical (0.113 against
 19.1 s), 160 at slow_cold, 146 at slown_fastp_cold, 102 at fastn_slowp_hot and 99 at fast_hot,
-where the model's run took 0.199 s against 0.105 s in the run of the table. These are wall times of
-runs of a tenth of a second, so they move with the machine's load; CI prints them but gates none
-of them. Under
+on the model without the clamp's bias. These are wall times of runs of a few tenths of a second, so
+they move with the machine's load, and the transistors' runs slowed more than the model's under the
+other job; CI prints them but gates none of them. Under
 Icarus the same model runs only about twice as fast as the transistors, because Icarus interprets
 every step; it serves where Verilator can't be used. The old model, at a fixed 0.1 ns step and
 forward Euler in Icarus, took 28.8 s against 21.4 s for the transistors at typical.
 
-A run of 92 us takes about 21,000 to 32,000 steps. In Verilator about a third of its instructions
+A run of 92 us takes about 24,000 to 33,000 steps. In Verilator about a third of its instructions
 go to the exponentials and logarithms of the device laws, and a fifth to the testbench's output
 (valgrind's callgrind, one typical run).
 
 What the model leaves out
 -------------------------
 
-Two of the omissions below set most of the error that remains. The transistors' sink loop turns on
-5 to 10 ns after the model's at the handover and rings for about 30 ns, so the model's return edge
-is 5% (slown_fastp_cold) to 17% (fast_hot) low on the extracted core; where the return edge is the
-larger edge, at fastn_slowp_hot, that is the 9.7% of the row. The model's clamps stand still where
-the rest replica loops move them, which costs about 0.8 mV of the 1.7 mV by which the model's rise
-edge is deep at fast_hot (7.6%). The other omissions were not costed one by one.
+Two of the omissions below set most of the error that remains. The model's clamps stand still where
+the rest replica loops move them, and at -10 mA its source gate rests 5 to 13 mV below the
+transistors'. With the clamp's bias the source loop takes over late enough for that to matter, and
+the model's rise edge, the larger edge at every corner, is 1.2 to 3.3 mV deep (5.8% to 12.2% of the
+row). The transistors' sink loop turns on 5 to 10 ns after the model's at the handover and rings, so
+the model's return edge is 7% (slow_cold) to 16% (slown_fastp_cold) low on the extracted core. The
+other omissions were not costed one by one.
 
 - Supplies: vddqp is a port only, and vcc serves only as the reference of the drive's diode, clamp
   and mirror. drvg's capacitance is taken to ground, so a step of vcc would move the diode's gate
@@ -432,9 +471,11 @@ edge is deep at fast_hot (7.6%). The other omissions were not costed one by one.
   (amp.sp shows it on the free outputs). After a step of the sense line with free outputs at
   fast_hot, the source clamp moved 1.07 mV per mV over about 1 us and the sink clamp 0.65 mV per mV
   over about 0.3 us. The model's clamps stand still. At -10 mA, where VTT rests 4 to 5.5 mV above
-  VDDQ/2, its source output therefore rests 5 mV (slown_fastp_cold) to 8 mV (fast_hot,
-  fastn_slowp_hot) below the transistors'. In a what-if run at fast_hot, 9 mV more on the source
-  clamp's level lowered the rise edge by 0.8 mV.
+  VDDQ/2, its source output rests between 1 mV above (slow_cold) and 9 mV below (fastn_slowp_hot)
+  the transistors', and its source gate 5 to 13 mV below. At fast_hot the source output rests
+  45 mV below while its gate rests 9 mV below, so the follower's line at that level also differs
+  from its fit there. In a what-if run at fast_hot on the model without the clamp's bias, 9 mV more
+  on the source clamp's level lowered the rise edge by 0.8 mV.
 - The slew boost's own delay (its PMOS mirror, threshold sink and diode).
 - The triode above ground: its law is fitted with the zero node at 10 mV and -100 mV. Above ground
   it saturates in the law's own way, within 0.18 rms in log current at +100 mV and 0.26 at
@@ -443,13 +484,16 @@ edge is deep at fast_hot (7.6%). The other omissions were not costed one by one.
 - The drive's drain voltage and the voltage dependence of its capacitances: the mirror's law is
   fitted with its drain at the sink output's 1 mA level, and ``cg_drv`` is one value over drvg's
   swing.
+- The clamp's bias is a constant. The transistors' copy of the replica diode droops when drvg comes
+  within about 0.2 V of VCC, which drvg does not reach in the benches (its highest lift in drive.sp
+  left it 0.35 V below VCC at fastn_slowp_hot). With a constant bias the diode's law matches its
+  block run within 4 to 6% rms in current; whether the bias's own slope against drvg takes part
+  was not checked.
 - The amplifier's output resistance, any pole of the amplifier beyond the one that ``ta`` fits
   between 1 and 30 MHz, and every mismatch: the fit runs without samples.
 - Start-up and the hold block: the model starts at rest with VTT at VDDQ/2 and drvg at its rest
-  level. Before the first edge its drvg sits 30 mV (typical) to 77 mV (fastn_slowp_hot) below the
-  transistors', whose drvg still recovers from the power-up, while the model's follows the source
-  output's settling from its rest level to its level at -10 mA. The rise edge lifts drvg onto its
-  clamp in both, so at the return edge they agree within 7 mV.
+  level. The transistors' drvg recovers from the power-up on the clamp's bias, and before the first
+  edge both rest within 0.4 mV of each other at every corner.
 
 Load traffic
 ------------
@@ -462,9 +506,10 @@ profile as its load). It records the peak deviation from VDDQ/2 and the time spe
 and 45 mV away, from 20 us on, and for each model run the speed ratio, the transistors' wall time
 on the first seed over the model's own.
 
-Results of the ``make traffic`` run on the final model and its fit at typical on the extracted core
-(build/traffic/results.txt; an 8-core machine with the five-corner model run beside it; the
-Verilator build took 5.1 s and is not counted):
+Results of the ``make traffic`` run on the model with the clamp's bias and its fit at typical on the
+extracted core (build/traffic/results.txt; an 8-core machine that another job's four ngspice runs
+shared; the Verilator build took 11.4 s and is not counted). Its model bench gave ``speed_ratio``
+139 at typical (0.248 against 34.3 s) and the same peaks as the five-corner run.
 
 .. list-table::
    :header-rows: 1
@@ -479,85 +524,85 @@ Verilator build took 5.1 s and is not counted):
      - Speed ratio
    * - model
      - 1
-     - 52.8 mV
-     - 18.6 us
-     - 0.55 us
-     - 1.37 s
-     - 135
+     - 53.6 mV
+     - 19.7 us
+     - 0.91 us
+     - 2.69 s
+     - 122
    * - transistors
      - 1
-     - 64.8 mV
-     - 19.2 us
-     - 0.89 us
-     - 185 s
+     - 66.0 mV
+     - 20.2 us
+     - 1.17 us
+     - 328 s
      - -
    * - model
      - 2
-     - 59.4 mV
-     - 18.6 us
-     - 1.98 us
-     - 1.48 s
-     - 125
+     - 60.6 mV
+     - 20.6 us
+     - 2.49 us
+     - 2.47 s
+     - 133
    * - model
      - 3
-     - 56.0 mV
-     - 14.2 us
-     - 0.52 us
-     - 1.35 s
-     - 138
+     - 56.1 mV
+     - 15.4 us
+     - 0.75 us
+     - 2.24 s
+     - 146
    * - model
      - 4
-     - 54.0 mV
-     - 15.8 us
-     - 1.10 us
-     - 1.54 s
-     - 120
+     - 58.9 mV
+     - 16.7 us
+     - 1.35 us
+     - 2.23 s
+     - 147
    * - model
      - 5
-     - 53.2 mV
-     - 17.6 us
-     - 1.32 us
-     - 1.29 s
-     - 144
+     - 55.1 mV
+     - 18.6 us
+     - 1.48 us
+     - 2.25 s
+     - 146
    * - model
      - 6
-     - 59.4 mV
-     - 15.5 us
-     - 1.52 us
-     - 1.49 s
-     - 124
+     - 61.1 mV
+     - 17.1 us
+     - 1.80 us
+     - 2.45 s
+     - 134
    * - model
      - 7
-     - 57.2 mV
-     - 14.6 us
-     - 1.91 us
-     - 1.42 s
-     - 131
+     - 60.8 mV
+     - 15.9 us
+     - 1.99 us
+     - 2.27 s
+     - 144
    * - model
      - 8
-     - 57.5 mV
-     - 17.3 us
-     - 1.54 us
-     - 1.55 s
-     - 120
+     - 58.0 mV
+     - 18.7 us
+     - 1.73 us
+     - 2.46 s
+     - 133
    * - model
      - 9
-     - 50.9 mV
-     - 16.1 us
-     - 0.37 us
-     - 1.57 s
-     - 118
+     - 56.7 mV
+     - 17.3 us
+     - 0.62 us
+     - 2.28 s
+     - 143
    * - model
      - 10
-     - 58.2 mV
-     - 19.3 us
-     - 1.42 us
-     - 1.53 s
-     - 121
+     - 60.6 mV
+     - 20.1 us
+     - 1.56 us
+     - 2.34 s
+     - 140
 
-The model runs a millisecond of traffic in 1.3 to 1.6 s, 118 to 144 times faster than the
-transistors' 185 s. On the first seed it spends 4% less time than the transistors beyond 15 mV and
-0.34 us less beyond 45 mV. Both peak on the same edge, at 973 us, where the load leaves an idle gap
-towards sinking and the sink loop starts from rest. The transistors' VTT rises faster there and
-peaks 12 mV higher, so the model's peak is 19% low on that edge; the step bench's return edge, 12%
-low at typical, shows the same gap.
+The model runs a millisecond of traffic in 2.2 to 2.7 s, 122 to 147 times faster than the
+transistors' 328 s, both slowed by the other job. On the first seed it spends 2.5% less time than
+the transistors beyond 15 mV and 0.27 us less beyond 45 mV. Both peak on the same edge, at 973 us,
+where the load leaves an idle gap towards sinking and the sink loop starts from rest. The
+transistors' VTT rises faster there and peaks 12 mV higher, so the model's peak is 19% low on that
+edge; the step bench's return edge, 9% low at typical, shows the same gap.

@@ -12,7 +12,7 @@ command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the core is the one that s
               offset, output current limits, the slew boosts and the source device's threshold
               against its source
     drive.sp  the source output ramped up and down with drvg free and held: the handover drive's
-              coupling capacitor, gate line, diode, clamp and mirror
+              coupling capacitor, gate line, diode, clamp, the clamp's bias and mirror
     ac.sp     admittances: each output node's capacitance, the followers' pole, Cc and Rc, the
               output capacitor and its series resistance; the amplifier's transconductance into
               held outputs: the pole of its fold nodes
@@ -405,8 +405,8 @@ def fit_sense(time, ipass, itriode, vz, kt, ik, nt, settle=2.0):
 
 
 # the handover drive's parameters, as the model names them
-DRIVE_NAMES = ("cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv",
-               "vth_mir", "n_mir")
+DRIVE_NAMES = ("cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "ib_drv",
+               "km_drv", "vth_mir", "n_mir")
 
 
 def drive_currents(vd, vcc, law):
@@ -424,30 +424,32 @@ def mirror_current(vd, vcc, law):
 
 
 def drive_rest(vcc, law):
-    """drvg's rest level, where the diode's current equals the clamp's, by bisection."""
+    """drvg's rest level, where the clamp sinks the diode's current and its own bias ib_drv, by
+    bisection."""
     low, high = vcc - 3.0, vcc + 1.0
     for _ in range(100):
         middle = 0.5 * (low + high)
         dio, dcl = drive_currents(middle, vcc, law)
-        if dio > dcl:
+        if dio + law["ib_drv"] > dcl:
             low = middle
         else:
             high = middle
     dio, dcl = drive_currents(middle, vcc, law)
-    if not (dio > 0 and abs(dio - dcl) <= 1e-6 * dio):
+    if not (dio > 0 and abs(dio + law["ib_drv"] - dcl) <= 1e-6 * dcl):
         raise FitError("the drive's diode and clamp have no common rest level")
     return float(middle)
 
 
 def drive_node(time, vo, vcc, law, start, step=0.1e-9):
     """drvg along a given source output, by the model's equations: the charge
-    q = cd_drv (vd - vo) + cg_drv vd moves at the diode's current less the clamp's, and
-    vd = (q + cd_drv vo) / (cd_drv + cg_drv); forward Euler in steps of at most step, vo linear
-    between the samples. Returns vd at the samples, from start at the first."""
+    q = cd_drv (vd - vo) + cg_drv vd moves at the diode's current and the clamp's bias ib_drv less
+    the clamp's current, and vd = (q + cd_drv vo) / (cd_drv + cg_drv); forward Euler in steps of at
+    most step, vo linear between the samples. Returns vd at the samples, from start at the first."""
     time, vo = np.asarray(time, float), np.asarray(vo, float)
     cd, cg = law["cd_drv"], law["cg_drv"]
     dio = (law["is_dio"], law["vth_dio"], 2.0 * law["n_dio"] * UT)
     dcl = (law["is_dcl"], law["vth_dcl"], 2.0 * law["n_dcl"] * UT)
+    bias = law["ib_drv"]
 
     def soft(u):
         return u if u > 40.0 else math.log1p(math.exp(u))
@@ -463,7 +465,7 @@ def drive_node(time, vo, vcc, law, start, step=0.1e-9):
             source = vo[k - 1] + (vo[k] - vo[k - 1]) * (j + 1) / count
             lift = dio[0] * soft((vcc - vd - dio[1]) / dio[2]) ** 2
             sink = dcl[0] * soft((vd - vcc + dcl[1]) / dcl[2]) ** 2
-            charge += h * (lift - sink)
+            charge += h * (lift + bias - sink)
             vd = (charge + cd * source) / (cd + cg)
         out[k] = vd
     return out
@@ -504,46 +506,53 @@ def fit_coupling(time, vo, icd):
 
 
 def fit_diode(vsg, rate, balance, floor=1e-9, points=4000):
-    """The diode's law and drvg's capacitance cg_drv where the clamp is off, from the charge balance
-    balance = cd_drv (dvo/dt - dvd/dt) = cg_drv dvd/dt - is_dio f((vsg - vth_dio) / (2 n_dio UT)),
-    with rate = dvd/dt. For each threshold and slope of a grid, cg_drv and is_dio are least squares in
-    closed form, each point weighed by the inverse of its capacitor current (plus floor), so every
-    decade of current counts alike; at most points samples, evenly spread, are used."""
+    """The diode's law, drvg's capacitance cg_drv and the clamp's bias ib_drv where the clamp is off,
+    from the charge balance balance = cd_drv (dvo/dt - dvd/dt) =
+    cg_drv dvd/dt - is_dio f((vsg - vth_dio) / (2 n_dio UT)) - ib_drv, with rate = dvd/dt. For each
+    threshold and slope of a grid, cg_drv, is_dio and ib_drv are least squares in closed form, each
+    point weighed by the inverse of its capacitor current (plus floor), so every decade of current
+    counts alike; ib_drv is held at zero where it would come out negative. At most points samples,
+    evenly spread, are used."""
     vsg, rate, balance = (np.asarray(a, float) for a in (vsg, rate, balance))
     if len(vsg) > points:
         keep = np.linspace(0, len(vsg) - 1, points).round().astype(int)
         vsg, rate, balance = vsg[keep], rate[keep], balance[keep]
     weight = 1.0 / (np.abs(balance) + floor) ** 2
-    srr, srb = np.sum(weight * rate * rate), np.sum(weight * rate * balance)
 
     def best(thresholds, slopes):
-        found = (math.inf, 0.0, 0.0, 0.0, 0.0)
+        found = (math.inf, 0.0, 0.0, 0.0, 0.0, 0.0)
         for n in slopes:
             shape = np.logaddexp(0.0, (vsg[None, :] - thresholds[:, None]) / (2.0 * n * UT)) ** 2
-            srs = np.sum(weight * rate * shape, axis=1)
-            sss = np.sum(weight * shape * shape, axis=1)
-            ssb = np.sum(weight * shape * balance, axis=1)
-            det = srr * sss - srs * srs
-            with np.errstate(divide="ignore", invalid="ignore"):
-                cg = (srb * sss - srs * ssb) / det
-                i_s = (srb * srs - srr * ssb) / det
-                error = np.sum(weight * (cg[:, None] * rate - i_s[:, None] * shape - balance) ** 2, axis=1)
+            columns = np.stack([np.broadcast_to(rate, shape.shape), -shape, -np.ones_like(shape)], axis=-1)
+            normal = np.einsum("tki,tkj,k->tij", columns, columns, weight)
+            right = np.einsum("tki,k->ti", columns, weight * balance)
+            # the columns scaled to one, so that a shape that vanishes leaves no singular solve
+            scale = np.sqrt(np.maximum(np.einsum("tii->ti", normal), 1e-300))
+            normal = normal / (scale[:, :, None] * scale[:, None, :])
+            right = right / scale
+            # with the bias, then without it where the bias comes out negative
+            coef = (np.linalg.pinv(normal) @ right[..., None])[..., 0] / scale
+            pair = (np.linalg.pinv(normal[:, :2, :2]) @ right[:, :2, None])[..., 0] / scale[:, :2]
+            coef = np.where(coef[:, 2:] >= 0, coef, np.concatenate([pair, np.zeros_like(pair[:, :1])], axis=1))
+            error = np.sum(weight * (np.einsum("tki,ti->tk", columns, coef) - balance) ** 2, axis=1)
+            cg, i_s, bias = coef.T
             error = np.where((cg > 0) & (i_s > 0) & np.isfinite(error), error, np.inf)
             k = int(np.argmin(error))
             if error[k] < found[0]:
-                found = (error[k], thresholds[k], n, cg[k], i_s[k])
+                found = (error[k], thresholds[k], n, cg[k], i_s[k], bias[k])
         return found
 
-    _, vth, n, cg, i_s = best(np.linspace(vsg.min() - 0.5, vsg.max(), 121), np.linspace(1.0, 3.0, 41))
+    _, vth, n, cg, i_s, bias = best(np.linspace(vsg.min() - 0.5, vsg.max(), 121), np.linspace(1.0, 3.0, 41))
     for step_v, step_n in ((0.005, 0.025), (0.0005, 0.0025), (0.00005, 0.00025)):
-        error, vth, n, cg, i_s = best(np.linspace(vth - 20 * step_v, vth + 20 * step_v, 41),
-                                      np.linspace(max(0.5, n - 20 * step_n), n + 20 * step_n, 41))
+        error, vth, n, cg, i_s, bias = best(np.linspace(vth - 20 * step_v, vth + 20 * step_v, 41),
+                                            np.linspace(max(0.5, n - 20 * step_n), n + 20 * step_n, 41))
     if not math.isfinite(error):
         raise FitError("no diode law with a positive capacitance fits the gate line's charge balance")
-    current = cg * rate - balance
+    current = cg * rate - balance - bias
     on = current > floor
     rms = float(np.sqrt(np.mean(np.log(ekv(vsg[on], i_s, vth, n) / current[on]) ** 2)))
-    return {"cg": float(cg), "is": float(i_s), "vth": float(vth), "n": float(n), "rms_log": rms}
+    return {"cg": float(cg), "is": float(i_s), "vth": float(vth), "n": float(n), "ib": float(bias),
+            "rms_log": rms}
 
 
 def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
@@ -552,10 +561,14 @@ def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
 
     The copy's own gate-drain capacitance, fitted where the diode is off, is taken out of the drive,
     and the mirror's law is fitted on the drive against drvg below its rest level. Where drvg is more
-    than margin below its rest level the clamp is off, and the charge balance gives the diode's law
-    and drvg's capacitance (fit_diode). More than margin above it the diode is off, and the same
-    balance gives the clamp's current, whose law is fitted where it exceeds floor and a quarter of
-    the capacitor's current. The mirror's and the clamp's laws are least squares on log current,
+    than margin below its rest level the clamp is nearly off, and the charge balance gives the
+    diode's law, drvg's capacitance and the clamp's bias ib_drv (fit_diode), which alone lifts drvg
+    back to rest once the diode has let go. Above its rest level the diode carries a few per cent of
+    the bias at most, and the same balance, with the diode and the bias added back, gives the
+    clamp's current. Its law is fitted where that exceeds floor and a quarter of the capacitor's
+    current, down to the rest level, where the clamp sinks the bias, so the rest level ties the
+    clamp's law to the bias. The clamp's law of each pass is taken out of the diode's balance in the
+    next, three passes in all. The mirror's and the clamp's laws are least squares on log current,
     each decade of current weighed alike.
     """
     time, vo, vd, drive = (np.asarray(a, float) for a in (time, vo, vd, drive))
@@ -569,8 +582,9 @@ def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
         raise FitError(f"drvg does not move {margin * 1e3:g} mV either side of its rest level long enough")
     rate_o, rate_d = np.gradient(vo, time), np.gradient(vd, time)
 
-    # the copy's displacement current where the diode is off
-    off = vd > rest + 2.0 * margin
+    # The copy's displacement current where the diode is off. With the clamp's bias a lift rarely
+    # reaches twice the margin, at slown_fastp_cold never, so the points lie above one margin.
+    off = vd > rest + margin
     copy_cgd = float(np.sum(drive[off] * rate_d[off]) / np.sum(rate_d[off] ** 2)) if off.sum() >= 20 else 0.0
     drive = drive - copy_cgd * rate_d
 
@@ -580,29 +594,37 @@ def fit_drive(time, vo, vd, drive, vcc, cd, margin=0.1, floor=2e-9):
         raise FitError("the drive carries no current below drvg's rest level")
     mirror = fit_ekv(*binned(vcc - vd[on], drive[on]))
 
-    # the diode and drvg's capacitance, with the clamp off
+    # The diode, drvg's capacitance and the clamp's bias, then the clamp above drvg's rest level. Just
+    # below the margin the clamp still carries a few per cent of the bias, which biased the diode's law
+    # by 20% in a run of the model's own equations, so the clamp's law of each pass is taken out of
+    # the next; three passes recover that run's laws within 0.5%.
     balance = cd * (rate_o - rate_d)
-    diode = fit_diode(vcc - vd[below], rate_d[below], balance[below])
-    cg = diode["cg"]
+    lower = np.zeros_like(vd)
+    for _ in range(3):
+        diode = fit_diode(vcc - vd[below], rate_d[below], balance[below] - lower[below])
+        cg = diode["cg"]
 
-    # The clamp, with the diode off. Where it carries little of the capacitor's current, as while the
-    # source output falls or starts to rise, its current is a small difference of two large ones, so
-    # those points do not count.
-    sink = balance - cg * rate_d + ekv(vcc - vd, diode["is"], diode["vth"], diode["n"])
-    clamped = above & (sink > floor) & (sink > 0.25 * cd * np.abs(rate_o))
-    if clamped.sum() < 50:
-        raise FitError("the clamp sinks no current above drvg's rest level")
-    clamp = fit_ekv(*binned(vd[clamped] - vcc, sink[clamped]))
+        # Where the clamp carries little of the capacitor's current, as while the source output falls
+        # or starts to rise, its current is a small difference of two large ones, so those points do
+        # not count.
+        sink = balance - cg * rate_d + ekv(vcc - vd, diode["is"], diode["vth"], diode["n"]) + diode["ib"]
+        clamped = (vd > rest) & (sink > floor) & (sink > 0.25 * cd * np.abs(rate_o))
+        if clamped.sum() < 50:
+            raise FitError("the clamp sinks no current above drvg's rest level")
+        clamp = fit_ekv(*binned(vd[clamped] - vcc, sink[clamped]))
+        lower = ekv(vd - vcc, clamp["is"], clamp["vth"], clamp["n"])
 
     law = {"cd_drv": float(cd), "cg_drv": cg, "is_dio": diode["is"], "vth_dio": diode["vth"],
            "n_dio": diode["n"], "is_dcl": clamp["is"], "vth_dcl": -clamp["vth"], "n_dcl": clamp["n"],
-           "km_drv": mirror["is"] / diode["is"], "vth_mir": mirror["vth"], "n_mir": mirror["n"]}
+           "ib_drv": diode["ib"], "km_drv": mirror["is"] / diode["is"], "vth_mir": mirror["vth"],
+           "n_mir": mirror["n"]}
 
     # the model's own gate line along the run
     run = drive_node(time, vo, vcc, law, rest)
     modelled = mirror_current(run, vcc, law)
     strong = drive > 0.1e-6
     notes = {"copy_cgd": copy_cgd, "mirror_rms_log": mirror["rms_log"], "diode_rms_log": diode["rms_log"],
+             "rest_err_mv": float(drive_rest(vcc, law) - rest) * 1e3,
              "clamp_rms_log": clamp["rms_log"], "run_rms_mv": float(np.sqrt(np.mean((run - vd) ** 2)) * 1e3),
              "run_drive_rms_log": float(np.sqrt(np.mean(np.log(np.maximum(modelled[strong], 1e-30) / drive[strong]) ** 2)))
              if strong.any() else math.nan}

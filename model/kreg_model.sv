@@ -31,16 +31,20 @@
 //   sense diode  dipf_x/dt = (ipass_x - ipf_x) h(ipf_x, ik_x) / ks_x
 //   slew boost   ib_x = kb max(0, icl_y - ibth)
 //   drive        drvg holds the charge qd = cd_drv (vd - vo_src) + cg_drv vd, so
-//                dqd/dt = idio - idcl,   vd = (qd + cd_drv vo_src) / (cd_drv + cg_drv)
+//                dqd/dt = idio + ib_drv - idcl,   vd = (qd + cd_drv vo_src) / (cd_drv + cg_drv)
 //                idio = is_dio f((vcc - vd - vth_dio) / (2 n_dio ut))   (the PMOS diode from vcc)
 //                idcl = is_dcl f((vd - vcc + vth_dcl) / (2 n_dcl ut))   (the PMOS follower clamp)
+//                ib_drv is the clamp's bias, a copy of the replica's current that flows into drvg
+//                from vcc. At rest the clamp sinks it with the diode's small current. A lift above
+//                rest decays on the clamp, and below rest the clamp is off and drvg recovers on
+//                idio + ib_drv.
 //                idrv = km_drv is_dio f((vcc - vd - vth_mir) / (2 n_mir ut))   (the 1:24 mirror into
 //                the sink output, with a threshold and slope of its own, because its fingers are
 //                twice the diode's width)
 //                The source output sees the coupling capacitor in series with cg_drv and the
-//                diode's and clamp's current through it: its node equation gains
-//                cd_drv cg_drv / (cd_drv + cg_drv) on cp_src and cd_drv / (cd_drv + cg_drv) (idio - idcl)
-//                on its current.
+//                net current of drvg through it: its node equation gains
+//                cd_drv cg_drv / (cd_drv + cg_drv) on cp_src and
+//                cd_drv / (cd_drv + cg_drv) (idio + ib_drv - idcl) on its current.
 //   follower     tau_x dvg_x/dt = fa_x vo_x - vsh_x - fs_x (vo_x - vs_x) - vg_x
 //                ts_x dvs_x/dt = vo_x - vs_x
 //                (a line of gain fa_x at DC, whose gain is fa_x - fs_x for times under ts_x)
@@ -59,7 +63,7 @@
 //                level, so Newton kept inside the bracket of the residual's signs finds the one
 //                root, which lies between the old level and the level where the currents balance,
 //                and the node never steps past its clamp. drvg is solved inside it for each trial
-//                level, from (cd_drv + cg_drv) vd - cd_drv vo_src = qd + h (idio - idcl), and the
+//                level, from (cd_drv + cg_drv) vd - cd_drv vo_src = qd + h (idio + ib_drv - idcl), and the
 //                clamp's current behind cl_rs_src by a Newton solve of its own.
 //   vo_snk       backward Euler in the same way, with the mirror's current at the new drvg and
 //                the boost from the new source clamp current.
@@ -106,7 +110,7 @@ module kreg_model #(
     input real iload,
     output real vtt
 );
-    localparam int NPAR = 68;
+    localparam int NPAR = 69;
     localparam real UT = 0.02585;
     localparam real GROW = 1.5;
     localparam real REJECT = 2.0;
@@ -117,7 +121,7 @@ module kreg_model #(
     // parameters, read by name from the file
     real va, vos, ia_src, ic_src, iup_src, idn_src, ta_src, ia_snk, ic_snk, iup_snk, idn_snk, ta_snk;
     real kb, ibth;
-    real cd_drv, cg_drv, is_dio, vth_dio, n_dio, is_dcl, vth_dcl, n_dcl, km_drv, vth_mir, n_mir;
+    real cd_drv, cg_drv, is_dio, vth_dio, n_dio, is_dcl, vth_dcl, n_dcl, ib_drv, km_drv, vth_mir, n_mir;
     real cl_is_src, cl_v_src, cl_n_src, cl_rs_src, cp_src, cc_src, rc_src, kt_src, ik_src, nt_src, ks_src;
     real fa_src, vsh_src, fs_src, ts_src, tau_src;
     real cl_is_snk, cl_v_snk, cl_n_snk, cl_rs_snk, cp_snk, cc_snk, rc_snk, kt_snk, ik_snk, nt_snk, ks_snk;
@@ -128,8 +132,8 @@ module kreg_model #(
         "va", "vos", "ia_src", "ic_src", "iup_src", "idn_src", "ta_src", "ia_snk", "ic_snk", "iup_snk",
         "idn_snk", "ta_snk",
         "kb", "ibth",
-        "cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "km_drv", "vth_mir",
-        "n_mir",
+        "cd_drv", "cg_drv", "is_dio", "vth_dio", "n_dio", "is_dcl", "vth_dcl", "n_dcl", "ib_drv", "km_drv",
+        "vth_mir", "n_mir",
         "cl_is_src", "cl_v_src", "cl_n_src", "cl_rs_src", "cp_src", "cc_src", "rc_src", "kt_src", "ik_src",
         "nt_src", "ks_src",
         "fa_src", "vsh_src", "fs_src", "ts_src", "tau_src",
@@ -255,20 +259,20 @@ module kreg_model #(
         end
     endtask
 
-    // the drive's net current into drvg, idio - idcl, at v, and its slope (negative)
+    // the drive's net current into drvg, idio + ib_drv - idcl, at v, and its slope (negative)
     function automatic real drive_net(input real v);
-        return ekv(is_dio, vcc - v - vth_dio, n_dio) - ekv(is_dcl, v - vcc + vth_dcl, n_dcl);
+        return ekv(is_dio, vcc - v - vth_dio, n_dio) + ib_drv - ekv(is_dcl, v - vcc + vth_dcl, n_dcl);
     endfunction
 
     task automatic drive_law(input real v, output real net, output real slope);
         real dio, dio_slope, dcl, dcl_slope;
         law(is_dio, vcc - v - vth_dio, n_dio, dio, dio_slope);
         law(is_dcl, v - vcc + vth_dcl, n_dcl, dcl, dcl_slope);
-        net = dio - dcl;
+        net = dio + ib_drv - dcl;
         slope = -dio_slope - dcl_slope;
     endtask
 
-    // drvg's rest level, where the diode supplies what the clamp sinks, by bisection
+    // drvg's rest level, where the diode and the clamp's bias supply what the clamp sinks, by bisection
     function automatic real drive_rest();
         real low, high, middle;
         low = vcc - 3.0;
@@ -282,9 +286,9 @@ module kreg_model #(
     endfunction
 
     // drvg at the end of a step h with the source output at v: the root x of
-    // (cd + cg) x - cd v - qd - h (idio - idcl)(x), which lies between the level that holds qd and
-    // the rest level, by Newton from the last root where that lies between them; net is drvg's
-    // current at x and dvdv the root's slope against v
+    // (cd + cg) x - cd v - qd - h (idio + ib_drv - idcl)(x), which lies between the level that holds
+    // qd and the rest level, by Newton from the last root where that lies between them; net is
+    // drvg's current at x and dvdv the root's slope against v
     task automatic drive_level(input real v, input real h, output real x, output real net,
                                output real dvdv);
         real low, high, residual, slope, next;
@@ -483,6 +487,7 @@ module kreg_model #(
             else if (name == "is_dcl") is_dcl = value;
             else if (name == "vth_dcl") vth_dcl = value;
             else if (name == "n_dcl") n_dcl = value;
+            else if (name == "ib_drv") ib_drv = value;
             else if (name == "km_drv") km_drv = value;
             else if (name == "vth_mir") vth_mir = value;
             else if (name == "n_mir") n_mir = value;
@@ -692,7 +697,7 @@ module kreg_model #(
         vd_last = vd;
         idio = ekv(is_dio, vcc - vd - vth_dio, n_dio);
         idcl = ekv(is_dcl, vd - vcc + vth_dcl, n_dcl);
-        if (!(idio > 0.0) || idio - idcl > 1e-6 * idio || idcl - idio > 1e-6 * idio)
+        if (!(idio > 0.0) || absr(idio + ib_drv - idcl) > 1e-6 * idcl)
             $fatal(1, "kreg_model: the drive's diode and clamp have no common rest level");
         idrv = ekv(km_drv * is_dio, vcc - vd - vth_mir, n_mir);
         if (i_src >= 0.0 || i_snk + idrv >= 0.0)

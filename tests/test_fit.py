@@ -309,8 +309,8 @@ def test_boost_recovered():
         fit.fit_boost(-clamp, boost)
 
 
-DRIVE = dict(cd_drv=0.98e-12, cg_drv=24e-15, is_dio=0.11e-6, vth_dio=0.93, n_dio=1.66, is_dcl=65e-9,
-             vth_dcl=0.58, n_dcl=1.14, km_drv=26.7, vth_mir=0.95, n_mir=1.69)
+DRIVE = dict(cd_drv=0.98e-12, cg_drv=24e-15, is_dio=0.11e-6, vth_dio=0.93, n_dio=1.66, is_dcl=0.51e-6,
+             vth_dcl=0.663, n_dcl=1.22, ib_drv=40e-9, km_drv=26.7, vth_mir=0.95, n_mir=1.69)
 VCC = 3.3
 
 
@@ -330,21 +330,22 @@ def drive_run(law=DRIVE, copy_cgd=6e-15, standing=-0.6e-9):
 
 
 def test_drive_node_known_levels():
-    """A long fall at 0.5 V/us settles the diode at cd_drv times the rate and a long rise the clamp;
-    after the fall the diode's current decays as i0 / (1 + i0 t / ((cd + cg) n UT)) in weak
-    inversion, here with a diode deep in it and the clamp weakened."""
+    """A long fall at 0.5 V/us settles the diode and the clamp's bias at cd_drv times the rate and a
+    long rise the clamp; after the fall without a bias the diode's current decays as
+    i0 / (1 + i0 t / ((cd + cg) n UT)) in weak inversion, here with a diode deep in it and the clamp
+    weakened."""
     time = np.arange(0.0, 8e-6, 1e-9)
     vo = np.interp(time, [0.0, 1e-6, 4e-6, 6e-6], [2.0, 2.0, 0.5, 0.5])
     vd = fit.drive_node(time, vo, VCC, DRIVE, fit.drive_rest(VCC, DRIVE))
     dio, dcl = fit.drive_currents(vd, VCC, DRIVE)
     end = np.searchsorted(time, 4e-6)
-    assert dio[end] - dcl[end] == pytest.approx(DRIVE["cd_drv"] * 0.5e6, rel=1e-3)
+    assert dio[end] + DRIVE["ib_drv"] - dcl[end] == pytest.approx(DRIVE["cd_drv"] * 0.5e6, rel=1e-3)
     rising = np.interp(time, [0.0, 1e-6, 4e-6, 6e-6], [0.5, 0.5, 2.0, 2.0])
     vd = fit.drive_node(time, rising, VCC, DRIVE, fit.drive_rest(VCC, DRIVE))
     dio, dcl = fit.drive_currents(vd, VCC, DRIVE)
-    assert dcl[end] - dio[end] == pytest.approx(DRIVE["cd_drv"] * 0.5e6, rel=1e-3)
+    assert dcl[end] - dio[end] - DRIVE["ib_drv"] == pytest.approx(DRIVE["cd_drv"] * 0.5e6, rel=1e-3)
 
-    weak = dict(DRIVE, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12)
+    weak = dict(DRIVE, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12, ib_drv=0.0)
     vd = fit.drive_node(time, vo, VCC, weak, fit.drive_rest(VCC, weak))
     dio = fit.drive_currents(vd, VCC, weak)[0]
     start = dio[end]
@@ -356,7 +357,7 @@ def test_drive_node_known_levels():
 def test_drive_rest_level():
     rest = fit.drive_rest(VCC, DRIVE)
     dio, dcl = fit.drive_currents(rest, VCC, DRIVE)
-    assert dio == pytest.approx(dcl, rel=1e-6) and 0.1e-9 < dio < 10e-9
+    assert dio + DRIVE["ib_drv"] == pytest.approx(dcl, rel=1e-6) and 0.1e-9 < dio < 10e-9
     with pytest.raises(fit.FitError, match="no common rest"):
         fit.drive_rest(VCC, dict(DRIVE, is_dcl=0.0))
 
@@ -377,8 +378,12 @@ def test_coupling_recovered():
 
 
 @pytest.mark.parametrize("change", [{}, {"km_drv": 12.0, "cg_drv": 80e-15, "n_dcl": 1.4, "vth_dio": 1.02,
-                                         "vth_mir": 0.9, "n_mir": 1.5}])
+                                         "vth_mir": 0.9, "n_mir": 1.5},
+                                    {"ib_drv": 15e-9, "is_dcl": 0.3e-6, "n_dcl": 1.1},
+                                    {"ib_drv": 0.0, "is_dcl": 65e-9, "vth_dcl": 0.58, "n_dcl": 1.14}])
 def test_drive_recovered(change):
+    """The drive's laws and the clamp's bias come back from a run of the model's own gate line; a
+    clamp without a bias gives a bias of zero."""
     law = dict(DRIVE, **change)
     time, vo, vd, drive, icd = drive_run(law)
     cd = fit.fit_coupling(time, vo, icd)["cd_drv"]
@@ -392,23 +397,27 @@ def test_drive_recovered(change):
         assert got[name] == pytest.approx(law[name], abs=0.5e-3), name
     for name in ("n_dio", "n_dcl", "n_mir"):
         assert got[name] == pytest.approx(law[name], rel=0.005), name
+    assert got["ib_drv"] == pytest.approx(law["ib_drv"], rel=0.01, abs=0.1e-9)
+    assert abs(notes["rest_err_mv"]) < 0.1
     assert notes["copy_cgd"] == pytest.approx(6e-15, rel=0.01)
     assert notes["run_rms_mv"] < 0.05 and notes["run_drive_rms_log"] < 0.002
 
 
-def test_diode_and_capacitance_from_the_charge_balance():
-    """Points of the gate line's balance with drvg falling, resting and rising give the diode's law
-    and cg_drv back; a balance of the wrong sign has no law."""
+@pytest.mark.parametrize("bias", [0.0, 45e-9])
+def test_diode_and_capacitance_from_the_charge_balance(bias):
+    """Points of the gate line's balance with drvg falling, resting and rising give the diode's law,
+    cg_drv and the clamp's bias back; a balance of the wrong sign has no law."""
     rng = np.random.default_rng(3)
     vsg = rng.uniform(0.75, 1.2, 3000)
     rate = rng.uniform(-1e6, 1e6, 3000)
     current = fit.ekv(vsg, 0.11e-6, 0.93, 1.66)
-    balance = 24e-15 * rate - current
+    balance = 24e-15 * rate - current - bias
     got = fit.fit_diode(vsg, rate, balance)
     assert got["cg"] == pytest.approx(24e-15, rel=1e-3)
     assert got["is"] == pytest.approx(0.11e-6, rel=0.01)
     assert got["vth"] == pytest.approx(0.93, abs=0.5e-3)
     assert got["n"] == pytest.approx(1.66, rel=0.002)
+    assert got["ib"] == pytest.approx(bias, rel=0.01, abs=0.1e-9)
     assert got["rms_log"] < 1e-3
     with pytest.raises(fit.FitError, match="no diode law"):
         fit.fit_diode(vsg, rate, -24e-15 * rate + current)
@@ -588,7 +597,7 @@ def test_transistor_deck_takes_the_profile(tmp_path):
 
 
 def test_parameter_names_read_from_the_model():
-    assert len(fit.NAMES) == 68 and len(set(fit.NAMES)) == 68
+    assert len(fit.NAMES) == 69 and len(set(fit.NAMES)) == 69
     assert fit.NAMES[:3] == ("va", "vos", "ia_src") and fit.NAMES[-1] == "esr"
     with open(os.path.join(ROOT, "tests", "cases", "model_base.params"), encoding="ascii") as handle:
         given = [line.split("=")[0].strip() for line in handle if "=" in line and not line.startswith("#")]

@@ -155,7 +155,7 @@ def rest_of_drvg(values, vcc=3.3):
     for _ in range(100):
         middle = 0.5 * (low + high)
         dio, dcl = drive_law(values, middle, vcc)
-        low, high = (middle, high) if dio > dcl else (low, middle)
+        low, high = (middle, high) if dio + values["ib_drv"] > dcl else (low, middle)
     return middle
 
 
@@ -217,16 +217,16 @@ def test_source_loop_phase_margin(builds, tmp_path):
 
 def test_clamp_and_boost(builds, tmp_path):
     """The source output rests where its clamp, behind its series resistance, supplies idn_src, less
-    what the drive's diode still passes into it; with the drive's mirror off the sink output rises
-    with iup_snk and the boost."""
+    what drvg's net current (diode and bias less clamp) still passes into it; with the drive's mirror
+    off the sink output rises with iup_snk and the boost."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(builds, "model_clamp.sv", tmp_path / "p.params")
     assert amp_current(values, "src", values["vos"] - 0.2) == -values["idn_src"]
     assert amp_current(values, "snk", values["vos"] - 0.2) == values["iup_snk"]
-    coupled = drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
-    assert 0.0 < coupled < 0.01 * values["idn_src"], "the diode should still be recovering"
+    coupled = drive_share(values) * ((figures["idio_na"] - figures["idcl_na"]) * 1e-9 + values["ib_drv"])
+    assert 0.0 < coupled < 0.01 * values["idn_src"], "drvg should still be recovering"
     supplied = values["idn_src"] - coupled
     assert figures["src_clamp_ua"] == pytest.approx(supplied * 1e6, rel=1e-4)
     n = values["cl_n_src"]
@@ -241,7 +241,7 @@ def test_clamp_and_boost(builds, tmp_path):
 def test_rising_source_output_carries_the_coupling_capacitor(builds, tmp_path):
     """With drvg held by its clamp, the source output rises at
     (iup_src + kb (icl_snk - ibth)) / (cp_src + cd_drv + cc_src), and the clamp sinks cd_drv times
-    that rate."""
+    that rate on top of its bias ib_drv."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
@@ -250,16 +250,17 @@ def test_rising_source_output_carries_the_coupling_capacitor(builds, tmp_path):
     boost = values["kb"] * (figures["snk_clamp_ua"] * 1e-6 - values["ibth"])
     slope = (values["iup_src"] + boost) / (values["cp_src"] + values["cd_drv"] + values["cc_src"])
     assert figures["src_slope_v_per_us"] == pytest.approx(slope * 1e-6, rel=0.01)
-    assert figures["dcl_ua"] == pytest.approx(values["cd_drv"] * slope * 1e6, rel=0.01)
+    assert figures["dcl_ua"] == pytest.approx((values["cd_drv"] * slope + values["ib_drv"]) * 1e6, rel=0.01)
     # the series capacitance alone would give a far steeper rise
     series = values["cd_drv"] * values["cg_drv"] / (values["cd_drv"] + values["cg_drv"])
     assert (values["iup_src"] + boost) / (values["cp_src"] + series + values["cc_src"]) > 1.2 * slope
 
 
 def test_drive_rest_fall_and_rise(builds, tmp_path):
-    """drvg rests where its diode supplies what its clamp sinks. On a long fall of the source output
-    at rate r the diode carries cd_drv r and the sink output gets the mirror's current at that level;
-    on a long rise the clamp sinks cd_drv r. Each level is where the law gives that current."""
+    """drvg rests where its diode and the clamp's bias ib_drv supply what its clamp sinks. On a long
+    fall of the source output at rate r the diode carries cd_drv r less the bias and the sink output
+    gets the mirror's current at that level; on a long rise the clamp sinks cd_drv r and the bias.
+    Each level is where the law gives that current."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
@@ -269,9 +270,10 @@ def test_drive_rest_fall_and_rise(builds, tmp_path):
     assert figures["rest_vd"] == pytest.approx(rest, abs=1e-6)
     assert figures["rest_idio_na"] == pytest.approx(dio * 1e9, rel=1e-4)
     assert figures["rest_idcl_na"] == pytest.approx(dcl * 1e9, rel=1e-4)
+    assert dcl == pytest.approx(dio + values["ib_drv"], rel=1e-6) and dio < 0.1 * dcl
     assert figures["rest_drive_ua"] == pytest.approx(mirror_law(values, rest) * 1e6, rel=1e-4)
 
-    current = values["cd_drv"] * 0.5e6
+    current = values["cd_drv"] * 0.5e6 - values["ib_drv"]
     assert figures["fall_idio_ua"] == pytest.approx(current * 1e6, rel=1e-3)
     n = values["n_dio"]
     level = 3.3 - values["vth_dio"] - 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dio"])))
@@ -279,6 +281,7 @@ def test_drive_rest_fall_and_rise(builds, tmp_path):
     assert figures["fall_drive_ua"] == pytest.approx(mirror_law(values, level) * 1e6, rel=0.01)
     assert 15.0 < figures["fall_drive_ua"] / figures["fall_idio_ua"] < 35.0, "the test's mirror should be near 1:24"
 
+    current = values["cd_drv"] * 0.5e6 + values["ib_drv"]
     n = values["n_dcl"]
     level = 3.3 - values["vth_dcl"] + 2 * n * UT * math.log(math.expm1(math.sqrt(current / values["is_dcl"])))
     assert figures["rise_idcl_ua"] == pytest.approx(current * 1e6, rel=1e-3)
@@ -287,11 +290,11 @@ def test_drive_rest_fall_and_rise(builds, tmp_path):
 
 
 def test_drive_recovers_on_its_own_current(builds, tmp_path):
-    """After a fall, drvg recovers on the diode's current alone; deep in weak inversion that is
-    i0 / (1 + i0 t / ((cd_drv + cg_drv) n_dio ut)), the drive's 1/t tail. The clamp is weakened
-    here, so it stays out of the recovery, and the mirror is off."""
+    """After a fall, drvg recovers on the diode's current alone when the clamp has no bias; deep in
+    weak inversion that is i0 / (1 + i0 t / ((cd_drv + cg_drv) n_dio ut)), the drive's 1/t tail. The
+    clamp is weakened here, so it stays out of the recovery, and the mirror is off."""
     values = base_params()
-    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12, km_drv=0.0)
+    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=65e-12, ib_drv=0.0, km_drv=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(builds, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
     start = figures["fall_idio_ua"] * 1e-6
@@ -301,6 +304,37 @@ def test_drive_recovers_on_its_own_current(builds, tmp_path):
         expected = start / (1.0 + start * time / scale)
         assert figures[name] == pytest.approx(expected * 1e6, rel=0.005), name
     assert figures["after_pause_idio_ua"] * 1e-6 < 0.1 * start, "the test should reach the 1/t tail"
+
+
+def test_drive_recovers_on_the_bias_and_the_diode(builds, tmp_path):
+    """Below its rest level drvg rises at (ib_drv + idio) / (cd_drv + cg_drv). With the diode deep in
+    weak inversion, idio = i0 e^(-(vd - vd0) / (n_dio ut)), that gives vd = vd0 + n_dio ut ln w and
+    idio = i0 / w, w = (1 + i0 / ib_drv) e^(t / tau) - i0 / ib_drv, tau = (cd_drv + cg_drv) n_dio ut /
+    ib_drv: about 1 us here, against the diode's 1/t tail alone. The clamp is made steep, so it
+    stays off until drvg is near its rest level, and the mirror is off."""
+    values = base_params()
+    values.update(is_src=0.0, is_snk=0.0, is_dio=0.1, vth_dio=1.3, is_dcl=0.5e-6, vth_dcl=0.423, n_dcl=0.5,
+                  ib_drv=45e-9, km_drv=0.0)
+    write_params(tmp_path / "p.params", values)
+    figures = run(builds, "model_drive.sv", tmp_path / "p.params", RATE=0.5e6, SWING=1.0, PAUSE=2000.0)
+    rest = rest_of_drvg(values)
+    assert figures["rest_vd"] == pytest.approx(rest, abs=1e-6)
+    # on the fall the diode takes what the bias does not supply
+    start = figures["fall_idio_ua"] * 1e-6
+    bias = values["ib_drv"]
+    assert start == pytest.approx(values["cd_drv"] * 0.5e6 - bias, rel=1e-3)
+    slope = values["n_dio"] * UT
+    tau = (values["cd_drv"] + values["cg_drv"]) * slope / bias
+    for label, time in (("after_500ns", 500e-9), ("after_pause", 2000e-9)):
+        w = (1.0 + start / bias) * math.exp(time / tau) - start / bias
+        assert figures[f"{label}_idio_ua"] == pytest.approx(start / w * 1e6, rel=0.005), label
+        assert figures[f"{label}_vd"] - figures["fall_vd"] == pytest.approx(slope * math.log(w), abs=0.2e-3), label
+        # the clamp is still off
+        assert figures[f"{label}_idcl_na"] < 1e-3 * bias * 1e9, label
+    # the diode's current alone would leave three times as much
+    alone = start / (1.0 + start * 2000e-9 / ((values["cd_drv"] + values["cg_drv"]) * slope))
+    assert figures["after_pause_idio_ua"] * 1e-6 < 0.5 * alone
+    assert figures["after_pause_vd"] < rest - 0.05, "drvg should still be below its rest level"
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
@@ -323,6 +357,8 @@ def test_missing_parameter_file_fails(builds, tmp_path, simulator):
     (lambda text: re.sub(r"^n_dio = .*$", "n_dio = 0", text, flags=re.M), "capacitance or a slope of zero"),
     (lambda text: re.sub(r"^n_mir = .*$", "n_mir = 0", text, flags=re.M), "capacitance or a slope of zero"),
     (lambda text: re.sub(r"^vth_mir = .*$", "", text, flags=re.M), "no value for vth_mir"),
+    (lambda text: re.sub(r"^ib_drv = .*$", "", text, flags=re.M), "no value for ib_drv"),
+    (lambda text: text.replace("ib_drv = ", "ib_drv = -"), "ib_drv is negative"),
     (lambda text: re.sub(r"^is_dcl = .*$", "is_dcl = 0", text, flags=re.M), "no common rest level"),
     (lambda text: re.sub(r"^ik_src = .*$", "ik_src = 0", text, flags=re.M), "knee or slope is zero"),
     (lambda text: re.sub(r"^nt_snk = .*$", "nt_snk = 0", text, flags=re.M), "knee or slope is zero"),
@@ -371,13 +407,14 @@ def test_follower_and_zero_node_move_exactly_at_ten_time_constants(builds, tmp_p
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_clamp_node_never_passes_its_clamp_at_the_longest_step(builds, tmp_path, simulator):
     """Freed from 2.5 V with idn pulling it, the source output falls in 50 ns steps onto the level
-    where its clamp, behind its series resistance, supplies idn, less what the drive's diode still
+    where its clamp, behind its series resistance, supplies idn, less what drvg's net current still
     passes into it, and no step takes it below that level."""
     values = base_params()
     values.update(is_src=0.0, is_snk=0.0)
     write_params(tmp_path / "p.params", values)
     figures = run(builds, "model_fall.sv", tmp_path / "p.params", simulator)
-    supplied = values["idn_src"] - drive_share(values) * (figures["idio_na"] - figures["idcl_na"]) * 1e-9
+    net = (figures["idio_na"] - figures["idcl_na"]) * 1e-9 + values["ib_drv"]
+    supplied = values["idn_src"] - drive_share(values) * net
     n = values["cl_n_src"]
     level = (values["cl_v_src"] - values["cl_rs_src"] * supplied
              - 2 * n * UT * math.log(math.exp(math.sqrt(supplied / values["cl_is_src"])) - 1))

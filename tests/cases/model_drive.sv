@@ -29,7 +29,11 @@ module tb;
         $display("fall_idio_ua = %.9f", dut.idio * 1e6);
         $display("fall_drive_ua = %.9f", dut.idrv * 1e6);
         #500 $display("after_500ns_idio_ua = %.9f", dut.idio * 1e6);
+        $display("after_500ns_vd = %.9f", dut.vd);
+        $display("after_500ns_idcl_na = %.9f", dut.idcl * 1e9);
         #(PAUSE - 500) $display("after_pause_idio_ua = %.9f", dut.idio * 1e6);
+        $display("after_pause_vd = %.9f", dut.vd);
+        $display("after_pause_idcl_na = %.9f", dut.idcl * 1e9);
 
         ramp(SWING / steps);
         $display("rise_vd = %.9f", dut.vd);
