@@ -50,10 +50,10 @@ configurations and add four corners. CI does not run them.
 Results
 -------
 
-Figures from one ``make crossings`` run, with the regulator simulating the extracted core and the
-other blocks from their schematics and the handover drive in the core, without mismatch samples.
+Figures from one ``make crossings`` run at commit f75c2e4, with the regulator simulating the
+extracted core and the other blocks from their schematics, without mismatch samples.
 Limits are the specification's and the project's rows. Every row holds at every crossing, and no
-block stops working. VCC rejection holds with 0.8 dB of margin at ff_rc_high. The VCC current is a
+block stops working. VCC rejection holds with 0.7 dB of margin at ff_rc_high. The VCC current is a
 row at typical only, and it is listed here to show the spread.
 
 .. list-table::
@@ -68,10 +68,10 @@ row at typical only, and it is listed here to show the spread.
      - ff_rc_high
    * - Dead-band step (ratio.step_ua)
      -
-     - 0.742 uA
-     - 0.664 uA
-     - 0.739 uA
+     - 0.740 uA
      - 0.661 uA
+     - 0.737 uA
+     - 0.657 uA
    * - Bias start (bias.start_us)
      - 20 us
      - 1.03
@@ -81,8 +81,8 @@ row at typical only, and it is listed here to show the spread.
    * - Shoot-through (idle.shoot_ua)
      - 20 uA
      - 1.8
-     - 7.6
-     - 5.1
+     - 7.7
+     - 5.2
      - 4.5
    * - VCC current (idle.iq_ua)
      -
@@ -100,14 +100,14 @@ row at typical only, and it is listed here to show the spread.
      - 45 deg
      - 47.8 (-10 mA)
      - 50.2 (-10 mA)
-     - 47.1 (-10 mA)
-     - 48.5 (-10 mA)
+     - 47.2 (-10 mA)
+     - 48.7 (-10 mA)
    * - Start-up error (startup.err_pct)
      - 2 %
-     - 0.24
-     - 0.002
-     - 0.51
-     - 0.81
+     - 0.23
+     - 0.003
+     - 0.50
+     - 0.80
    * - Peak VDDQ current at start-up
      - 2 mA
      - 1.07
@@ -116,10 +116,10 @@ row at typical only, and it is listed here to show the spread.
      - 0.44
    * - VTT above final at start-up
      - 45 mV
-     - 0.07
+     - 0.17
      - 0
      - 0
-     - 0
+     - 0.01
    * - Replica loop overshoot, source and sink
      - 20 %
      - 0.06, 0.3
@@ -128,16 +128,16 @@ row at typical only, and it is listed here to show the spread.
      - 0.1, 0.1
    * - VCC rejection at 1 MHz
      - 26 dB
-     - 28.0
-     - 30.8
-     - 31.5
-     - 26.8
+     - 27.8
+     - 30.2
+     - 31.0
+     - 26.7
    * - Load step (step.peak_mv)
      - 45 mV
-     - 21.5
-     - 24.8
-     - 17.4
-     - 35.1
+     - 25.1
+     - 29.8
+     - 21.0
+     - 35.2
 
 Before the handover drive, the same crossings on the extracted core held every row but the step
 (61.4 to 192.8 mV).

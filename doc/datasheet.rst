@@ -13,18 +13,19 @@ within 45 mV of the band.
 What is not met
 ---------------
 
-* **Stretch goals.** Static error under 8 mV (10.3 mV worst with mismatch) and VCC rejection of
-  40 dB at 1 MHz (26.7 dB worst) are missed. The VCC rejection row itself (26 dB) holds with only
-  0.7 dB of margin at fastn_slowp_hot; one attempt to raise it (filtered bias copies for the
+* **Stretch goals.** Static error under 8 mV (10.1 mV worst with mismatch) and VCC rejection of
+  40 dB at 1 MHz (26.5 dB worst) are missed. The VCC rejection row itself (26 dB) holds with only
+  0.5 dB of margin at fastn_slowp_hot; one attempt to raise it (filtered bias copies for the
   followers) broke start-up and is recorded in doc/design_notes.rst.
-* **Model return edge.** The real-number model (doc/model.rst) agrees with the transistors' peak
-  step within 9.7% at every corner, but its return edge is 5 to 17% low, because the transistors'
-  sink loop rings for about 30 ns at the handover and the model's does not.
+* **Model edges.** The real-number model (doc/model.rst) agrees with the transistors' peak step
+  within 11.9% at every corner. Its rise edge runs 1.1 to 3.3 mV deep, because at -10 mA its source
+  side rests a few mV below the transistors', and its return edge is 6 to 15% low, because the
+  transistors' sink loop rings for about 30 ns at the handover and the model's does not.
 
-Margins to know about: the source loop keeps 0.9 degrees over its row at slown_fastp_cold and
-0.1 mA, and the sink loop 1.1 degrees at slown_fastp_cold and 1 mA, both lower than before the
-handover drive, because the drive's gate line, in series with its 1 pF coupling capacitor, loads
-the source output.
+Margins to know about: the sink loop keeps 1.0 degree over its row at slown_fastp_cold and 1 mA,
+and the source loop 3.5 degrees at slown_fastp_cold and 0.1 mA. The drive's gate line, in series
+with its 1 pF coupling capacitor, loads the source output, and its clamp's standing current damps
+it.
 
 Ports and supplies
 ------------------
@@ -81,45 +82,51 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - Status
    * - Static error over +-10 mA DC, 30 samples
      - 15 mV
-     - 9.5 mV
-     - 10.3 mV (fast_hot)
-     - 4.7 mV
+     - 7.6 mV
+     - 10.1 mV (fastn_slowp_hot)
+     - 4.9 mV
      - met
-   * - Peak step deviation, -10 to +10 mA and back
+   * - Peak step deviation, -10 to +10 mA and back, 30 us at each level
      - 45 mV
-     - 20.9 mV
-     - 36.1 mV (fastn_slowp_hot)
-     - 8.9 mV
+     - 24.9 mV
+     - 34.4 mV (fastn_slowp_hot)
+     - 10.6 mV
+     - met
+   * - Peak step deviation, load returned 3 us after the rise
+     - 45 mV
+     - 24.9 mV
+     - 34.4 mV (fastn_slowp_hot)
+     - 10.6 mV
      - met
    * - Source loop phase margin, 0.1, 1, 10 mA
      - 45 deg
-     - 61.3 deg
-     - 45.9 deg (slown_fastp_cold, 0.1 mA)
-     - 0.9 deg
+     - 62.3 deg
+     - 48.5 deg (slown_fastp_cold, 0.1 mA)
+     - 3.5 deg
      - met
    * - Sink loop phase margin, 0.1, 1, 10 mA
      - 45 deg
      - 48.0 deg
-     - 46.1 deg (slown_fastp_cold, 1 mA)
-     - 1.1 deg
+     - 46.0 deg (slown_fastp_cold, 1 mA)
+     - 1.0 deg
      - met
    * - Phase margin at 10 uA each way
      - 45 deg
-     - 52.8 deg
-     - 50.4 deg (fastn_slowp_hot, sink)
-     - 5.4 deg
+     - 52.9 deg
+     - 50.6 deg (fastn_slowp_hot, sink)
+     - 5.6 deg
      - met
    * - Shoot-through at zero load, 30 samples
      - 20 uA
-     - 5.0 uA
-     - 9.6 uA (fast_hot)
-     - 10.4 uA
+     - 4.9 uA
+     - 10.0 uA (fast_hot)
+     - 10.0 uA
      - met
    * - VCC rejection at 1 MHz, 5 mA sourced
      - 26 dB
-     - 29.5 dB
-     - 26.7 dB (fastn_slowp_hot)
-     - 0.7 dB
+     - 29.2 dB
+     - 26.5 dB (fastn_slowp_hot)
+     - 0.5 dB
      - met
    * - VCC quiescent current, zero load
      - 300 uA
@@ -166,24 +173,24 @@ The model rows are the real-number model, fitted at each corner, against the ext
    * - Rest replica loops, overshoot after a step
      - 20 %
      - 0.29 %
-     - 1.46 % (fast_hot, source)
-     - 18.5 %
+     - 1.29 % (fast_hot, source)
+     - 18.7 %
      - met
    * - Handover drive's current at DC loads, 30 samples, in units of the step
      - 0.1
-     - 0.053
-     - 0.062 (slown_fastp_cold)
-     - 0.038
+     - 0.033
+     - 0.052 (fastn_slowp_hot)
+     - 0.048
      - met
    * - Phase margin with the drive's diode held on, 0.1 and 1 mA each way
      - 45 deg
-     - 90.8 deg
-     - 77.9 deg (slow_cold, 1 mA sunk)
-     - 32.9 deg
+     - 89.6 deg
+     - 77.5 deg (slow_cold, 1 mA sunk)
+     - 32.5 deg
      - met
    * - Dead-band step, sigma over mean, 30 samples, core alone
      - 0.063
-     - 0.040
+     - 0.042
      - 0.047 (slown_fastp_cold)
      - 0.016
      - met
@@ -195,24 +202,22 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - met
    * - Model against transistors, peak step, typical (model)
      - 15 %
-     - 2.9 %
+     - 7.6 %
      - typical only
-     - 12.1 %
+     - 7.4 %
      - met
    * - Model against transistors, peak step, the other four corners (model)
      - 15 %
      - (row above)
-     - 9.7 % (fastn_slowp_hot)
-     - 5.3 %
+     - 11.9 % (fast_hot)
+     - 3.1 %
      - met
 
-The model runs the step bench's 92 us in Verilator 114 to 178 times faster than ngspice runs the
-transistors (0.105 to 0.164 s against 18.5 to 20.6 s in one run of the model bench at all five
-corners, ``signoff sim signoff/koltermreg.toml model --corner ... --samples 0 -j 2``), and 1 ms of
-load traffic 118 to 144 times faster (``make traffic``, ten seeds at typical). In the CI run, with
-every bench running beside it, the step bench's ratio was 170 at typical and 99 at fast_hot. In
-Icarus Verilog the model runs about twice as fast as the transistors. These are wall times and are
-not gated.
+The model runs the step bench's 92 us in Verilator 107 to 262 times faster than ngspice runs the
+transistors (0.23 to 0.57 s against 45 to 68 s in the CI run, with every bench running beside it),
+and 1 ms of load traffic 106 to 133 times faster (``make traffic``, ten seeds at typical). In
+Icarus Verilog the model runs 1.2 to 2.4 times as fast as the transistors. These are wall times and
+are not gated.
 
 Curves
 ------
@@ -221,12 +226,13 @@ Curves
 startup benches at typical and at fastn_slowp_hot with the extracted core, without mismatch, and
 draws these plots from those runs.
 
-Load step at typical and at fastn_slowp_hot, the step's worst corner. The source edge is held by
-the source follower. On the return edge the handover drive lifts the sink output while the source
-output falls, so VTT peaks about 20 mV beyond the band at typical. After the edge VTT comes back to
-the source side's level and reaches the sink side's settled level over about 10 us (20 us at
-fastn_slowp_hot), because the drive's current decays slowly after a large fall of the source
-output (about 24 x 1 pF x nVt / t). VTT stays inside the band meanwhile.
+Load step at typical and at fastn_slowp_hot, the step's worst corner. The source edge is held by the
+source follower, and VTT peaks about 25 mV beyond the band at typical. On the return edge the
+handover drive lifts the sink output while the source output falls, so VTT peaks about 17 mV beyond
+the band at typical. With the load back 3 us after the rise instead of 30 us, the return edge goes
+at most 0.6 mV further at any corner. After the edge VTT dips towards the source side's level and
+comes within 0.5 mV of the sink side's settled level about 4 us later (6 us at fastn_slowp_hot),
+while the drive's gate line returns to its rest. VTT stays inside the band meanwhile.
 
 .. image:: datasheet/step.png
 

@@ -121,7 +121,7 @@ with ``kreg_model #(.DT_MAX(5e-9))`` and the like.
 
 On the step bench, with the fitted parameters of the extracted core, the adaptive runs agree with
 runs at a fixed 0.05 ns step within 0.05% on the rise edge and 0.13% on the return edge, at typical,
-fast_hot and slown_fastp_cold (parameters of the five-corner run below), in about 24,000 to 26,000
+fast_hot and slown_fastp_cold (parameters of that five-corner run, below), in about 24,000 to 26,000
 steps for the 92 us (1.84 million at 0.05 ns). Half the steps go to the first 2 us, where the model
 starts at rest at zero load and the bench's load is already -10 mA.
 
@@ -211,9 +211,10 @@ what its amplifier pulls with VTT at VDDQ/2 (less the drive's rest current on th
 the fit adds that current to the pulled one. Its points are binned in log current, so the region
 near the rest current, where the load step's plateaus leave the idle output, weighs as much as each
 decade above it. The amplifier's ``va`` and ``vos`` are common to both outputs, because both read
-one pair. The fits agree with their block runs as follows at typical on the extracted core, in the
-five-corner run of the next section (the slopes and resistances at 10 mA come from an earlier run of
-the same blocks, which the drive does not touch):
+one pair. The fits agree with their block runs as follows at typical on the extracted core, in a
+five-corner run of the model bench (``-j 3``) on the cells without the 0.8 pF capacitor on the drive
+clamp's gate; these notes were not read again in the CI run (the slopes and resistances at 10 mA
+come from an earlier run of the same blocks, which the drive does not touch):
 
 .. list-table::
    :header-rows: 1
@@ -250,12 +251,12 @@ the same blocks, which the drive does not touch):
      - the model's 0.6 mV below the run's
 
 The drive's parameters came out as follows at typical, on the schematic core in the schematic run of
-the next section and on the extracted core in its five-corner run. The extracted core adds 44 fF of
+the next section and on the extracted core in its CI run. The extracted core adds 44 fF of
 wiring between outsrc and drvg to the coupling capacitor, and about 55 fF from drvg to VCC, ground,
 outsnk and the bias lines to ``cg_drv``. The diode's law is fitted mostly in moderate inversion and
 gives about 0.5 nA at rest, where the translinear loop sets about 0.6 nA. At the other corners
-``ib_drv`` came out at 30.5 nA (slow_cold), 66.7 nA (fast_hot), 50.8 nA (fastn_slowp_hot) and
-39.0 nA (slown_fastp_cold).
+``ib_drv`` came out at 29.0 nA (slow_cold), 66.0 nA (fast_hot), 49.8 nA (fastn_slowp_hot) and
+38.3 nA (slown_fastp_cold).
 
 .. list-table::
    :header-rows: 1
@@ -268,31 +269,31 @@ gives about 0.5 nA at rest, where the translinear loop sets about 0.6 nA. At the
    * - ``cd_drv``
      - coupling capacitor
      - 0.979 pF
-     - 1.026 pF
+     - 1.024 pF
    * - ``cg_drv``
      - drvg to ground
-     - 30.1 fF
-     - 86.9 fF
+     - 28.6 fF
+     - 84.1 fF
    * - ``is_dio``, ``vth_dio``, ``n_dio``
      - diode
-     - 64.1 nA, 0.904 V, 1.45
-     - 59.0 nA, 0.902 V, 1.39
+     - 60.0 nA, 0.902 V, 1.41
+     - 63.3 nA, 0.903 V, 1.44
    * - ``is_dcl``, ``vth_dcl``, ``n_dcl``
      - clamp
-     - 375 nA, 0.680 V, 1.09
-     - 594 nA, 0.657 V, 1.27
+     - 947 nA, 0.639 V, 1.26
+     - 954 nA, 0.637 V, 1.27
    * - ``ib_drv``
      - clamp's bias
-     - 42.1 nA
-     - 43.6 nA
+     - 43.1 nA
+     - 42.9 nA
    * - ``km_drv``, ``vth_mir``, ``n_mir``
      - mirror
-     - 42.5, 0.950 V, 1.70
-     - 47.3, 0.951 V, 1.70
+     - 45.5, 0.950 V, 1.70
+     - 44.3, 0.952 V, 1.70
 
-The fit took 238 s at typical with kreg_core from its schematic, and 321 to 369 s at each of the
-five corners with it extracted (``fit_s`` in the five-corner run), of which drive.sp takes about
-half. Both runs shared the machine with another job's ngspice runs, which slowed them. The DC sweeps
+The fit took 161 s at typical with kreg_core from its schematic, and 429 to 480 s at each of the
+five corners with it extracted (``fit_s`` in the CI run, with every bench running beside it), of
+which drive.sp takes about half. The DC sweeps
 are slow transient ramps because a DC sweep of these decks needed gmin stepping at every point under
 signoff's ngspice settings (doc/design_notes.rst, "Model against the transistors' load step").
 
@@ -310,9 +311,9 @@ own corner.
 The table gives the peak of each edge, first the rise edge (-10 to +10 mA at 30 us, VTT dips) and
 then the return edge (back to -10 mA at 61 us, VTT peaks). The error compares the larger edge of
 each. The extracted core is the one that CI simulates, after ``make extract``. The extracted rows
-come from one run of the bench at all five corners, with the clamp's bias in the model and its fit,
-``signoff sim signoff/koltermreg.toml model --corner typical,slow_cold,fast_hot,fastn_slowp_hot,slown_fastp_cold --samples 0 -j 3``;
-the schematic row from a run of the same model and fit at typical on the schematic core.
+come from the CI run recorded in the README (``.ci/run`` in a fresh clone at commit f75c2e4), the
+schematic row from ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0
+--schematic`` on the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -325,37 +326,38 @@ the schematic row from a run of the same model and fit at typical on the schemat
      - Run
    * - schematic, typical
      - 26.2 and 13.4 mV
-     - 24.5 and 13.9 mV
-     - 6.9 %
+     - 24.5 and 13.8 mV
+     - 7.0 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - extracted, typical
-     - 26.6 and 15.2 mV
-     - 24.6 and 16.8 mV
-     - 8.0 %
-     - all five corners in one run (above)
+     - 26.8 and 15.3 mV
+     - 24.9 and 16.6 mV
+     - 7.6 %
+     - CI run
    * - extracted, slow_cold
-     - 27.1 and 14.2 mV
-     - 25.4 and 15.3 mV
-     - 6.8 %
+     - 27.2 and 14.3 mV
+     - 25.7 and 15.3 mV
+     - 5.5 %
      - the same run
    * - extracted, fast_hot
-     - 30.5 and 16.7 mV
-     - 27.2 and 18.8 mV
-     - 12.2 %
+     - 30.7 and 16.8 mV
+     - 27.5 and 18.6 mV
+     - 11.9 %
      - the same run
    * - extracted, fastn_slowp_hot
-     - 36.8 and 28.2 mV
-     - 34.0 and 30.8 mV
-     - 8.1 %
+     - 37.1 and 28.3 mV
+     - 34.4 and 30.6 mV
+     - 7.9 %
      - the same run
    * - extracted, slown_fastp_cold
-     - 21.8 and 10.6 mV
-     - 20.6 and 12.7 mV
-     - 5.8 %
+     - 22.0 and 10.7 mV
+     - 20.9 and 12.7 mV
+     - 5.3 %
      - the same run
 
-The rise edge is the larger edge at every corner in both. The model's rise edge is 1.2 to 3.3 mV
-deep. Its VTT reaches its lowest at the same time as the transistors' within 30 ns, 31.2 mV below
+The rise edge is the larger edge at every corner in both. The model's rise edge is 1.1 to 3.3 mV
+deep. The node comparisons below come from a five-corner run of the bench on the cells before the
+0.8 pF capacitor on the clamp's gate, which moves the transistors' edges by under 0.4 mV. Its VTT reaches its lowest at the same time as the transistors' within 30 ns, 31.2 mV below
 VDDQ/2 against 29.3 mV at typical and 36.4 mV against 33.4 mV at fast_hot. Its drvg rests within
 0.4 mV of the transistors' before the edge at every corner, and its lift through the edge peaks 6 to
 9 mV below theirs, a difference of about 10 fC through the coupling capacitor. Scaling the clamp's
@@ -363,11 +365,8 @@ current by 0.8 in the model moved the rise edge by 0.1 mV. The difference lies b
 At -10 mA the model's source gate rests 5 mV (slown_fastp_cold) to 13 mV (fastn_slowp_hot) below the
 transistors', and its source output 45 mV below at fast_hot and within 9 mV at the other corners
 (see the rest replica loops below), so its source loop has further to go. The clamp's bias made that
-count for more. The clamp now takes the coupling capacitor's current from the start of the edge,
-where before drvg rode up with the source output until the clamp woke, so the source output and the
-loop take over later and VTT falls further. Against the earlier run of this table, before the clamp
-had its bias, the transistors' rise edge grew by 2.8 to 4.4 mV and the model's by 3.6 to 6.6 mV. In
-the model, the same parameters without the bias and with the clamp's law scaled to keep drvg's rest
+count for more. The clamp takes the coupling capacitor's current from the start of the edge, so
+the source output and the loop take over later and VTT falls further. In the model, the same parameters without the bias and with the clamp's law scaled to keep drvg's rest
 level gave 20.4 mV at typical against 26.6 mV with it.
 
 On the return edge the model's drvg follows the transistors' within 12 mV at typical (8 to 29 mV at
@@ -376,7 +375,7 @@ read on the transistors. After the edge both drvg recover on the clamp's bias, a
 within 8 mV of the transistors' at typical (13 mV at fastn_slowp_hot) until both are back at rest.
 The transistors' sink loop turns on 5 to 10 ns after the model's and rings, which the model does
 not, so their VTT reaches 21.3 mV above VDDQ/2 0.56 us into the edge against the model's 19.7 mV
-0.54 us into it at typical, and the model's return edge is 7% (slow_cold) to 16% (slown_fastp_cold)
+0.54 us into it at typical, and the model's return edge is 6% (slow_cold) to 15% (slown_fastp_cold)
 low on the extracted core. On the schematic core, where the ring is smaller, it is 3% low.
 
 Speed
@@ -387,8 +386,8 @@ runs the transistors' deck beside them, in the same run folder on the same machi
 wall time of each run (``model_s`` for Verilator, ``icarus_s``, ``tran_s``), the Verilator build's
 time (``build_s``, not counted in ``model_s``) and the ratios ``speed_ratio`` (``tran_s / model_s``)
 and ``icarus_ratio``. Both simulators give the same peak within 0.003 mV. Each model run writes one
-line every 5 ns, the print step of the transistors' deck. In the five-corner run above, with three
-corners running side by side on an 8-core machine that another job's four ngspice runs shared:
+line every 5 ns, the print step of the transistors' deck. In the CI run above, with every bench of
+the configuration running beside the model on an 8-core machine:
 
 .. list-table::
    :header-rows: 1
@@ -402,51 +401,46 @@ corners running side by side on an 8-core machine that another job's four ngspic
      - ``icarus_ratio``
      - ``build_s``
    * - typical
-     - 0.282 s
-     - 22.2 s
-     - 41.4 s
-     - 147
-     - 1.9
-     - 10.8 s
+     - 0.566 s
+     - 32.4 s
+     - 67.6 s
+     - 120
+     - 2.1
+     - 15.8 s
    * - slow_cold
-     - 0.223 s
-     - 26.1 s
-     - 51.8 s
-     - 232
-     - 2.0
-     - 11.1 s
-   * - fast_hot
      - 0.227 s
-     - 24.2 s
-     - 45.4 s
-     - 200
-     - 1.9
-     - 12.6 s
+     - 25.2 s
+     - 59.5 s
+     - 262
+     - 2.4
+     - 14.2 s
+   * - fast_hot
+     - 0.253 s
+     - 22.4 s
+     - 47.0 s
+     - 186
+     - 2.1
+     - 15.5 s
    * - fastn_slowp_hot
-     - 0.324 s
-     - 25.5 s
-     - 42.8 s
-     - 132
-     - 1.7
-     - 12.1 s
+     - 0.424 s
+     - 36.6 s
+     - 45.4 s
+     - 107
+     - 1.2
+     - 12.4 s
    * - slown_fastp_cold
-     - 0.289 s
-     - 19.6 s
-     - 44.0 s
-     - 153
-     - 2.2
-     - 12.9 s
+     - 0.264 s
+     - 28.7 s
+     - 47.8 s
+     - 181
+     - 1.7
+     - 16.5 s
 
-The model bench's run inside ``make traffic`` gave 139 at typical (0.248 against 34.3 s). In the CI
-run recorded in the README (``.ci/run`` in a fresh clone at commit 19fb3ef, every bench of both
-configurations running beside the model), ``speed_ratio`` was 170 at typical (0.113 against
-19.1 s), 160 at slow_cold, 146 at slown_fastp_cold, 102 at fastn_slowp_hot and 99 at fast_hot,
-on the model without the clamp's bias. These are wall times of runs of a few tenths of a second, so
-they move with the machine's load, and the transistors' runs slowed more than the model's under the
-other job; CI prints them but gates none of them. Under
-Icarus the same model runs only about twice as fast as the transistors, because Icarus interprets
-every step; it serves where Verilator can't be used. The old model, at a fixed 0.1 ns step and
-forward Euler in Icarus, took 28.8 s against 21.4 s for the transistors at typical.
+These are wall times of runs of a few tenths of a second, so they move with the machine's load; CI
+prints them but gates none of them. Under Icarus the same model runs only about twice as fast as the
+transistors, because Icarus interprets every step; it serves where Verilator can't be used. The old
+model, at a fixed 0.1 ns step and forward Euler in Icarus, took 28.8 s against 21.4 s for the
+transistors at typical.
 
 A run of 92 us takes about 24,000 to 33,000 steps. In Verilator about a third of its instructions
 go to the exponentials and logarithms of the device laws, and a fifth to the testbench's output
@@ -458,9 +452,9 @@ What the model leaves out
 Two of the omissions below set most of the error that remains. The model's clamps stand still where
 the rest replica loops move them, and at -10 mA its source gate rests 5 to 13 mV below the
 transistors'. With the clamp's bias the source loop takes over late enough for that to matter, and
-the model's rise edge, the larger edge at every corner, is 1.2 to 3.3 mV deep (5.8% to 12.2% of the
-row). The transistors' sink loop turns on 5 to 10 ns after the model's at the handover and rings, so
-the model's return edge is 7% (slow_cold) to 16% (slown_fastp_cold) low on the extracted core. The
+the model's rise edge, the larger edge at every corner, is 1.1 to 3.3 mV deep (5.3% to 11.9% of the
+step). The transistors' sink loop turns on 5 to 10 ns after the model's at the handover and rings, so
+the model's return edge is 6% (slow_cold) to 15% (slown_fastp_cold) low on the extracted core. The
 other omissions were not costed one by one.
 
 - Supplies: vddqp is a port only, and vcc serves only as the reference of the drive's diode, clamp
@@ -506,10 +500,10 @@ profile as its load). It records the peak deviation from VDDQ/2 and the time spe
 and 45 mV away, from 20 us on, and for each model run the speed ratio, the transistors' wall time
 on the first seed over the model's own.
 
-Results of the ``make traffic`` run on the model with the clamp's bias and its fit at typical on the
-extracted core (build/traffic/results.txt; an 8-core machine that another job's four ngspice runs
-shared; the Verilator build took 11.4 s and is not counted). Its model bench gave ``speed_ratio``
-139 at typical (0.248 against 34.3 s) and the same peaks as the five-corner run.
+Results of one ``make traffic`` run on the cells of the CI run, at typical on the extracted core
+(build/traffic/results.txt, an 8-core machine; the Verilator build took 7.4 s and is not counted).
+Its model bench gave ``speed_ratio`` 174 at typical (0.181 against 31.4 s) and the same peaks as
+the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -524,85 +518,85 @@ shared; the Verilator build took 11.4 s and is not counted). Its model bench gav
      - Speed ratio
    * - model
      - 1
-     - 53.6 mV
+     - 53.5 mV
      - 19.7 us
      - 0.91 us
-     - 2.69 s
+     - 2.29 s
      - 122
    * - transistors
      - 1
      - 66.0 mV
-     - 20.2 us
-     - 1.17 us
-     - 328 s
+     - 20.0 us
+     - 1.18 us
+     - 279 s
      - -
    * - model
      - 2
      - 60.6 mV
      - 20.6 us
-     - 2.49 us
-     - 2.47 s
-     - 133
+     - 2.51 us
+     - 2.43 s
+     - 115
    * - model
      - 3
      - 56.1 mV
      - 15.4 us
-     - 0.75 us
-     - 2.24 s
-     - 146
+     - 0.76 us
+     - 2.11 s
+     - 132
    * - model
      - 4
-     - 58.9 mV
+     - 59.0 mV
      - 16.7 us
-     - 1.35 us
-     - 2.23 s
-     - 147
+     - 1.33 us
+     - 2.09 s
+     - 133
    * - model
      - 5
      - 55.1 mV
      - 18.6 us
      - 1.48 us
-     - 2.25 s
-     - 146
+     - 2.15 s
+     - 130
    * - model
      - 6
      - 61.1 mV
      - 17.1 us
      - 1.80 us
-     - 2.45 s
-     - 134
+     - 2.29 s
+     - 122
    * - model
      - 7
-     - 60.8 mV
+     - 60.7 mV
      - 15.9 us
-     - 1.99 us
-     - 2.27 s
-     - 144
+     - 2.00 us
+     - 2.47 s
+     - 113
    * - model
      - 8
      - 58.0 mV
-     - 18.7 us
-     - 1.73 us
-     - 2.46 s
-     - 133
+     - 18.8 us
+     - 1.74 us
+     - 2.38 s
+     - 117
    * - model
      - 9
      - 56.7 mV
-     - 17.3 us
-     - 0.62 us
-     - 2.28 s
-     - 143
+     - 17.4 us
+     - 0.63 us
+     - 2.19 s
+     - 127
    * - model
      - 10
      - 60.6 mV
      - 20.1 us
-     - 1.56 us
-     - 2.34 s
-     - 140
+     - 1.55 us
+     - 2.63 s
+     - 106
 
-The model runs a millisecond of traffic in 2.2 to 2.7 s, 122 to 147 times faster than the
-transistors' 328 s, both slowed by the other job. On the first seed it spends 2.5% less time than
-the transistors beyond 15 mV and 0.27 us less beyond 45 mV. Both peak on the same edge, at 973 us,
+The model runs a millisecond of traffic in 2.1 to 2.6 s, 106 to 133 times faster than the
+transistors' 279 s. On the first seed it spends 1.7% less time than the transistors beyond 15 mV
+and 0.27 us less beyond 45 mV. Both peak on the same edge, at 973 us,
 where the load leaves an idle gap towards sinking and the sink loop starts from rest. The
 transistors' VTT rises faster there and peaks 12 mV higher, so the model's peak is 19% low on that
-edge; the step bench's return edge, 9% low at typical, shows the same gap.
+edge; the step bench's return edge, 8% low at typical, shows the same gap.

@@ -16,7 +16,8 @@ deep-triode NMOS shunts; a replica of each pass device biases that triode, so th
 follows the load (adaptive zero compensation, after "Design and implementation of a 3-A source and
 sink linear regulator for bus terminators", sections 3 and 4). A handover drive couples the source
 output's fall through 1 pF into a clamped PMOS diode, mirrored 1:24 into the sink output's pull-up,
-so the sink output rises while the source loop lets go of its load. At power-up a hold block keeps both
+so the sink output rises while the source loop lets go of its load; the diode's clamp carries a
+standing 45 nA, so the coupling's lift from a rising source output is gone within a few us. At power-up a hold block keeps both
 outputs and both pass gates low until the bias is ready and then lets VTT rise with a soft start.
 
 ## Block diagram
@@ -48,45 +49,45 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
 Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
 samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
-alone, both in the CI run recorded below (commit 19fb3ef; every row but the model's gave the same
-figures as in the CI run at a3f2201). The last column is the worst figure of the landing
+alone, both in the CI run recorded below (commit f75c2e4). The last column is the worst figure of the landing
 before the handover drive (its CI run, also on the extracted core), for comparison. The model rows
 compare the real-number model, fitted from runs of the blocks at each corner, with the transistors
 (doc/model.rst).
 
 | Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst before the drive | Status |
 |---|---|---|---|---|---|
-| Static error over +-10 mA, 30 samples | 15 mV | 9.5 mV (worst of 30 samples) | 10.3 mV (fast_hot sample 17) | 11.6 mV | met |
-| Peak step deviation, -10 to +10 mA and back | 45 mV | 20.9 mV | 36.1 mV (fastn_slowp_hot) | 199.6 mV | met |
-| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 61.3 deg (0.1 mA) | 45.9 deg (slown_fastp_cold, 0.1 mA) | 49.6 deg | met |
-| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 48.0 deg (10 mA) | 46.1 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
-| Loop phase margin at 10 uA each way | 45 deg | 52.8 deg (sink) | 50.4 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
-| Shoot-through at zero load, 30 samples | 20 uA | 5.0 uA (worst of 30 samples) | 9.6 uA (fast_hot sample 18) | 10.4 uA | met |
-| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.5 dB | 26.7 dB (fastn_slowp_hot) | 26.5 dB | met |
+| Static error over +-10 mA, 30 samples | 15 mV | 7.6 mV (worst of 30 samples) | 10.1 mV (fastn_slowp_hot sample 21) | 11.6 mV | met |
+| Peak step deviation, -10 to +10 mA and back, 30 us at each level | 45 mV | 24.9 mV | 34.4 mV (fastn_slowp_hot) | 199.6 mV | met |
+| Peak step deviation, load returned 3 us after the rise | 45 mV | 24.9 mV | 34.4 mV (fastn_slowp_hot) | | met |
+| Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 62.3 deg (0.1 mA) | 48.5 deg (slown_fastp_cold, 0.1 mA) | 49.6 deg | met |
+| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 48.0 deg (10 mA) | 46.0 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
+| Loop phase margin at 10 uA each way | 45 deg | 52.9 deg (sink) | 50.6 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
+| Shoot-through at zero load, 30 samples | 20 uA | 4.9 uA (worst of 30 samples) | 10.0 uA (fast_hot sample 16) | 10.4 uA | met |
+| VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.2 dB | 26.5 dB (fastn_slowp_hot) | 26.5 dB | met |
 | VCC quiescent current | 300 uA | 282.3 uA | typical only | 282.3 uA | met |
 | Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.62 % | met |
 | Peak VDDQ current during start-up | 2 mA | 0.46 mA | 1.49 mA (fastn_slowp_hot) | 1.54 mA | met |
 | VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 1.2 mV | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.1 mV | met |
 | Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same | met |
-| Rest replica loops: overshoot after a step | 20 % | 0.29 % | 1.46 % (fast_hot, source) | 0.63 % | met |
-| Handover drive at DC loads, 30 samples (fraction of the 40:38 step) | 0.1 | 0.053 | 0.062 (slown_fastp_cold sample 11) | | met |
-| Phase margin with the drive's diode held on, 0.1 and 1 mA each way | 45 deg | 90.8 deg | 77.9 deg (slow_cold, 1 mA sunk) | | met |
-| Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.040 | 0.047 (slown_fastp_cold) | 0.043 | met |
+| Rest replica loops: overshoot after a step | 20 % | 0.29 % | 1.29 % (fast_hot, source) | 0.63 % | met |
+| Handover drive at DC loads, 30 samples (fraction of the 40:38 step) | 0.1 | 0.033 | 0.052 (fastn_slowp_hot sample 28) | | met |
+| Phase margin with the drive's diode held on, 0.1 and 1 mA each way | 45 deg | 89.6 deg | 77.5 deg (slow_cold, 1 mA sunk) | | met |
+| Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.042 | 0.047 (slown_fastp_cold) | 0.043 | met |
 | kreg_core DRC, LVS | clean | | clean, match | clean, match | met |
 | Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 16.0 (sink) | 10.1 (fastn_slowp_hot, sink) | 10.1 | met |
-| Model against transistors, peak step (typical) | 15 % | 2.9 % (21.5 against 20.9 mV) | typical only | 2.4 % (without the drive) | met |
-| Model against transistors, peak step, the other four corners | 15 % | | 9.7 % (fastn_slowp_hot, 32.6 against 36.1 mV) | | met |
+| Model against transistors, peak step (typical) | 15 % | 7.6 % (26.8 against 24.9 mV) | typical only | 2.4 % (without the drive) | met |
+| Model against transistors, peak step, the other four corners | 15 % | | 11.9 % (fast_hot, 30.7 against 27.5 mV) | | met |
 
-The model runs the step bench's 92 us 114 to 178 times faster than the transistors in Verilator
-(its bench's `speed_ratio`, one run of the model bench at all five corners; doc/model.rst), and
-1 ms of load traffic 118 to 144 times faster (`make traffic`). In the CI run below, with every bench
-running beside it, the ratio was 170 at typical and 99 to 160 at the other corners. These are wall
-times and are not gated.
+The model runs the step bench's 92 us 107 to 262 times faster than the transistors in Verilator
+(its bench's `speed_ratio` in the CI run below, with every bench running beside it; 120 at typical
+and 174 in a quieter run; doc/model.rst), and 1 ms of load traffic 106 to 133 times faster
+(`make traffic`). These are wall times and are not gated.
 
-VCC rejection keeps 0.7 dB of margin on the extracted core, and the source and sink loops about
-1 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the filtered
-bias copies that would raise the rejection were taken out, and what the drive costs the loops.
+VCC rejection keeps 0.5 dB of margin on the extracted core at fastn_slowp_hot, and the sink loop
+1.0 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the
+filtered bias copies that would raise the rejection were taken out, what the drive costs the
+loops, and what the drive clamp's standing current costs the rejection and the rise edge.
 
 The datasheet for the integrator, with the main curves, is doc/datasheet.rst. The stretch rows
 (8 mV static error, 40 dB rejection) are printed and missed. The crossings of the
@@ -111,7 +112,7 @@ make test
 ```
 
 `make main`, `make signoff`, `make loop` and `make crossings` first draw and extract kreg_core
-(`make layout`, `make extract`, Magic from the kit's device generators, about 2 minutes), because
+(`make layout`, `make extract`, Magic from the kit's device generators, 2 to 4 minutes), because
 every bench simulates the extracted core. `make signoff` runs every row at every corner, as CI does, and
 `make loop` runs both loops at every locked load at typical. `make crossings` runs each block's
 short benches at the crossings of the ranges (doc/crossings.rst), outside CI.
@@ -124,15 +125,18 @@ behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matpl
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
-the core, and `signoff run` on both configurations) took 1373 s on an 8-core machine, at commit
-19fb3ef; both configurations ended in SIGNOFF PASS with nothing pending.
+the core, and `signoff run` on both configurations) took 3176 s on an 8-core machine, at commit
+f75c2e4; both configurations ended in SIGNOFF PASS with nothing pending. That is over the 30-minute
+aim. The same run took 1373 s at 19fb3ef, where the transistors' step bench took 19 s; here it took
+45 to 68 s, so most of the difference is the machine's speed. The new step_hold bench adds five
+transient runs.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `kreg_top.sp` is the assembly with the wire loads of the undrawn routes |
-| `benches/` | ngspice decks for dc, step, loop, loop_drive, idle, psrr, startup, func, drive, bias, bias_ramp, bias_dip, rest and ratio |
+| `benches/` | ngspice decks for dc, step, step_hold, loop, loop_drive, idle, psrr, startup, func, drive, bias, bias_ramp, bias_dip, rest and ratio |
 | `layout/` | the Magic script that draws kreg_core, the merge of its extracted units, the layout plot |
 | `model/` | the real-number SystemVerilog model of the regulator (Verilator, `verilator --binary --timing`, and Icarus Verilog, `iverilog -g2012`), its testbench under a piecewise-linear load, the parameter fit from block runs (`fit.py`, decks in `model/fit/`), the model and zero benches (`bench.py`) and the traffic runs (`traffic.py`); doc/model.rst |
 | `crossings/` | configurations with the four crossing corners, run by `make crossings` |
