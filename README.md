@@ -1,15 +1,15 @@
 # KoltermReg
 
-KoltermReg is an on-die VTT termination regulator for a memory interface on SKY130. It holds VTT
-at VDDQ/2 (0.81 to 0.99 V) while it sources or sinks up to 10 mA into a 1 nF MIM capacitor, from a
-3.0 to 3.6 V analog supply, over -20 to 110 C, untrimmed. One PMOS input pair compares the sensed
-VTT with half of VDDQ and folds into two outputs. At each output the matched pull-down group and the
+KoltermReg is an on-die VTT termination regulator for a memory interface on SKY130. It holds VTT at
+VDDQ/2 (0.81 to 0.99 V) while it sources or sinks up to 10 mA into a 1 nF MIM capacitor, from a 3.0
+to 3.6 V analog supply, over -20 to 110 C, untrimmed. One PMOS input pair compares the sensed VTT
+with half of VDDQ and folds into two outputs. At each output the matched pull-down group and the
 pull-up group stand 40:38 above the pair's own share, so at zero error both outputs rest on their
 off sides inside a dead band of a few millivolts. Every standing current at those nodes is a
 multiple of one of two long-channel units in strong inversion, and the NMOS to PMOS ratio is taken
 once, by large groups. A native level shift lifts each output above the floor of its pull-down
-group. A PMOS follower drives the NMOS source device and a native NMOS follower drives the NMOS
-sink device. A rest clamp per output, set by a replica chain of the pass device, follower and level
+group. A PMOS follower drives the NMOS source device and a native NMOS follower drives the NMOS sink
+device. A rest clamp per output, set by a replica chain of the pass device, follower and level
 shift, holds the idle pass device near 5 uA; the clamp's current beyond a threshold lifts the other
 output during the handover. Each loop is compensated by a capacitor and a resistor that a
 deep-triode NMOS shunts; a replica of each pass device biases that triode, so the compensation zero
@@ -17,8 +17,9 @@ follows the load (adaptive zero compensation, after "Design and implementation o
 sink linear regulator for bus terminators", sections 3 and 4). A handover drive couples the source
 output's fall through 1 pF into a clamped PMOS diode, mirrored 1:24 into the sink output's pull-up,
 so the sink output rises while the source loop lets go of its load; the diode's clamp carries a
-standing 45 nA, so the coupling's lift from a rising source output is gone within a few us. At power-up a hold block keeps both
-outputs and both pass gates low until the bias is ready and then lets VTT rise with a soft start.
+standing 45 nA, so the coupling's lift from a rising source output is gone within a few us. At
+power-up a hold block keeps both outputs and both pass gates low until the bias is ready and then
+lets VTT rise with a soft start.
 
 ## Block diagram
 
@@ -48,11 +49,11 @@ outputs and both pass gates low until the bias is ready and then lets VTT rise w
 
 Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
-samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core
-alone, both in the CI run recorded below (commit f75c2e4). The last column is the worst figure of the landing
-before the handover drive (its CI run, also on the extracted core), for comparison. The model rows
-compare the real-number model, fitted from runs of the blocks at each corner, with the transistors
-(doc/model.rst).
+samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core alone,
+both in the CI run recorded below (commit f75c2e4). The last column is the worst figure of the
+landing before the handover drive (its CI run, also on the extracted core), for comparison. The
+model rows compare the real-number model, fitted from runs of the blocks at each corner, with the
+transistors (doc/model.rst).
 
 | Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst before the drive | Status |
 |---|---|---|---|---|---|
