@@ -30,8 +30,8 @@ xri1 vb isrc ri2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=2
 xri2 ri2 isrc ri3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=2.0 ps=2.0
 xri3 ri3 isrc ri4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=2.0 ps=2.0
 xri4 ri4 isrc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=2.0 ps=2.0
-* 0.8 pF holds the follower's gate still at 1 MHz, so its standing current carries no VCC ripple
-* into drvg and through the coupling capacitor into the source output
+* 0.8 pF filters VCC ripple off the follower's gate (a pole near 0.2 MHz), so less of it reaches
+* drvg and, through the coupling capacitor, the source output
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Start-up hold
