@@ -19,17 +19,18 @@ xrcsrc5 nrcsrc4 nrcsrc5 vss sky130_fd_pr__res_high_po w=1.41 l=120
 xrcsrc6 nrcsrc5 vss vss sky130_fd_pr__res_high_po w=1.41 l=120
 
 * sink loop capacitor
-* 6.7 pF holds 45 degrees from 1 to 10 mA sunk at slown_fastp_cold on the extracted core, where the
-* crossover peaks; it costs the return edge of the load step its speed
-xccsnk outsnk zsnk sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-cbpsnk zsnk vss 118f
+* 8.5 pF keeps the adaptive zero at least 1.8 times under the crossover at 10 mA sunk with fast NMOS
+* at -20 C, where the cold triode is strongest; larger capacitors slow the return edge of the load step
+xccsnk outsnk zsnk sky130_fd_pr__cap_mim_m3_1 w=65.3 l=65.3
+cbpsnk zsnk vss 149f
 
 * sink loop resistor
-* 60 kOhm; more lowers the phase margin at 1 mA sunk at slown_fastp_cold, through the pole that
-* it makes with the wiring of outsnk (130 kOhm with 5.4 pF left 38.7 degrees on the extracted core)
-xrcsnk1 zsnk nrcsnk1 vss sky130_fd_pr__res_high_po w=1.41 l=65
-xrcsnk2 nrcsnk1 nrcsnk2 vss sky130_fd_pr__res_high_po w=1.41 l=65
-xrcsnk3 nrcsnk2 nrcsnk3 vss sky130_fd_pr__res_high_po w=1.41 l=65
-xrcsnk4 nrcsnk3 vss vss sky130_fd_pr__res_high_po w=1.41 l=65
+* 50 kOhm sets the zero at low loads, where the triode is weak. With 8.5 pF it balances the
+* pole that it makes with the wiring and bottom plate on outsnk and zsnk (60 kOhm left 45.8 degrees at
+* 1 mA sunk at slown_fastp_cold) against the zero at 10 mA sunk with cold fast NMOS (45 kOhm: 46.6)
+xrcsnk1 zsnk nrcsnk1 vss sky130_fd_pr__res_high_po w=1.41 l=54.2
+xrcsnk2 nrcsnk1 nrcsnk2 vss sky130_fd_pr__res_high_po w=1.41 l=54.2
+xrcsnk3 nrcsnk2 nrcsnk3 vss sky130_fd_pr__res_high_po w=1.41 l=54.2
+xrcsnk4 nrcsnk3 vss vss sky130_fd_pr__res_high_po w=1.41 l=54.2
 
 .ends kreg_comp
