@@ -25,12 +25,12 @@ xccsnk outsnk zsnk sky130_fd_pr__cap_mim_m3_1 w=65.3 l=65.3
 cbpsnk zsnk vss 149f
 
 * sink loop resistor
-* 50 kOhm sets the zero at low loads, where the triode is weak. With 8.5 pF it balances the
-* pole that it makes with the wiring and bottom plate on outsnk and zsnk (60 kOhm left 45.8 degrees at
-* 1 mA sunk at slown_fastp_cold) against the zero at 10 mA sunk with cold fast NMOS (45 kOhm: 46.6)
-xrcsnk1 zsnk nrcsnk1 vss sky130_fd_pr__res_high_po w=1.41 l=54.2
-xrcsnk2 nrcsnk1 nrcsnk2 vss sky130_fd_pr__res_high_po w=1.41 l=54.2
-xrcsnk3 nrcsnk2 nrcsnk3 vss sky130_fd_pr__res_high_po w=1.41 l=54.2
-xrcsnk4 nrcsnk3 vss vss sky130_fd_pr__res_high_po w=1.41 l=54.2
+* 55 kOhm; with the triode weak at 10 uA sunk it sets the zero's lead there (50 kOhm left 46.5
+* degrees at slow_cold and VDDQ 1.98 V), and with the wiring and bottom plate on outsnk and zsnk it
+* makes a pole that costs the 1 mA sink loop at slown_fastp_cold (60 kOhm left 45.8 degrees)
+xrcsnk1 zsnk nrcsnk1 vss sky130_fd_pr__res_high_po w=1.41 l=59.6
+xrcsnk2 nrcsnk1 nrcsnk2 vss sky130_fd_pr__res_high_po w=1.41 l=59.6
+xrcsnk3 nrcsnk2 nrcsnk3 vss sky130_fd_pr__res_high_po w=1.41 l=59.6
+xrcsnk4 nrcsnk3 vss vss sky130_fd_pr__res_high_po w=1.41 l=59.6
 
 .ends kreg_comp
