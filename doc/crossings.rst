@@ -47,10 +47,16 @@ configurations and add four corners. CI does not run them.
      - high
      - fast transistors against slow passives
 
+Fast NMOS at -20 C is the sink loop's worst crossing. It is not among these four, because CI runs
+it: the row pm_sink_fast_cold takes fast_hot's and fastn_slowp_hot's process and passives to
+-20 C and VCC 3.6 V at both ends of VDDQ. signoff sim also runs that row's points at each crossing
+when it runs the loop bench, and the table gives them in a row of their own. At ff_rc_high, which
+has ff devices with high passives, they give the sink loop's lowest figure, 46.2 degrees at 10 mA.
+
 Results
 -------
 
-Figures from one ``make crossings`` run at commit f75c2e4, with the regulator simulating the
+Figures from one ``make crossings`` run at commit 3cad2ce, with the regulator simulating the
 extracted core and the other blocks from their schematics, without mismatch samples.
 Limits are the specification's and the project's rows. Every row holds at every crossing, and no
 block stops working. VCC rejection holds with 0.7 dB of margin at ff_rc_high. The VCC current is a
@@ -98,10 +104,16 @@ row at typical only, and it is listed here to show the spread.
      - 6.2
    * - Worst phase margin, both loops
      - 45 deg
-     - 47.8 (-10 mA)
-     - 50.2 (-10 mA)
-     - 47.2 (-10 mA)
-     - 48.7 (-10 mA)
+     - 49.0 (-10 uA)
+     - 53.9 (-10 mA)
+     - 50.0 (-1 mA)
+     - 53.2 (-10 mA)
+   * - Sink loop at the row pm_sink_fast_cold's points (-20 C, VCC 3.6 V)
+     - 45 deg
+     - 51.4
+     - 48.9
+     - 51.1
+     - 46.2
    * - Start-up error (startup.err_pct)
      - 2 %
      - 0.23
@@ -116,7 +128,7 @@ row at typical only, and it is listed here to show the spread.
      - 0.44
    * - VTT above final at start-up
      - 45 mV
-     - 0.17
+     - 0.18
      - 0
      - 0
      - 0.01
@@ -134,10 +146,10 @@ row at typical only, and it is listed here to show the spread.
      - 26.7
    * - Load step (step.peak_mv)
      - 45 mV
-     - 25.1
-     - 29.8
-     - 21.0
-     - 35.2
+     - 23.3
+     - 23.3
+     - 15.7
+     - 35.0
 
 Before the handover drive, the same crossings on the extracted core held every row but the step
 (61.4 to 192.8 mV).

@@ -18,12 +18,13 @@ What is not met
   0.5 dB of margin at fastn_slowp_hot; one attempt to raise it (filtered bias copies for the
   followers) broke start-up and is recorded in doc/design_notes.rst.
 * **Model edges.** The real-number model (doc/model.rst) agrees with the transistors' peak step
-  within 11.9% at every corner. Its rise edge runs 1.1 to 3.3 mV deep, because at -10 mA its source
-  side rests a few mV below the transistors', and its return edge is 6 to 15% low, because the
+  within 7.7% at every corner. Its rise edge runs 0.9 to 1.7 mV deep, because at -10 mA its source
+  side rests a few mV below the transistors', and its return edge is 8 to 18% low, because the
   transistors' sink loop rings for about 30 ns at the handover and the model's does not.
 
-Margins to know about: the sink loop keeps 1.0 degree over its row at slown_fastp_cold and 1 mA,
-and the source loop 3.5 degrees at slown_fastp_cold and 0.1 mA. The drive's gate line, in series
+Margins to know about: the sink loop keeps 2.1 degrees over its row at slown_fastp_cold and 1 mA,
+and 2.3 degrees with sf devices at -20 C and 10 mA, and the source loop 3.5 degrees at
+slown_fastp_cold and 0.1 mA. The drive's gate line, in series
 with its 1 pF coupling capacitor, loads the source output, and its clamp's standing current damps
 it.
 
@@ -88,15 +89,15 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - met
    * - Peak step deviation, -10 to +10 mA and back, 30 us at each level
      - 45 mV
-     - 24.9 mV
-     - 34.4 mV (fastn_slowp_hot)
-     - 10.6 mV
+     - 21.6 mV
+     - 35.0 mV (fastn_slowp_hot)
+     - 10.0 mV
      - met
    * - Peak step deviation, load returned 3 us after the rise
      - 45 mV
-     - 24.9 mV
-     - 34.4 mV (fastn_slowp_hot)
-     - 10.6 mV
+     - 21.6 mV
+     - 35.4 mV (fastn_slowp_hot)
+     - 9.6 mV
      - met
    * - Source loop phase margin, 0.1, 1, 10 mA
      - 45 deg
@@ -106,15 +107,22 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - met
    * - Sink loop phase margin, 0.1, 1, 10 mA
      - 45 deg
-     - 48.0 deg
-     - 46.0 deg (slown_fastp_cold, 1 mA)
-     - 1.0 deg
+     - 52.2 deg
+     - 47.1 deg (slown_fastp_cold, 1 mA)
+     - 2.1 deg
+     - met
+   * - Sink loop phase margin, 0.1, 1, 10 mA, ff and sf devices at -20 C, VCC 3.6 V, VDDQ 1.62
+       and 1.98 V
+     - 45 deg
+     -
+     - 47.3 deg (sf, 10 mA, VDDQ 1.98 V)
+     - 2.3 deg
      - met
    * - Phase margin at 10 uA each way
      - 45 deg
-     - 52.9 deg
-     - 50.6 deg (fastn_slowp_hot, sink)
-     - 5.6 deg
+     - 54.8 deg
+     - 52.9 deg (fastn_slowp_hot, sink)
+     - 7.9 deg
      - met
    * - Shoot-through at zero load, 30 samples
      - 20 uA
@@ -143,8 +151,8 @@ The model rows are the real-number model, fitted at each corner, against the ext
    * - Peak VDDQ current during start-up
      - 2 mA
      - 0.46 mA
-     - 1.49 mA (fastn_slowp_hot)
-     - 0.51 mA
+     - 1.32 mA (slown_fastp_cold)
+     - 0.68 mA
      - met
    * - VTT above its final value during start-up
      - 45 mV
@@ -202,15 +210,15 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - met
    * - Model against transistors, peak step, typical (model)
      - 15 %
-     - 7.6 %
+     - 4.6 %
      - typical only
-     - 7.4 %
+     - 10.4 %
      - met
    * - Model against transistors, peak step, the other four corners (model)
      - 15 %
      - (row above)
-     - 11.9 % (fast_hot)
-     - 3.1 %
+     - 7.7 % (fast_hot)
+     - 7.3 %
      - met
 
 The model runs the step bench's 92 us in Verilator 107 to 262 times faster than ngspice runs the
@@ -227,10 +235,10 @@ startup benches at typical and at fastn_slowp_hot with the extracted core, witho
 draws these plots from those runs.
 
 Load step at typical and at fastn_slowp_hot, the step's worst corner. The source edge is held by the
-source follower, and VTT peaks about 25 mV beyond the band at typical. On the return edge the
-handover drive lifts the sink output while the source output falls, so VTT peaks about 17 mV beyond
+source follower, and VTT peaks about 22 mV beyond the band at typical. On the return edge the
+handover drive lifts the sink output while the source output falls, so VTT peaks about 19 mV beyond
 the band at typical. With the load back 3 us after the rise instead of 30 us, the return edge goes
-at most 0.6 mV further at any corner. After the edge VTT dips towards the source side's level and
+at most 0.3 mV further at any corner. After the edge VTT dips towards the source side's level and
 comes within 0.5 mV of the sink side's settled level about 4 us later (6 us at fastn_slowp_hot),
 while the drive's gate line returns to its rest. VTT stays inside the band meanwhile.
 
@@ -246,7 +254,7 @@ few mV below VDDQ/2 while sourcing and above it while sinking.
 .. image:: datasheet/dc.png
 
 VCC rejection over frequency at 5 mA sourced, typical. The specification sets it at 1 MHz (26 dB);
-between 1.4 and 32 MHz, around the loops' crossover, it is under 26 dB, with 19 dB at 4.5 MHz (typical).
+between 1.4 and 32 MHz, around the loops' crossover, it is under 26 dB, with 20 dB at 4.5 MHz (typical).
 
 .. image:: datasheet/psrr.png
 

@@ -311,8 +311,8 @@ own corner.
 The table gives the peak of each edge, first the rise edge (-10 to +10 mA at 30 us, VTT dips) and
 then the return edge (back to -10 mA at 61 us, VTT peaks). The error compares the larger edge of
 each. The extracted core is the one that CI simulates, after ``make extract``. The extracted rows
-come from the CI run recorded in the README (``.ci/run`` in a fresh clone at commit f75c2e4), the
-schematic row from ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0
+come from ``signoff sim signoff/koltermreg.toml model zero --corner`` (the five corners)
+``--samples 0 -j 5`` at commit 3cad2ce, the schematic row from ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0
 --schematic`` on the same cells.
 
 .. list-table::
@@ -330,32 +330,32 @@ schematic row from ``signoff sim signoff/koltermreg.toml model --corner typical 
      - 7.0 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - extracted, typical
-     - 26.8 and 15.3 mV
-     - 24.9 and 16.6 mV
-     - 7.6 %
-     - CI run
+     - 22.6 and 16.7 mV
+     - 21.6 and 18.6 mV
+     - 4.6 %
+     - five-corner run
    * - extracted, slow_cold
-     - 27.2 and 14.3 mV
-     - 25.7 and 15.3 mV
-     - 5.5 %
+     - 25.2 and 15.9 mV
+     - 24.1 and 17.5 mV
+     - 4.7 %
      - the same run
    * - extracted, fast_hot
-     - 30.7 and 16.8 mV
-     - 27.5 and 18.6 mV
-     - 11.9 %
+     - 23.5 and 18.4 mV
+     - 21.8 and 21.4 mV
+     - 7.7 %
      - the same run
    * - extracted, fastn_slowp_hot
-     - 37.1 and 28.3 mV
-     - 34.4 and 30.6 mV
-     - 7.9 %
+     - 36.1 and 30.1 mV
+     - 35.0 and 32.8 mV
+     - 3.1 %
      - the same run
    * - extracted, slown_fastp_cold
-     - 22.0 and 10.7 mV
-     - 20.9 and 12.7 mV
-     - 5.3 %
+     - 16.7 and 12.3 mV
+     - 15.9 and 14.9 mV
+     - 5.4 %
      - the same run
 
-The rise edge is the larger edge at every corner in both. The model's rise edge is 1.1 to 3.3 mV
+The rise edge is the larger edge at every corner in both. The model's rise edge is 0.9 to 1.7 mV
 deep. The node comparisons below come from a five-corner run of the bench on the cells before the
 0.8 pF capacitor on the clamp's gate, which moves the transistors' edges by under 0.4 mV. Its VTT reaches its lowest at the same time as the transistors' within 30 ns, 31.2 mV below
 VDDQ/2 against 29.3 mV at typical and 36.4 mV against 33.4 mV at fast_hot. Its drvg rests within
@@ -374,9 +374,9 @@ the other corners), and its drive peaks at 12.1 uA against the 10.9 uA that a co
 read on the transistors. After the edge both drvg recover on the clamp's bias, and the model's stays
 within 8 mV of the transistors' at typical (13 mV at fastn_slowp_hot) until both are back at rest.
 The transistors' sink loop turns on 5 to 10 ns after the model's and rings, which the model does
-not, so their VTT reaches 21.3 mV above VDDQ/2 0.56 us into the edge against the model's 19.7 mV
-0.54 us into it at typical, and the model's return edge is 6% (slow_cold) to 15% (slown_fastp_cold)
-low on the extracted core. On the schematic core, where the ring is smaller, it is 3% low.
+not, so their VTT reaches 23.1 mV above VDDQ/2 0.52 us into the edge against the model's 21.2 mV
+0.54 us into it at typical, and the model's return edge is 8% (fastn_slowp_hot) to 18%
+(slown_fastp_cold) low on the extracted core. On the schematic core, where the ring is smaller, it is 3% low.
 
 Speed
 -----
@@ -452,10 +452,10 @@ What the model leaves out
 Two of the omissions below set most of the error that remains. The model's clamps stand still where
 the rest replica loops move them, and at -10 mA its source gate rests 5 to 13 mV below the
 transistors'. With the clamp's bias the source loop takes over late enough for that to matter, and
-the model's rise edge, the larger edge at every corner, is 1.1 to 3.3 mV deep (5.3% to 11.9% of the
+the model's rise edge, the larger edge at every corner, is 0.9 to 1.7 mV deep (3.1% to 7.7% of the
 step). The transistors' sink loop turns on 5 to 10 ns after the model's at the handover and rings, so
-the model's return edge is 6% (slow_cold) to 15% (slown_fastp_cold) low on the extracted core. The
-other omissions were not costed one by one.
+the model's return edge is 8% (fastn_slowp_hot) to 18% (slown_fastp_cold) low on the extracted
+core. The other omissions were not costed one by one.
 
 - Supplies: vddqp is a port only, and vcc serves only as the reference of the drive's diode, clamp
   and mirror. drvg's capacitance is taken to ground, so a step of vcc would move the diode's gate

@@ -58,16 +58,17 @@ transistors (doc/model.rst).
 | Row | Limit | Typical (extracted core) | Worst corner (extracted core) | Worst before the drive | Status |
 |---|---|---|---|---|---|
 | Static error over +-10 mA, 30 samples | 15 mV | 7.6 mV (worst of 30 samples) | 10.1 mV (fastn_slowp_hot sample 21) | 11.6 mV | met |
-| Peak step deviation, -10 to +10 mA and back, 30 us at each level | 45 mV | 24.9 mV | 34.4 mV (fastn_slowp_hot) | 199.6 mV | met |
-| Peak step deviation, load returned 3 us after the rise | 45 mV | 24.9 mV | 34.4 mV (fastn_slowp_hot) | | met |
+| Peak step deviation, -10 to +10 mA and back, 30 us at each level | 45 mV | 21.6 mV | 35.0 mV (fastn_slowp_hot) | 199.6 mV | met |
+| Peak step deviation, load returned 3 us after the rise | 45 mV | 21.6 mV | 35.4 mV (fastn_slowp_hot) | | met |
 | Source loop phase margin, 0.1, 1, 10 mA | 45 deg | 62.3 deg (0.1 mA) | 48.5 deg (slown_fastp_cold, 0.1 mA) | 49.6 deg | met |
-| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 48.0 deg (10 mA) | 46.0 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
-| Loop phase margin at 10 uA each way | 45 deg | 52.9 deg (sink) | 50.6 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
+| Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 52.2 deg (10 mA) | 47.1 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
+| Sink loop phase margin, ff and sf at -20 C, VCC 3.6 V, VDDQ 1.62 and 1.98 V | 45 deg | | 47.3 deg (sf, 10 mA, VDDQ 1.98 V) | | met |
+| Loop phase margin at 10 uA each way | 45 deg | 54.8 deg (sink) | 52.9 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
 | Shoot-through at zero load, 30 samples | 20 uA | 4.9 uA (worst of 30 samples) | 10.0 uA (fast_hot sample 16) | 10.4 uA | met |
 | VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.2 dB | 26.5 dB (fastn_slowp_hot) | 26.5 dB | met |
 | VCC quiescent current | 300 uA | 282.3 uA | typical only | 282.3 uA | met |
 | Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.62 % | met |
-| Peak VDDQ current during start-up | 2 mA | 0.46 mA | 1.49 mA (fastn_slowp_hot) | 1.54 mA | met |
+| Peak VDDQ current during start-up | 2 mA | 0.46 mA | 1.32 mA (slown_fastp_cold) | 1.54 mA | met |
 | VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 1.2 mV | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.1 mV | met |
 | Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same | met |
@@ -77,8 +78,8 @@ transistors (doc/model.rst).
 | Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.042 | 0.047 (slown_fastp_cold) | 0.043 | met |
 | kreg_core DRC, LVS | clean | | clean, match | clean, match | met |
 | Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 16.0 (sink) | 10.1 (fastn_slowp_hot, sink) | 10.1 | met |
-| Model against transistors, peak step (typical) | 15 % | 7.6 % (26.8 against 24.9 mV) | typical only | 2.4 % (without the drive) | met |
-| Model against transistors, peak step, the other four corners | 15 % | | 11.9 % (fast_hot, 30.7 against 27.5 mV) | | met |
+| Model against transistors, peak step (typical) | 15 % | 4.6 % (22.6 against 21.6 mV) | typical only | 2.4 % (without the drive) | met |
+| Model against transistors, peak step, the other four corners | 15 % | | 7.7 % (fast_hot, 23.5 against 21.8 mV) | | met |
 
 The model runs the step bench's 92 us 107 to 262 times faster than the transistors in Verilator
 (its bench's `speed_ratio` in the CI run below, with every bench running beside it; 120 at typical
@@ -86,7 +87,7 @@ and 174 in a quieter run; doc/model.rst), and 1 ms of load traffic 106 to 133 ti
 (`make traffic`). These are wall times and are not gated.
 
 VCC rejection keeps 0.5 dB of margin on the extracted core at fastn_slowp_hot, and the sink loop
-1.0 degree at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the
+2.1 degrees at slown_fastp_cold; doc/design_notes.rst says why the bypass capacitors and the
 filtered bias copies that would raise the rejection were taken out, what the drive costs the
 loops, and what the drive clamp's standing current costs the rejection and the rise edge.
 
