@@ -22,8 +22,8 @@ What is not met
   side rests a few mV below the transistors', and its return edge is 8 to 18% low, because the
   transistors' sink loop rings for about 30 ns at the handover and the model's does not.
 
-Margins to know about: the sink loop keeps 2.1 degrees over its row at slown_fastp_cold and 1 mA,
-and 2.3 degrees with sf devices at -20 C and 10 mA, and the source loop 3.5 degrees at
+Margins to know about: the sink loop keeps 2.1 degrees over its row at slown_fastp_cold and 1 mA
+and 2.3 degrees with sf devices at -20 C and 10 mA. The source loop keeps 3.5 degrees at
 slown_fastp_cold and 0.1 mA. The drive's gate line, in series
 with its 1 pF coupling capacitor, loads the source output, and its clamp's standing current damps
 it.
@@ -127,8 +127,8 @@ The model rows are the real-number model, fitted at each corner, against the ext
    * - Shoot-through at zero load, 30 samples
      - 20 uA
      - 4.9 uA
-     - 10.0 uA (fast_hot)
-     - 10.0 uA
+     - 9.9 uA (fast_hot)
+     - 10.1 uA
      - met
    * - VCC rejection at 1 MHz, 5 mA sourced
      - 26 dB
@@ -138,7 +138,7 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - met
    * - VCC quiescent current, zero load
      - 300 uA
-     - 282.3 uA
+     - 282.4 uA
      - typical only
      - 17.7 uA
      - met
@@ -186,9 +186,9 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - met
    * - Handover drive's current at DC loads, 30 samples, in units of the step
      - 0.1
-     - 0.033
-     - 0.052 (fastn_slowp_hot)
-     - 0.048
+     - 0.060
+     - 0.065 (slown_fastp_cold)
+     - 0.035
      - met
    * - Phase margin with the drive's diode held on, 0.1 and 1 mA each way
      - 45 deg
@@ -221,10 +221,10 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - 7.3 %
      - met
 
-The model runs the step bench's 92 us in Verilator 107 to 262 times faster than ngspice runs the
-transistors (0.23 to 0.57 s against 45 to 68 s in the CI run, with every bench running beside it),
-and 1 ms of load traffic 106 to 133 times faster (``make traffic``, ten seeds at typical). In
-Icarus Verilog the model runs 1.2 to 2.4 times as fast as the transistors. These are wall times and
+The model runs the step bench's 92 us in Verilator 150 to 229 times faster than ngspice runs the
+transistors (0.29 to 0.38 s against 54 to 71 s in the CI run, with every bench running beside it),
+and 1 ms of load traffic 101 to 171 times faster (``make traffic``, ten seeds at typical). In
+Icarus Verilog the model runs 1.8 to 2.9 times as fast as the transistors. These are wall times and
 are not gated.
 
 Curves

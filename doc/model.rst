@@ -280,7 +280,7 @@ gives about 0.5 nA at rest, where the translinear loop sets about 0.6 nA. At the
      - 63.3 nA, 0.903 V, 1.44
    * - ``is_dcl``, ``vth_dcl``, ``n_dcl``
      - clamp
-     - 947 nA, 0.639 V, 1.26
+     - 943 nA, 0.639 V, 1.26
      - 954 nA, 0.637 V, 1.27
    * - ``ib_drv``
      - clamp's bias
@@ -291,7 +291,7 @@ gives about 0.5 nA at rest, where the translinear loop sets about 0.6 nA. At the
      - 45.5, 0.950 V, 1.70
      - 44.3, 0.952 V, 1.70
 
-The fit took 161 s at typical with kreg_core from its schematic, and 429 to 480 s at each of the
+The fit took 252 s at typical with kreg_core from its schematic (with other runs beside it), and 541 to 622 s at each of the
 five corners with it extracted (``fit_s`` in the CI run, with every bench running beside it), of
 which drive.sp takes about half. The DC sweeps
 are slow transient ramps because a DC sweep of these decks needed gmin stepping at every point under
@@ -325,9 +325,9 @@ come from ``signoff sim signoff/koltermreg.toml model zero --corner`` (the five 
      - Error
      - Run
    * - schematic, typical
-     - 26.2 and 13.4 mV
-     - 24.5 and 13.8 mV
-     - 7.0 %
+     - 22.2 and 14.7 mV
+     - 21.3 and 15.5 mV
+     - 4.4 %
      - ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0 --schematic``
    * - extracted, typical
      - 22.6 and 16.7 mV
@@ -376,7 +376,7 @@ within 8 mV of the transistors' at typical (13 mV at fastn_slowp_hot) until both
 The transistors' sink loop turns on 5 to 10 ns after the model's and rings, which the model does
 not, so their VTT reaches 23.1 mV above VDDQ/2 0.52 us into the edge against the model's 21.2 mV
 0.54 us into it at typical, and the model's return edge is 8% (fastn_slowp_hot) to 18%
-(slown_fastp_cold) low on the extracted core. On the schematic core, where the ring is smaller, it is 3% low.
+(slown_fastp_cold) low on the extracted core. On the schematic core, where the ring is smaller, it is 5% low.
 
 Speed
 -----
@@ -386,7 +386,7 @@ runs the transistors' deck beside them, in the same run folder on the same machi
 wall time of each run (``model_s`` for Verilator, ``icarus_s``, ``tran_s``), the Verilator build's
 time (``build_s``, not counted in ``model_s``) and the ratios ``speed_ratio`` (``tran_s / model_s``)
 and ``icarus_ratio``. Both simulators give the same peak within 0.003 mV. Each model run writes one
-line every 5 ns, the print step of the transistors' deck. In the CI run above, with every bench of
+line every 5 ns, the print step of the transistors' deck. In the CI run at commit 0690aac, with every bench of
 the configuration running beside the model on an 8-core machine:
 
 .. list-table::
@@ -401,40 +401,40 @@ the configuration running beside the model on an 8-core machine:
      - ``icarus_ratio``
      - ``build_s``
    * - typical
-     - 0.566 s
-     - 32.4 s
-     - 67.6 s
-     - 120
+     - 0.361 s
+     - 26.0 s
+     - 54.1 s
+     - 150
      - 2.1
-     - 15.8 s
+     - 14.3 s
    * - slow_cold
-     - 0.227 s
-     - 25.2 s
-     - 59.5 s
-     - 262
-     - 2.4
-     - 14.2 s
+     - 0.363 s
+     - 27.3 s
+     - 70.5 s
+     - 194
+     - 2.6
+     - 14.0 s
    * - fast_hot
-     - 0.253 s
-     - 22.4 s
-     - 47.0 s
-     - 186
-     - 2.1
+     - 0.338 s
+     - 31.9 s
+     - 58.2 s
+     - 173
+     - 1.8
      - 15.5 s
    * - fastn_slowp_hot
-     - 0.424 s
-     - 36.6 s
-     - 45.4 s
-     - 107
-     - 1.2
-     - 12.4 s
+     - 0.289 s
+     - 29.1 s
+     - 66.3 s
+     - 229
+     - 2.3
+     - 14.7 s
    * - slown_fastp_cold
-     - 0.264 s
-     - 28.7 s
-     - 47.8 s
-     - 181
-     - 1.7
-     - 16.5 s
+     - 0.377 s
+     - 23.8 s
+     - 69.7 s
+     - 185
+     - 2.9
+     - 15.0 s
 
 These are wall times of runs of a few tenths of a second, so they move with the machine's load; CI
 prints them but gates none of them. Under Icarus the same model runs only about twice as fast as the
@@ -500,10 +500,10 @@ profile as its load). It records the peak deviation from VDDQ/2 and the time spe
 and 45 mV away, from 20 us on, and for each model run the speed ratio, the transistors' wall time
 on the first seed over the model's own.
 
-Results of one ``make traffic`` run on the cells of the CI run, at typical on the extracted core
-(build/traffic/results.txt, an 8-core machine; the Verilator build took 7.4 s and is not counted).
-Its model bench gave ``speed_ratio`` 174 at typical (0.181 against 31.4 s) and the same peaks as
-the CI run.
+Results of one ``make traffic`` run on the cells of commit 3cad2ce, at typical on the extracted
+core (build/traffic/results.txt, an 8-core machine with the CI run going on beside it for most of
+the time; the Verilator build took 8.3 s and is not counted). Its model bench gave
+``speed_ratio`` 159 at typical (0.21 against 33.3 s) and the same peaks as the five-corner run.
 
 .. list-table::
    :header-rows: 1
@@ -518,85 +518,85 @@ the CI run.
      - Speed ratio
    * - model
      - 1
-     - 53.5 mV
-     - 19.7 us
-     - 0.91 us
-     - 2.29 s
-     - 122
+     - 58.7 mV
+     - 25.3 us
+     - 1.29 us
+     - 2.47 s
+     - 171
    * - transistors
      - 1
-     - 66.0 mV
-     - 20.0 us
-     - 1.18 us
-     - 279 s
+     - 72.8 mV
+     - 26.3 us
+     - 1.65 us
+     - 422 s
      - -
    * - model
      - 2
-     - 60.6 mV
-     - 20.6 us
-     - 2.51 us
-     - 2.43 s
-     - 115
+     - 67.0 mV
+     - 24.8 us
+     - 3.97 us
+     - 3.04 s
+     - 139
    * - model
      - 3
-     - 56.1 mV
-     - 15.4 us
-     - 0.76 us
-     - 2.11 s
-     - 132
+     - 61.7 mV
+     - 19.0 us
+     - 1.14 us
+     - 4.07 s
+     - 104
    * - model
      - 4
-     - 59.0 mV
-     - 16.7 us
-     - 1.33 us
-     - 2.09 s
-     - 133
-   * - model
-     - 5
-     - 55.1 mV
-     - 18.6 us
-     - 1.48 us
-     - 2.15 s
-     - 130
-   * - model
-     - 6
-     - 61.1 mV
-     - 17.1 us
-     - 1.80 us
-     - 2.29 s
-     - 122
-   * - model
-     - 7
-     - 60.7 mV
-     - 15.9 us
-     - 2.00 us
-     - 2.47 s
-     - 113
-   * - model
-     - 8
-     - 58.0 mV
-     - 18.8 us
-     - 1.74 us
-     - 2.38 s
+     - 60.2 mV
+     - 20.8 us
+     - 1.76 us
+     - 3.61 s
      - 117
    * - model
+     - 5
+     - 60.6 mV
+     - 23.8 us
+     - 2.10 us
+     - 3.66 s
+     - 116
+   * - model
+     - 6
+     - 67.6 mV
+     - 20.9 us
+     - 2.32 us
+     - 2.90 s
+     - 146
+   * - model
+     - 7
+     - 67.2 mV
+     - 19.5 us
+     - 2.77 us
+     - 4.17 s
+     - 101
+   * - model
+     - 8
+     - 63.9 mV
+     - 22.5 us
+     - 2.67 us
+     - 3.41 s
+     - 124
+   * - model
      - 9
-     - 56.7 mV
-     - 17.4 us
-     - 0.63 us
-     - 2.19 s
-     - 127
+     - 62.5 mV
+     - 21.2 us
+     - 1.37 us
+     - 2.82 s
+     - 150
    * - model
      - 10
-     - 60.6 mV
-     - 20.1 us
-     - 1.55 us
-     - 2.63 s
-     - 106
+     - 67.0 mV
+     - 24.8 us
+     - 2.92 us
+     - 3.35 s
+     - 126
 
-The model runs a millisecond of traffic in 2.1 to 2.6 s, 106 to 133 times faster than the
-transistors' 279 s. On the first seed it spends 1.7% less time than the transistors beyond 15 mV
-and 0.27 us less beyond 45 mV. Both peak on the same edge, at 973 us,
+The model runs a millisecond of traffic in 2.5 to 4.2 s, 101 to 171 times faster than the
+transistors' 422 s. On the first seed it spends 1.0 us less than the transistors beyond 15 mV
+and 0.36 us less beyond 45 mV. Both peak on the same edge, at 973 us,
 where the load leaves an idle gap towards sinking and the sink loop starts from rest. The
-transistors' VTT rises faster there and peaks 12 mV higher, so the model's peak is 19% low on that
-edge; the step bench's return edge, 8% low at typical, shows the same gap.
+transistors' VTT rises faster there and peaks 14 mV higher, so the model's peak is 19% low on that
+edge; the step bench's return edge, 10% low at typical, shows the same gap.

@@ -50,7 +50,7 @@ lets VTT rise with a soft start.
 Figures from `signoff run signoff/koltermreg.toml`, which simulates the drawn core's extracted
 netlist (`make extract`) with the other blocks from their schematics (five corners, 30 mismatch
 samples on the sampled rows), and from `signoff run signoff/kreg_core.toml` on the drawn core alone,
-both in the CI run recorded below (commit f75c2e4). The last column is the worst figure of the
+both in the CI run recorded below (commit 0690aac). The last column is the worst figure of the
 landing before the handover drive (its CI run, also on the extracted core), for comparison. The
 model rows compare the real-number model, fitted from runs of the blocks at each corner, with the
 transistors (doc/model.rst).
@@ -64,16 +64,16 @@ transistors (doc/model.rst).
 | Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 52.2 deg (10 mA) | 47.1 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
 | Sink loop phase margin, ff and sf at -20 C, VCC 3.6 V, VDDQ 1.62 and 1.98 V | 45 deg | | 47.3 deg (sf, 10 mA, VDDQ 1.98 V) | | met |
 | Loop phase margin at 10 uA each way | 45 deg | 54.8 deg (sink) | 52.9 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
-| Shoot-through at zero load, 30 samples | 20 uA | 4.9 uA (worst of 30 samples) | 10.0 uA (fast_hot sample 16) | 10.4 uA | met |
+| Shoot-through at zero load, 30 samples | 20 uA | 4.9 uA (worst of 30 samples) | 9.9 uA (fast_hot sample 16) | 10.4 uA | met |
 | VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.2 dB | 26.5 dB (fastn_slowp_hot) | 26.5 dB | met |
-| VCC quiescent current | 300 uA | 282.3 uA | typical only | 282.3 uA | met |
+| VCC quiescent current | 300 uA | 282.4 uA | typical only | 282.3 uA | met |
 | Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.62 % | met |
 | Peak VDDQ current during start-up | 2 mA | 0.46 mA | 1.32 mA (slown_fastp_cold) | 1.54 mA | met |
 | VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 1.2 mV | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.1 mV | met |
 | Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same | met |
 | Rest replica loops: overshoot after a step | 20 % | 0.29 % | 1.29 % (fast_hot, source) | 0.63 % | met |
-| Handover drive at DC loads, 30 samples (fraction of the 40:38 step) | 0.1 | 0.033 | 0.052 (fastn_slowp_hot sample 28) | | met |
+| Handover drive at DC loads, 30 samples (fraction of the 40:38 step) | 0.1 | 0.060 | 0.065 (slown_fastp_cold sample 12) | | met |
 | Phase margin with the drive's diode held on, 0.1 and 1 mA each way | 45 deg | 89.6 deg | 77.5 deg (slow_cold, 1 mA sunk) | | met |
 | Dead-band step, sigma over mean, 30 samples (core alone) | 0.063 | 0.042 | 0.047 (slown_fastp_cold) | 0.043 | met |
 | kreg_core DRC, LVS | clean | | clean, match | clean, match | met |
@@ -81,9 +81,8 @@ transistors (doc/model.rst).
 | Model against transistors, peak step (typical) | 15 % | 4.6 % (22.6 against 21.6 mV) | typical only | 2.4 % (without the drive) | met |
 | Model against transistors, peak step, the other four corners | 15 % | | 7.7 % (fast_hot, 23.5 against 21.8 mV) | | met |
 
-The model runs the step bench's 92 us 107 to 262 times faster than the transistors in Verilator
-(its bench's `speed_ratio` in the CI run below, with every bench running beside it; 120 at typical
-and 174 in a quieter run; doc/model.rst), and 1 ms of load traffic 106 to 133 times faster
+The model runs the step bench's 92 us 150 to 229 times faster than the transistors in Verilator
+(its bench's `speed_ratio` in the CI run below, with every bench running beside it; doc/model.rst), and 1 ms of load traffic 101 to 171 times faster
 (`make traffic`). These are wall times and are not gated.
 
 VCC rejection keeps 0.5 dB of margin on the extracted core at fastn_slowp_hot, and the sink loop
@@ -127,8 +126,8 @@ behind the datasheet's curves and redraws them in doc/datasheet/ (it needs matpl
 use `signoff sim signoff/koltermreg.toml BENCH --corner typical --samples 0`.
 
 The whole CI run (`.ci/run` in a fresh clone: package install, tests, drawing and extracting
-the core, and `signoff run` on both configurations) took 3176 s on an 8-core machine, at commit
-f75c2e4; both configurations ended in SIGNOFF PASS with nothing pending. That is over the 30-minute
+the core, and `signoff run` on both configurations) took 3565 s on an 8-core machine, at commit
+0690aac; both configurations ended in SIGNOFF PASS with nothing pending. That is over the 30-minute
 aim. The same run took 1373 s at 19fb3ef, where the transistors' step bench took 19 s; here it took
 45 to 68 s, so most of the difference is the machine's speed. The new step_hold bench adds five
 transient runs.
