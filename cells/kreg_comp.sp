@@ -20,7 +20,7 @@ xrcsrc6 nrcsrc5 vss vss sky130_fd_pr__res_high_po w=1.41 l=120
 
 * sink loop capacitor
 * 8.5 pF keeps the adaptive zero at least 1.8 times under the crossover at 10 mA sunk with fast NMOS
-* at -20 C, where the cold triode is strongest; larger capacitors slow the return edge of the load step
+* at -20 C, where the cold triode is strongest; a larger one slows the sink side's start from rest
 xccsnk outsnk zsnk sky130_fd_pr__cap_mim_m3_1 w=65.3 l=65.3
 cbpsnk zsnk vss 149f
 

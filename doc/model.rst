@@ -291,10 +291,9 @@ gives about 0.5 nA at rest, where the translinear loop sets about 0.6 nA. At the
      - 45.5, 0.950 V, 1.70
      - 44.3, 0.952 V, 1.70
 
-The fit took 252 s at typical with kreg_core from its schematic (with other runs beside it), and 541 to 622 s at each of the
-five corners with it extracted (``fit_s`` in the CI run, with every bench running beside it), of
-which drive.sp takes about half. The DC sweeps
-are slow transient ramps because a DC sweep of these decks needed gmin stepping at every point under
+The fit took 252 s at typical with kreg_core from its schematic (with other runs beside it), and
+541 to 622 s at each of the five corners with it extracted (``fit_s`` in the CI run, with every
+bench running beside it), of which drive.sp takes about half. The DC sweeps are slow transient ramps because a DC sweep of these decks needed gmin stepping at every point under
 signoff's ngspice settings (doc/design_notes.rst, "Model against the transistors' load step").
 
 Agreement with the transistors
@@ -312,7 +311,8 @@ The table gives the peak of each edge, first the rise edge (-10 to +10 mA at 30 
 then the return edge (back to -10 mA at 61 us, VTT peaks). The error compares the larger edge of
 each. The extracted core is the one that CI simulates, after ``make extract``. The extracted rows
 come from ``signoff sim signoff/koltermreg.toml model zero --corner`` (the five corners)
-``--samples 0 -j 5`` at commit 3cad2ce, the schematic row from ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0
+``--samples 0 -j 5`` at commit 3cad2ce (the CI run at 0690aac gave the same peaks), the schematic
+row from ``signoff sim signoff/koltermreg.toml model --corner typical --samples 0
 --schematic`` on the same cells.
 
 .. list-table::
@@ -376,7 +376,8 @@ within 8 mV of the transistors' at typical (13 mV at fastn_slowp_hot) until both
 The transistors' sink loop turns on 5 to 10 ns after the model's and rings, which the model does
 not, so their VTT reaches 23.1 mV above VDDQ/2 0.52 us into the edge against the model's 21.2 mV
 0.54 us into it at typical, and the model's return edge is 8% (fastn_slowp_hot) to 18%
-(slown_fastp_cold) low on the extracted core. On the schematic core, where the ring is smaller, it is 5% low.
+(slown_fastp_cold) low on the extracted core. On the schematic core, where the ring is smaller, it
+is 5% low.
 
 Speed
 -----
@@ -386,8 +387,8 @@ runs the transistors' deck beside them, in the same run folder on the same machi
 wall time of each run (``model_s`` for Verilator, ``icarus_s``, ``tran_s``), the Verilator build's
 time (``build_s``, not counted in ``model_s``) and the ratios ``speed_ratio`` (``tran_s / model_s``)
 and ``icarus_ratio``. Both simulators give the same peak within 0.003 mV. Each model run writes one
-line every 5 ns, the print step of the transistors' deck. In the CI run at commit 0690aac, with every bench of
-the configuration running beside the model on an 8-core machine:
+line every 5 ns, the print step of the transistors' deck. In the CI run at commit 0690aac, with
+every bench of the configuration running beside the model on an 8-core machine:
 
 .. list-table::
    :header-rows: 1
