@@ -17,7 +17,8 @@ set num_threads=1
 save i(vvcc) i(vvddqp)
 tran 20n 30u 0 20n
 
-* average over the last 2 us
+* average over the last 2 us, 17 to 19 us after the VCC ramp, where the rest current has not yet
+* settled (it has by 80 us at every corner, and is higher at most)
 meas tran ivcc avg i(vvcc) from=28u to=30u
 meas tran ivddqp avg i(vvddqp) from=28u to=30u
 let iq_ua = -1e6 * ivcc

@@ -7,8 +7,9 @@ supply, untrimmed. A shared PMOS input pair drives a source loop and a sink loop
 set by a 40:38 ratio of matched current groups, so the two NMOS pass devices never conduct together
 beyond a small rest current. Each pass device is driven by a follower and each loop carries a
 compensation zero that follows its load (adaptive zero compensation). A handover drive lifts the
-sink side while the source side lets go of its load, so a full swing from sourcing to sinking stays
-within 45 mV of the band.
+sink side while the source side lets go of its load, so a full swing from sinking to sourcing and
+back stays within 45 mV of the band with the sourced load held 3 to 30 us, on nominal devices at
+five corners and on 30 mismatch samples at fastn_slowp_hot. Steps from zero load go further.
 
 What is not met
 ---------------
@@ -56,7 +57,10 @@ Operating range
 VCC 3.0 to 3.6 V, VDDQ 1.62 to 1.98 V, junction temperature -20 to 110 C, load current from
 -10 mA (sunk) to +10 mA (sourced), the 1 nF output capacitor of kreg_cout on VTT. VCC may ramp
 with VDDQ present: a hold block keeps both pass devices off until the bias is ready, then releases
-VTT along a soft start. Nothing is trimmed.
+VTT along a soft start. A VCC restart while VTT is still charged, or VDDQ arriving after VCC, draws
+well over 2 mA from VDDQ for a few microseconds before VTT settles: 27.7 mA for about 9 us at
+slow_cold with VCC off for 10 us, 5.8 mA for about 4 us at fastn_slowp_hot with VDDQ ramped in
+10 us (copies of the startup deck, extracted core). Nothing is trimmed.
 
 Figures
 -------
@@ -69,7 +73,10 @@ drawn core's extracted netlist (kreg_core, drawn by ``make layout`` and extracte
 fastn_slowp_hot and slown_fastp_cold (the mixed process corners). Rows marked "30 samples" take 30
 fixed-seed mismatch samples at every corner; their typical figure is the worst of the 30 typical
 samples. The dead-band row comes from ``signoff run signoff/kreg_core.toml`` on the core alone.
-The model rows are the real-number model, fitted at each corner, against the extracted core.
+The model rows are the real-number model, fitted at each corner, against the extracted core. The
+few figures that no row takes (start-up on a restart, steps with mismatch or from zero load, the
+settled shoot-through) come from copies of the benches' decks that ngspice ran on the same
+extracted core at commit 6988180, and say so.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +131,7 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - 52.9 deg (fastn_slowp_hot, sink)
      - 7.9 deg
      - met
-   * - Shoot-through at zero load, 30 samples
+   * - Shoot-through at zero load, 30 samples, read 17 us after the VCC ramp
      - 20 uA
      - 4.9 uA
      - 9.9 uA (fast_hot)
@@ -148,7 +155,7 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - 0.62 % (typical)
      - 1.38 %
      - met
-   * - Peak VDDQ current during start-up
+   * - Peak VDDQ current during start-up from a discharged VTT
      - 2 mA
      - 0.46 mA
      - 1.32 mA (slown_fastp_cold)
@@ -221,6 +228,10 @@ The model rows are the real-number model, fitted at each corner, against the ext
      - 7.3 %
      - met
 
+The shoot-through row reads the VDDQ current 17 to 19 us after the VCC ramp, before the rest
+current settles. Settled (a copy of the idle deck run to 150 us, extracted core), it is 5.7 uA
+nominal and 7.3 uA worst of 30 samples at typical, and 10.4 uA worst at any corner (fast_hot).
+
 The model runs the step bench's 92 us in Verilator 150 to 229 times faster than ngspice runs the
 transistors (0.29 to 0.38 s against 54 to 71 s in the CI run, with every bench running beside it),
 and 1 ms of load traffic 101 to 171 times faster (``make traffic``, ten seeds at typical). In
@@ -237,10 +248,17 @@ draws these plots from those runs.
 Load step at typical and at fastn_slowp_hot, the step's worst corner. The source edge is held by the
 source follower, and VTT peaks about 22 mV beyond the band at typical. On the return edge the
 handover drive lifts the sink output while the source output falls, so VTT peaks about 19 mV beyond
-the band at typical. With the load back 3 us after the rise instead of 30 us, the return edge goes
-at most 0.3 mV further at any corner. After the edge VTT dips towards the source side's level and
-comes within 0.5 mV of the sink side's settled level about 4 us later (6 us at fastn_slowp_hot),
-while the drive's gate line returns to its rest. VTT stays inside the band meanwhile.
+the band at typical. With the load back 3, 6 or 15 us after the rise instead of 30 us, the return
+edge moves by 0.6 mV at most at any corner. After the edge VTT dips towards the source side's
+level and comes within 0.5 mV of the sink side's settled level about 4 us later (6 us at
+fastn_slowp_hot), while the drive's gate line returns to its rest. VTT stays inside the band
+meanwhile.
+
+Copies of the step deck on the extracted core give the figures that no row takes. With 30 mismatch
+samples at fastn_slowp_hot the worst edge is 42.5 mV for holds of 6 to 30 us and 42.2 mV for 3 us.
+Steps from zero load go further, because the loop that takes the load starts from rest: on nominal
+devices, zero to -10 mA peaks 78.6 mV beyond the band at typical and 106.8 mV at fastn_slowp_hot,
+and zero to +10 mA 55.0 and 96.2 mV. Steps back to zero load stay within 27 mV at every corner.
 
 .. image:: datasheet/step.png
 

@@ -64,11 +64,11 @@ transistors (doc/model.rst).
 | Sink loop phase margin, 0.1, 1, 10 mA | 45 deg | 52.2 deg (10 mA) | 47.1 deg (slown_fastp_cold, 1 mA) | 47.4 deg | met |
 | Sink loop phase margin, ff and sf at -20 C, VCC 3.6 V, VDDQ 1.62 and 1.98 V | 45 deg | | 47.3 deg (sf, 10 mA, VDDQ 1.98 V) | | met |
 | Loop phase margin at 10 uA each way | 45 deg | 54.8 deg (sink) | 52.9 deg (fastn_slowp_hot, sink) | 50.5 deg | met |
-| Shoot-through at zero load, 30 samples | 20 uA | 4.9 uA (worst of 30 samples) | 9.9 uA (fast_hot sample 16) | 10.4 uA | met |
+| Shoot-through at zero load, 30 samples, read 17 us after the VCC ramp | 20 uA | 4.9 uA (worst of 30 samples) | 9.9 uA (fast_hot sample 16) | 10.4 uA | met |
 | VCC rejection at 1 MHz, 5 mA sourced | 26 dB | 29.2 dB | 26.5 dB (fastn_slowp_hot) | 26.5 dB | met |
 | VCC quiescent current | 300 uA | 282.4 uA | typical only | 282.3 uA | met |
 | Start-up error from 20 us after VCC at 90% | 2 % | 0.62 % | 0.62 % (typical) | 0.62 % | met |
-| Peak VDDQ current during start-up | 2 mA | 0.46 mA | 1.32 mA (slown_fastp_cold) | 1.54 mA | met |
+| Peak VDDQ current during start-up from a discharged VTT | 2 mA | 0.46 mA | 1.32 mA (slown_fastp_cold) | 1.54 mA | met |
 | VTT above its final value during start-up | 45 mV | 0 mV | 1.2 mV (slown_fastp_cold) | 1.2 mV | met |
 | Function: worst settled error over 0, +10, -10, 0 mA | 15 mV | 4.7 mV | 7.1 mV (fastn_slowp_hot) | 7.1 mV | met |
 | Bias start-up, 10 us ramp / 1 ms ramp / after a dip | 20 us | 1.0 / 0 / 0.31 us | 1.03 / 0 / 0.77 us | same | met |
@@ -80,6 +80,18 @@ transistors (doc/model.rst).
 | Adaptive zero: triode resistance at 0.1 mA over 10 mA, each loop | 4 | 18.4 (source), 16.0 (sink) | 10.1 (fastn_slowp_hot, sink) | 10.1 | met |
 | Model against transistors, peak step (typical) | 15 % | 4.6 % (22.6 against 21.6 mV) | typical only | 2.4 % (without the drive) | met |
 | Model against transistors, peak step, the other four corners | 15 % | | 7.7 % (fast_hot, 23.5 against 21.8 mV) | | met |
+
+The step rows run on nominal devices. Copies of the step deck on the extracted core (at 6988180)
+give 42.5 mV worst with 30 mismatch samples at fastn_slowp_hot (holds of 3 to 30 us), and show that
+steps from zero load go further: zero to -10 mA peaks 78.6 mV beyond the band at typical and
+106.8 mV at fastn_slowp_hot. No row covers those. The start-up rows start from a discharged VTT
+with VDDQ present; a VCC restart while VTT is charged, or VDDQ after VCC, draws far more from VDDQ
+(up to 27.7 mA at slow_cold, doc/datasheet.rst, Operating range).
+
+The shoot-through row reads the VDDQ current 17 to 19 us after the VCC ramp, before the rest
+current settles. Settled (a copy of the idle deck run to 150 us, extracted core), it is 5.7 uA
+nominal and 7.3 uA worst of 30 samples at typical, and 10.4 uA worst at any corner (fast_hot sample
+16).
 
 The model runs the step bench's 92 us 150 to 229 times faster than the transistors in Verilator
 (its bench's `speed_ratio` in the CI run below, with every bench running beside it; doc/model.rst), and 1 ms of load traffic 101 to 171 times faster
