@@ -54,7 +54,7 @@ xhgsnk gsnk rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd
 * vref is held at vss until the gate holds let go, and then rises through the divider's filter (about 1 us),
 * so a discharged VTT follows it up and VDDQ sees about 1.3 mA at most. A VCC restart while VTT is
 * still charged (the soft start first pulls VTT down), or VDDQ after VCC, draws far more from VDDQ
-* for a few us (27.7 mA at slow_cold)
+* for a few us (doc/datasheet.rst, Operating range)
 xhref vref rel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * Drive release

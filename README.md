@@ -81,17 +81,11 @@ transistors (doc/model.rst).
 | Model against transistors, peak step (typical) | 15 % | 4.6 % (22.6 against 21.6 mV) | typical only | 2.4 % (without the drive) | met |
 | Model against transistors, peak step, the other four corners | 15 % | | 7.7 % (fast_hot, 23.5 against 21.8 mV) | | met |
 
-The step rows run on nominal devices. Copies of the step deck on the extracted core (at 6988180)
-give 42.5 mV worst with 30 mismatch samples at fastn_slowp_hot (holds of 3 to 30 us), and show that
-steps from zero load go further: zero to -10 mA peaks 78.6 mV beyond the band at typical and
-106.8 mV at fastn_slowp_hot. No row covers those. The start-up rows start from a discharged VTT
-with VDDQ present; a VCC restart while VTT is charged, or VDDQ after VCC, draws far more from VDDQ
-(up to 27.7 mA at slow_cold, doc/datasheet.rst, Operating range).
-
-The shoot-through row reads the VDDQ current 17 to 19 us after the VCC ramp, before the rest
-current settles. Settled (a copy of the idle deck run to 150 us, extracted core), it is 5.7 uA
-nominal and 7.3 uA worst of 30 samples at typical, and 10.4 uA worst at any corner (fast_hot sample
-16).
+The step rows run on nominal devices, the start-up rows start from a discharged VTT with VDDQ
+present, and the shoot-through row reads 17 us after the VCC ramp, before the rest current
+settles. No row covers what lies outside those conditions; doc/datasheet.rst gives it from copies
+of the decks: 42.5 mV worst with mismatch at fastn_slowp_hot, steps from zero load up to 106.8 mV,
+up to 27.7 mA from VDDQ on a VCC restart with VTT charged, and 10.4 uA of settled shoot-through.
 
 The model runs the step bench's 92 us 150 to 229 times faster than the transistors in Verilator
 (its bench's `speed_ratio` in the CI run below, with every bench running beside it; doc/model.rst), and 1 ms of load traffic 101 to 171 times faster
